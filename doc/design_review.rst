@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed twice before design work started, and its change to a Taylor core with positive weights was reviewed once more. A second reading of the plan and the specification added Q1. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+
+1. quad_cell, ``derive`` for SKY130, the repository and CI (this part)
+2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
+3. ``segment`` with both plug-in types, corner scoring and the supply ceiling
+4. the full cell layout, the three faults and the binding rows at every corner
+5. the ``mc`` study, the datasheet, the crossing study and SG13G2 sizing
+6. the SG13G2 layout and the VGA
+
+A covering item marked *not built yet* is still listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A copy at another drain voltage than its diode carries a different current (nfet +1.8%, pfet -0.8% at 0.9 V). In the subtractive forms this put the output at x = 0 4.7 to 22.7 dB low.
+     - high
+     - The positive core subtracts nothing, so the error appears at its own size. A copy whose error moves the output by more than 1% at a binding corner gets a cascode, with its diode cascoded alike.
+     - The quad_cell bench on the extracted cell at tt, ss and ff (next part of 1, *not built yet*). The dc bench at x = 0 (part 2, *not built yet*).
+   * - R2
+     - A range tuned at tt splits at ss or ff (ss out of bound from x = 0.33 to 1.06 in the subtractive core).
+     - high
+     - ``segment`` scores each candidate by its smallest contiguous range over tt, ss and ff against the bound less a 0.1 dB guard band.
+     - A tcltest case where the corner ranking changes the pick, and range_db at three corners in ``signoff run`` (part 3, *not built yet*).
+   * - R3
+     - A core-to-replica difference d appears as 8 d on the output of the subtractive forms (sigma of d 1.81%).
+     - high
+     - The positive core has no replica term with weight 8. M3 and M4 are drawn from the unit devices of M1 and M2, with their halves on both sides of the quads so that all three devices of an array share one centroid.
+     - The common-centroid pattern test in ``tests/layout.test`` (built). The mismatch run of the quad_cell bench and the mc bench near x = 0 (parts 1 and 2, *not built yet*).
+   * - R4
+     - An output at or below zero aborts ngspice's log10 and Tcl's log10, so a fault becomes a crash.
+     - high
+     - Such points are out of bound before the logarithm, in the deck and in the Tcl measurement.
+     - Tcltest and ngspice cases with a negative output, and the M5 fault (parts 2 and 4, *not built yet*).
+   * - R5
+     - The Monte Carlo and bandwidth rows cannot both be met with the subtractive forms at 40 uA.
+     - high
+     - The positive core is drawn, and the merged form is kept for comparison. Attempts at a missed row are recorded in doc/attempts.md, and a row is declared out of reach only after analysis and three attempts.
+     - The mc rows in ``signoff run`` and the ``mc`` study (parts 2 and 5, *not built yet*).
+   * - R6
+     - Supply and output swing at the top of the range at ff (1.03 mA at x = 4.95).
+     - high
+     - The load holds iout at VDD/2. ``segment`` rejects a candidate whose supply at ff passes 0.9 mA in its range.
+     - supply_ma at ff in ``signoff run``, and a tcltest case of the rejection rule (part 3, *not built yet*).
+   * - R7
+     - The X pole at ss falls below 20 MHz with 9.5 pF on X, and per-segment input pairs nearly double the gate on X.
+     - medium
+     - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X.
+     - bandwidth_mhz at ss in ``signoff run`` (parts 2 to 4), and derive's predicted X pole against an AC run (next part of 1, *not built yet*).
+   * - R8
+     - Matching scaled from one coefficient, and the nfet bin with L from 4 to 8 um at W of 7 um or more matches worse.
+     - medium
+     - ``derive`` measures sigma with a pair Monte Carlo for each geometry and avoids that bin. Its first form uses L = 2 um, outside the bin.
+     - A derive test of two geometries against a separate pair run (next part of 1, *not built yet*).
+   * - R9
+     - ``segment`` needed a netlist that only ``draw`` writes, and CI's ``derive`` overwrote the committed design file.
+     - medium
+     - Every command writes to build/ unless given ``-o design``, ``segment`` will write its own netlists, and ``[[rebuilt]]`` compares the committed design file and xschem views with CI's rebuild.
+     - ``[[rebuilt]]`` in ``signoff run`` for ``design/sky130/core.tcl`` and the xschem views, and the netgen comparison of the xschem and Rajex netlists in ``tests/schematic.test`` (built).
+   * - P1
+     - The positive core at balanced K stays in bound over 10.3 dB, not the 12.9 dB first quoted.
+     - medium
+     - ``derive`` sets K_p/K_n and the two branch weights by simulation at the worst corner and quotes only what it simulated.
+     - A derive test comparing the printed core range with a separate dc run at each corner (next part of 1, *not built yet*).
+   * - P2
+     - A rectifier just above its threshold at mid-range has a slow pole and pulls the bandwidth under 20 MHz.
+     - medium
+     - ``segment`` runs the ac bench at ss on every kept candidate and rejects it under 25 MHz. A rectifier diode may carry a standing current.
+     - bandwidth_mhz at ss, and a segment test of the rejection rule (part 3, *not built yet*).
+   * - P3
+     - M1/M5 and M2/M6 cannot be one-to-one quads at the positive core's ratios.
+     - medium
+     - Every device is split into two equal halves on the diagonal, with the M3 and M4 halves on both sides. ``derive`` draws k as a ratio of whole unit counts at or above 2 sqrt(2) and recomputes the weights for it.
+     - The common-centroid pattern test in ``tests/layout.test`` and the drawn-ratio tests in ``tests/derive.test`` (built).
+   * - Q1
+     - The driver cannot know I0, which no pin delivers. A fixed 120 uA input is x = 3 at tt but about x = 3.9 at ss and 2.4 at ff, so the output spreads by about 12 dB while every row passes, because each bench rescales Iin to the I0 it has just read.
+     - high
+     - exp_cell gets a pin iref that sinks a copy of I0 from the driver, mirrored from the bias branch. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current and holds it to the same 30 dB.
+     - range_db_iref in ``signoff run`` (part 2, *not built yet*, pending under exp_sky130:spec). The spread of I0 itself is shown by the ``derive`` run in ``doc/derive.md``.

@@ -1,0 +1,63 @@
+package provide rajex::draw 0.1
+package require rajex::kit
+package require rajex::design
+package require rajex::netlist
+package require rajex::schematic
+package require rajex::layout
+
+namespace eval rajex::draw {
+    namespace export run
+}
+
+proc rajex::draw::run {argv} {
+    set options [dict create kit "" o build]
+    if {[llength $argv] % 2} {
+        error "draw: options come in pairs: -kit K \[-o build|design\]"
+    }
+    foreach {flag value} $argv {
+        set key [string range $flag 1 end]
+        if {[string index $flag 0] ne "-" || ![dict exists $options $key]} {
+            error "draw: unknown option '$flag'"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $options kit] eq ""} {
+        error "draw: -kit is missing"
+    }
+    if {[dict get $options o] ni {build design}} {
+        error "draw: -o takes build or design"
+    }
+    set kit [rajex::kit::get [dict get $options kit]]
+    set name [dict get $kit name]
+    set source [file join design $name core.tcl]
+    set design [rajex::design::read $source]
+    rajex::design::require $design $source {kit unit devices}
+    if {[dict get $design kit] ne $name} {
+        error "draw: $source is for kit [dict get $design kit], not $name"
+    }
+    set build [file join build $name]
+
+    # SCHEMATIC AND NETLISTS
+    set views [file join $build xschem]
+    file mkdir $views
+    rajex::schematic::write $design $views
+    rajex::schematic::netlist $name $views
+    set netlists [file join $build netlist]
+    file mkdir $netlists
+    set out [open [file join $netlists quad_cell.spice] w]
+    puts -nonewline $out [rajex::netlist::quad_cell $design]
+    close $out
+
+    # LAYOUT
+    set gds [rajex::layout::draw $design [file join $build layout]]
+
+    if {[dict get $options o] eq "design"} {
+        set committed [file join xschem $name]
+        file mkdir $committed
+        foreach view {quad_cell.sch quad_cell.sym} {
+            file copy -force [file join $views $view] [file join $committed $view]
+        }
+        puts "wrote $committed/quad_cell.sch and quad_cell.sym"
+    }
+    puts "wrote $views/quad_cell.spice, $netlists/quad_cell.spice and $gds"
+}

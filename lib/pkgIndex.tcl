@@ -1,0 +1,13 @@
+foreach {name file} {
+    rajex::units     units.tcl
+    rajex::kit       kit.tcl
+    rajex::ngspice   ngspice.tcl
+    rajex::design    design.tcl
+    rajex::netlist   netlist.tcl
+    rajex::derive    derive.tcl
+    rajex::schematic schematic.tcl
+    rajex::layout    layout.tcl
+    rajex::draw      draw.tcl
+} {
+    package ifneeded $name 0.1 [list source [file join $dir $file]]
+}

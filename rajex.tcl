@@ -1,0 +1,60 @@
+#!/usr/bin/env tclsh
+lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
+
+set usage {usage: tclsh rajex.tcl COMMAND [options]
+
+  derive  -kit K -vdd V -i0 I [-core positive] [-length L] [-o build|design]
+          fits Vt and K of the kit's devices and sizes the quadratic cell
+  draw    -kit K [-o build|design]
+          writes quad_cell's schematic, symbol, netlists and layout
+  signoff -kit K
+          runs `signoff run signoff/exp_K.toml` and passes its output through
+  help    prints this text
+
+Only a last line of SIGNOFF PASS from signoff is signed off.}
+
+proc fail {message} {
+    puts stderr "rajex: $message"
+    exit 1
+}
+
+set command [lindex $argv 0]
+set options [lrange $argv 1 end]
+switch -- $command {
+    derive {
+        package require rajex::derive
+        if {[catch {rajex::derive::run $options} message]} {
+            fail $message
+        }
+    }
+    draw {
+        package require rajex::draw
+        if {[catch {rajex::draw::run $options} message]} {
+            fail $message
+        }
+    }
+    signoff {
+        if {[llength $options] != 2 || [lindex $options 0] ne "-kit"} {
+            fail "signoff takes -kit K"
+        }
+        set config signoff/exp_[lindex $options 1].toml
+        if {![file exists $config]} {
+            fail "there is no $config"
+        }
+        set status [catch {exec signoff run $config >@stdout 2>@stderr} message options]
+        if {$status} {
+            set code [lindex [dict get $options -errorcode] end]
+            exit [expr {[string is integer -strict $code] ? $code : 1}]
+        }
+    }
+    help - -h - --help {
+        puts $usage
+    }
+    "" {
+        puts stderr $usage
+        exit 1
+    }
+    default {
+        fail "unknown command '$command' (try: tclsh rajex.tcl help)"
+    }
+}

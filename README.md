@@ -1,0 +1,33 @@
+# Rajex
+
+Rajex sizes, draws and signs off a range-segmented current-mode exponential cell on an open PDK. The cell follows "Design of a range-segmented CMOS current-mode exponential circuit" (Cheng, Lin and Chen, Sections 2 to 4), with a Taylor core whose branch weights are all positive. The first kit is SKY130 (sky130_fd_pr__nfet_01v8 and pfet_01v8 at 1.8 V). SG13G2 comes next.
+
+The first drawn cell is quad_cell, the quadratic cell with its bias branch and the two copies that feed the output. exp_cell, its benches and the segments are not built yet (see `signoff/pending`).
+
+## Set-up on a fresh machine
+
+Rajex needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen and xschem on PATH, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The main job (derive, draw and sign-off on SKY130 with the defaults):
+
+    sudo apt-get install -y tcl tcllib make rsync patch && make all
+
+The tests:
+
+    sudo apt-get install -y tcl tcllib make rsync patch && make test
+
+The test runner ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | fits Vt and K of both devices at tt, ss and ff, sizes the bias branch and the core, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`) |
+| `tclsh rajex.tcl draw -kit sky130` | writes quad_cell's xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS, all under build/sky130/ (`-o design` also renews `xschem/sky130/`) |
+| `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
+
+`make design` renews the committed design file and views. `signoff run` compares them with what CI rebuilds.
+
+## Specification
+
+The specification is the locked limits file `signoff/exp_sky130.limits.toml`, a copy of the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`). `signoff/exp_sky130.toml` includes it and adds the project's own row `range_db_iref`. Rows not met yet, and parts not built yet, are listed in `signoff/pending`.

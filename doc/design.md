@@ -1,0 +1,58 @@
+# Design note
+
+## The cell
+
+The cell approximates Ik exp(Iin/I0), with Ik = I0/8, by a second-order Taylor core and plug-in segments that extend the range over which the output stays within 0.5 dB. The core is built from the two-transistor quadratic cell of "Design of a range-segmented CMOS current-mode exponential circuit" (Section 2.1).
+
+### Quadratic cell
+
+A pfet diode (M1) sits on an nfet diode (M2), with both gates and drains on node x. The input current is drawn out of x. With equal K for both devices the square law gives
+
+    I_rise = I0c (1 + u/4)^2     (M1)
+    I_fall = I0c (1 - u/4)^2     (M2)
+    u = Iin / I0c,  I0c = K V0^2,  V0 = (VDD - |Vtp| - Vtn) / 2
+
+so that I_rise - I_fall = Iin by KCL.
+
+### Taylor core
+
+The core runs at I0c = I0/k. With the weights
+
+    a = (1/k + 1/4) / 2,   b = (1/k - 1/4) / 2
+
+the sum a I_rise + b I_fall equals (I0/8)(1 + x + x^2/2) less a constant (1 - 8/k^2) I0/8, which the bias branch adds. Both weights are positive for k from 2 sqrt(2) to 4, so no output current is the difference of large currents. `derive` draws k as a ratio of whole unit counts at or above 2 sqrt(2) and recomputes a and b for it.
+
+The paper's Section 2.2 Eq. (8), as printed, reads I_out = I2 - 2 I1 - (11/8) I0 x - (7/8) I0. It does not follow from Eqs. (3), (4) and (7). At x = 1 it gives 1.5625 - 1.125 - 1.375 - 0.875 = -1.8125 I0, where (I0/8)(1 + x + x^2/2) is 0.3125 I0. The consistent form, with the rising current doubled, is
+
+    I_out = 2 I_rise - I_fall - (11/8)(I_rise - I_fall) - (7/8) I0
+          = (5/8) I_rise + (3/8) I_fall - (7/8) I0
+
+which gives 0.9765625 + 0.2109375 - 0.875 = 0.3125 I0 at x = 1. The positive core gives the same value, as (2.414214 x 2.914214 + 0.414214 x 0.085786)/8/(2 sqrt(2)) = 0.3125 I0 for k = 2 sqrt(2). `tests/derive.test` checks all three values.
+
+## quad_cell
+
+quad_cell holds the quadratic cell, the bias branch and the two copies that feed the output.
+
+| Device | Kind | Drain | Gate | Source | Role |
+|---|---|---|---|---|---|
+| M1 | pfet | x | x | vdd | quadratic cell, rising branch |
+| M2 | nfet | x | x | vss | quadratic cell, falling branch |
+| M3 | pfet | bias | bias | vddb | bias branch at I0 = k I0c |
+| M4 | nfet | bias | bias | vss | bias branch |
+| M5 | pfet | irise | x | vdd | copy of M1 at weight a |
+| M6 | nfet | ifall | x | vss | copy of M2, feeds the mirror of the small term |
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.8 V on SKY130 |
+| vddb | supply | bias branch supply, tied to vdd in use, so a bench reads I0 as its current |
+| vss | ground | substrate and every nfet source |
+| x | input | node X, the input current is drawn out of it |
+| irise | output | M5's drain, sources a I_rise |
+| ifall | output | M6's drain, sinks I_fall |
+
+M3 and M4 are drawn from the unit devices of M1 and M2. Every device is split into two equal halves. In each array the rows are placed point-symmetrically (M3a M1a M5a above M5b M1b M3b), so that all three devices share one centroid. A p+ ring to vss and an n+ ring to vdd in the nwell are the only ties.
+
+## The iref pin of exp_cell
+
+The law of the cell is set by I0, which moves with the corner (the `derive` run in `doc/derive.md` gives the simulated bias current at tt, ss and ff). A driver that draws a fixed current would see a different x at every corner. exp_cell therefore gets a pin iref, which sinks a copy of I0 from the driver through an nfet mirror of M4. The driver scales its input from that current. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current and holds it to 30 dB, like range_db. exp_cell is not built yet, so the row is pending.
