@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work started, and its change to a Taylor core with positive weights was reviewed once more. A second reading of the plan and the specification added Q1. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed twice before design work started, and its change to a Taylor core with positive weights was reviewed once more. A second reading of the plan and the specification added Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan and the change, with five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI (this part)
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
@@ -82,7 +82,47 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - Every device is split into two equal halves on the diagonal, with the M3 and M4 halves on both sides. ``derive`` draws k as a ratio of whole unit counts at or above 2 sqrt(2) and recomputes the weights for it.
      - The common-centroid pattern test in ``tests/layout.test`` and the drawn-ratio tests in ``tests/derive.test`` (built).
    * - Q1
-     - The driver cannot know I0, which no pin delivers. A fixed 120 uA input is x = 3 at tt but about x = 3.9 at ss and 2.4 at ff, so the output spreads by about 12 dB while every row passes, because each bench rescales Iin to the I0 it has just read.
+     - The driver cannot know I0, which no pin delivers. With the simulated bias currents of the ``derive`` run in ``doc/derive.md``, a fixed 120 uA input is x = 3.0 at tt, 3.85 at ss and 2.38 at ff, and the ideal output spreads from 68 to 183 uA (8.6 dB), while every row passes because each bench rescales Iin to the I0 it has just read.
      - high
-     - exp_cell gets a pin iref that sinks a copy of I0 from the driver, mirrored from the bias branch. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current and holds it to the same 30 dB.
-     - range_db_iref in ``signoff run`` (part 2, *not built yet*, pending under exp_sky130:spec). The spread of I0 itself is shown by the ``derive`` run in ``doc/derive.md``.
+     - exp_cell gets a pin iref that sources a copy of I0, and the driver scales Iin from it. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current and holds it to 30 dB.
+     - range_db_iref in ``signoff run`` (part 2, *not built yet*, pending under exp_sky130:spec). The spread of I0 is shown by the ``derive`` run.
+   * - I1
+     - The iref voltage was not stated. Held at the bias node's voltage the row repeats range_db, and held at 1.2 V the copy's +3.2% error tilts an ideal exponential out of bound above x = 2.76.
+     - high
+     - The pin is specified for 0.6 to 0.9 V, and range_db_iref runs at both ends (copy error -0.78% and +1.34% at tt in the review's run).
+     - range_db_iref at both ends (part 2, *not built yet*).
+   * - I2
+     - A sinking nfet copy forces an extra pfet-to-nfet stage in a driver that draws current out of x.
+     - medium
+     - iref sources a pfet copy of M3 from vdd, which also matched better (0.66% against 0.86% sigma in the review's 30-sample runs).
+     - The pin table in ``doc/design.md``. The netlist and layout of exp_cell (parts 2 and 4, *not built yet*).
+   * - I3
+     - No row saw the copy's mismatch, which adds about 1.9% sigma at the 90% input by the review's estimate.
+     - medium
+     - The mc bench draws its input from iref, and the copy sits in M3's common-centroid array.
+     - The mc rows (parts 2 and 5, *not built yet*).
+   * - I4
+     - A cascode on the iref copy would need more than the 0.84 V that a pfet diode receiver can give (reasoned, not run).
+     - medium
+     - No cascode. The driver's nfet diode at M4's density holds iref at the bias node's voltage, where the copy error was 0.00% at tt, ss and ff in the review's run.
+     - range_db_iref at both ends of the window (part 2, *not built yet*).
+   * - I5
+     - The bench's ideal source still makes Iin, so the driver's own output compliance is never tested (V(x) near 0.4 V at x = 3.5 by hand estimate).
+     - medium
+     - The dc benches print V(x) over the in-bound range as the driver's required output compliance.
+     - The dc bench (part 2, *not built yet*).
+   * - I6
+     - The scale Ik = I_ref/8 still moves by -2.1 dB at ss and +2.0 dB at ff.
+     - low
+     - The output is defined relative to I_ref in the design note, and the datasheet will say so.
+     - ``doc/design.md``, and the datasheet (part 5, *not built yet*).
+   * - I7
+     - supply_ma would not count a sunk iref current.
+     - low
+     - The sourcing copy sits on vdd, so its current is in the supply row.
+     - supply_ma (part 2, *not built yet*).
+   * - I8
+     - The change cited a report that did not exist yet and gave no place for the copy in the arrays.
+     - low
+     - ``doc/derive.md`` holds the run, and the copy goes in M3's array with its halves on both sides.
+     - The layout pattern test, once exp_cell is drawn (part 4, *not built yet*).

@@ -46,6 +46,9 @@ proc rajex::design::require {design path keys} {
 
 # Writes through a temporary file, so a failed write leaves no partial file
 proc rajex::design::write {path header pairs} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path: it is a folder"
+    }
     file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
     set out [open $temporary w]
@@ -56,5 +59,8 @@ proc rajex::design::write {path header pairs} {
         puts $out [list set $name $value]
     }
     close $out
-    file rename -force $temporary $path
+    if {[catch {file rename -force $temporary $path} message]} {
+        file delete -force $temporary
+        error "cannot write $path: $message"
+    }
 }

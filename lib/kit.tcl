@@ -16,7 +16,7 @@ namespace eval rajex::kit {
             section   {tt tt ss ss ff ff}
             mismatch  {tt tt_mm ss ss_mm ff ff_mm}
             spiceinit ""
-            grid      0.005
+            grid      0.01
             wmin      0.42
             wmax      7
             lmin      0.15
@@ -34,7 +34,7 @@ namespace eval rajex::kit {
             section   {tt mos_tt ss mos_ss ff mos_ff}
             mismatch  {}
             spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
-            grid      0.005
+            grid      0.01
             wmin      0.15
             wmax      10
             lmin      0.13

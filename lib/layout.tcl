@@ -1,0 +1,744 @@
+package provide rajex::layout 0.1
+package require rajex::kit
+
+namespace eval rajex::layout {
+    namespace export pattern pattern_errors pitch script draw
+
+    # CELL
+    variable ports {vdd vddb vss x irise ifall}
+    variable terminals {
+        M1 {kind pfet drain x     gate x    source vdd}
+        M2 {kind nfet drain x     gate x    source vss}
+        M3 {kind pfet drain bias  gate bias source vddb}
+        M4 {kind nfet drain bias  gate bias source vss}
+        M5 {kind pfet drain irise gate x    source vdd}
+        M6 {kind nfet drain ifall gate x    source vss}
+    }
+    variable rails {pfet vdd nfet vss}
+
+    # ARRAYS
+    # Listed from the top of the cell down. The second row of an array holds
+    # the first row's devices in reverse order, rotated by 180 degrees.
+    variable arrays {
+        pfet {rows {A B} devices {M3 M1 M5}}
+        nfet {rows {C D} devices {M4 M2 M6}}
+    }
+    variable net_order {vdd vddb vss x bias irise ifall}
+    variable line_order {vdd vddb irise x bias ifall vss}
+
+    # GENERATORS
+    # Offsets of the kit's Magic MOS generator with guard 0, topc 1 and botc 0
+    variable generators [dict create]
+    dict set generators sky130 library       sky130
+    dict set generators sky130 finger_extra  0.29   ;# finger pitch less gate length
+    dict set generators sky130 diff_end      0.29   ;# diffusion past an outer gate
+    dict set generators sky130 contact_inset 0.145  ;# diffusion end to the outer contact centre
+    dict set generators sky130 poly_end      0.13   ;# gate poly past the diffusion
+    dict set generators sky130 pad_reach     0.165  ;# poly past the gate contact centre
+    dict set generators sky130 pfet well     0.18   ;# nwell past the device
+    dict set generators sky130 pfet pad      0.32   ;# diffusion to gate contact centre
+    dict set generators sky130 nfet well     0
+    dict set generators sky130 nfet pad      0.275
+
+    # ROUTING RULES
+    variable rules [dict create]
+    dict set rules grid           0.005
+    dict set rules stub_width     0.26   ;# metal1 stub, one via1 wide
+    dict set rules via1           0.26
+    dict set rules via2           0.28
+    dict set rules via_overhang   0.03   ;# metal1 past the via1 at a stub end
+    dict set rules track_width    0.32   ;# metal2
+    dict set rules track_pitch    0.6
+    dict set rules track_overhang 0.2    ;# metal2 past the outer via of a track
+    dict set rules line_width     0.4    ;# metal3
+    dict set rules pad_to_track   0.6    ;# gate contact centre to the nearest gate track
+    dict set rules diff_to_track  0.6    ;# diffusion edge to the nearest channel track
+    dict set rules ring_to_track  0.8    ;# ring centre to the nearest track
+    dict set rules ring_to_cell   0.7    ;# ring centre to the side of a device cell
+    dict set rules ring_gap       1.2    ;# n ring to p ring, centre to centre
+    dict set rules cell_margin    0.3    ;# cell edge to the outer ring centre, clear of the tap implant
+    dict set rules tap_width      0.29   ;# ring diffusion
+    dict set rules tap_li         0.17
+    dict set rules tap_metal      0.32
+    dict set rules cut_width      0.17   ;# licon and mcon
+    dict set rules cut_setback    0.4    ;# ring contacts stop short of a band end
+    dict set rules well_margin    0.25   ;# nwell past the n ring diffusion
+    dict set rules device_gap     0.3    ;# least diffusion gap between neighbour devices
+    dict set rules pin_length     0.4    ;# pin label at the top of a line
+    dict set rules tolerance      0.011  ;# generated cell against its planned box
+}
+
+# DESIGN CHECKS
+
+# Fingers a half and unit geometry of every device, or a one-line error
+proc rajex::layout::devices {design} {
+    variable terminals
+    variable generators
+    foreach key {kit unit devices} {
+        if {![dict exists $design $key]} {
+            error "design has no $key"
+        }
+    }
+    set kit [dict get $design kit]
+    if {$kit ni [rajex::kit::names]} {
+        error "unknown kit '$kit' (known: [join [rajex::kit::names] {, }])"
+    }
+    if {![dict exists $generators $kit]} {
+        error "kit $kit has no Magic device generator here"
+    }
+    set unit [dict get $design unit]
+    foreach kind {pfet nfet} {
+        foreach key {w l} {
+            if {![dict exists $unit $kind $key]} {
+                error "design has no unit $key for $kind"
+            }
+            set value [dict get $unit $kind $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "unit $key of $kind must be a positive number, not '$value'"
+            }
+        }
+    }
+    set result [dict create]
+    foreach name [dict keys $terminals] {
+        if {![dict exists $design devices $name]} {
+            error "design has no device $name"
+        }
+        set entry [dict get $design devices $name]
+        set kind [dict get $terminals $name kind]
+        if {![dict exists $entry kind] || [dict get $entry kind] ne $kind} {
+            error "device $name must be a $kind"
+        }
+        if {![dict exists $entry units]} {
+            error "device $name has no unit count"
+        }
+        set units [dict get $entry units]
+        if {![string is integer -strict $units] || $units < 2} {
+            error "device $name needs a unit count of at least 2, not '$units'"
+        }
+        if {$units % 2} {
+            error "device $name has an odd unit count ($units), so it cannot be split into two equal halves"
+        }
+        dict set result $name [dict create kind $kind fingers [expr {$units / 2}] \
+            w [dict get $unit $kind w] l [dict get $unit $kind l]]
+    }
+    return $result
+}
+
+# GEOMETRY
+
+proc rajex::layout::snap {value} {
+    variable rules
+    set grid [dict get $rules grid]
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# Finger pitch of a kind's unit device
+proc rajex::layout::pitch {design kind} {
+    variable generators
+    devices $design
+    set kit [dict get $generators [dict get $design kit]]
+    return [expr {[dict get $design unit $kind l] + [dict get $kit finger_extra]}]
+}
+
+# Width and height of a generated cell of nf fingers
+proc rajex::layout::cell_size {kit kind w l nf} {
+    set well [dict get $kit $kind well]
+    set pad [dict get $kit $kind pad]
+    set pitch [expr {$l + [dict get $kit finger_extra]}]
+    set core [expr {$nf * $pitch - [dict get $kit finger_extra] + 2 * [dict get $kit diff_end]}]
+    set top [expr {max([dict get $kit pad_reach], $well)}]
+    return [list [snap [expr {$core + 2 * $well}]] \
+        [expr {[dict get $kit poly_end] + $well + $w + $pad + $top}]]
+}
+
+# Row contents from left to right, each {device half fingers}
+proc rajex::layout::row_contents {array devices second} {
+    variable arrays
+    set order [dict get $arrays $array devices]
+    set half a
+    if {$second} {
+        set order [lreverse $order]
+        set half b
+    }
+    set contents [list {dummy "" 1}]
+    foreach name $order {
+        lappend contents [list $name $half [dict get $devices $name fingers]]
+    }
+    lappend contents {dummy "" 1}
+    return $contents
+}
+
+# Cells of both rows of an array, each {device half fingers left width}, left
+# measured from the first contact of the upper row
+proc rajex::layout::row_spans {design kit devices array} {
+    variable arrays
+    variable rules
+    set w [dict get $design unit $array w]
+    set l [dict get $design unit $array l]
+    set pitch [expr {$l + [dict get $kit finger_extra]}]
+    set well [dict get $kit $array well]
+    set inset [dict get $kit contact_inset]
+
+    # Whole pitches between neighbours keep every contact on one grid.
+    set slots 1
+    while {$slots * $pitch - 2 * $inset < max([dict get $rules device_gap], 2 * $well)} {
+        incr slots
+    }
+
+    # The lower row sits half a pitch over, so its stubs fall between those of the upper row.
+    set shift [snap [expr {$pitch / 2.0}]]
+    set spans [dict create]
+    foreach row [dict get $arrays $array rows] second {0 1} {
+        set contact 0.0
+        set cells {}
+        foreach item [row_contents $array $devices $second] {
+            lassign $item name half fingers
+            lassign [cell_size $kit $array $w $l $fingers] width
+            set left [expr {$contact - $inset - $well + ($second ? $shift : 0)}]
+            lappend cells [list $name $half $fingers $left $width]
+            set contact [expr {$contact + ($fingers + $slots) * $pitch}]
+        }
+        dict set spans $row $cells
+    }
+    return $spans
+}
+
+# Left and right end of both rows of an array
+proc rajex::layout::extent {spans} {
+    set low Inf
+    set high -Inf
+    dict for {row cells} $spans {
+        foreach cell $cells {
+            lassign $cell - - - left width
+            set low [expr {min($low, $left)}]
+            set high [expr {max($high, $left + $width)}]
+        }
+    }
+    return [list $low $high]
+}
+
+# Rows and tracks of one array from its lower ring up; returns the upper ring centre
+proc rajex::layout::stack {design kit devices array y rowsName tracksName} {
+    variable arrays
+    variable rules
+    upvar 1 $rowsName rows $tracksName tracks
+    dict with rules {}
+    set w [dict get $design unit $array w]
+    set pad [dict get $kit $array pad]
+    set well [dict get $kit $array well]
+    set reach [expr {max([dict get $kit pad_reach], $well)}]
+    lassign [dict get $arrays $array rows] upper lower
+
+    # Lower row, gates facing down
+    set y [expr {$y + $ring_to_track}]
+    foreach net [gate_nets $array] {
+        lappend tracks [dict create net $net y [snap $y] array $array row $lower]
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y - $track_pitch + $pad_to_track}]
+    dict set rows $lower [dict create array $array rotated 1 pad [snap $y] \
+        y [expr {$y + $pad + $w / 2.0}] bottom [snap [expr {$y - $reach}]]]
+    set y [expr {$y + $pad + $w + $diff_to_track}]
+
+    # Channel between the rows
+    foreach net [channel_nets $array] {
+        lappend tracks [dict create net $net y [snap $y] array $array row ""]
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y - $track_pitch + $diff_to_track}]
+
+    # Upper row, gates facing up
+    dict set rows $upper [dict create array $array rotated 0 pad [snap [expr {$y + $w + $pad}]] \
+        y [expr {$y + $w / 2.0}] bottom [snap [expr {$y - [dict get $kit poly_end] - $well}]]]
+    set y [expr {$y + $w + $pad + $pad_to_track}]
+    foreach net [gate_nets $array] {
+        lappend tracks [dict create net $net y [snap $y] array $array row $upper]
+        set y [expr {$y + $track_pitch}]
+    }
+    return [snap [expr {$y - $track_pitch + $ring_to_track}]]
+}
+
+# Everything the script draws: placements, rows, tracks, lines and rings
+proc rajex::layout::floorplan {design} {
+    variable generators
+    variable rules
+    variable line_order
+    set devices [devices $design]
+    set kit [dict get $generators [dict get $design kit]]
+    dict with rules {}
+
+    # One centre line for both arrays
+    foreach array {pfet nfet} {
+        set spans($array) [row_spans $design $kit $devices $array]
+        lassign [extent $spans($array)] low high
+        set halfwidth($array) [expr {($high - $low) / 2.0}]
+    }
+    set centre [expr {$cell_margin + $ring_to_cell + max($halfwidth(nfet), $halfwidth(pfet) + $ring_gap)}]
+
+    # Rows and rings, bottom up
+    set rows [dict create]
+    set tracks {}
+    set pbottom $cell_margin
+    set pmiddle [stack $design $kit $devices nfet $pbottom rows tracks]
+    set nbottom [snap [expr {$pmiddle + $ring_gap}]]
+    set ntop [stack $design $kit $devices pfet $nbottom rows tracks]
+    set ptop [snap [expr {$ntop + $ring_gap}]]
+    set rings [dict create \
+        n [dict create bottom $nbottom top $ntop \
+            left [snap [expr {$centre - $halfwidth(pfet) - $ring_to_cell}]] \
+            right [snap [expr {$centre + $halfwidth(pfet) + $ring_to_cell}]] bars {}] \
+        p [dict create bottom $pbottom top $ptop left $cell_margin \
+            right [snap [expr {2 * $centre - $cell_margin}]] bars [list $pmiddle]]]
+
+    # Placements, top row first, left to right
+    set placements {}
+    foreach array {pfet nfet} {
+        lassign [extent $spans($array)] low high
+        set offset [snap [expr {$centre - ($high + $low) / 2.0}]]
+        dict for {row cells} $spans($array) {
+            foreach cell $cells {
+                lassign $cell name half fingers left width
+                lappend placements [dict create device $name half $half array $array row $row \
+                    x [snap [expr {$left + $offset}]] y [dict get $rows $row y] width $width fingers $fingers]
+            }
+        }
+    }
+
+    # Metal3 lines, a quarter pitch off the stub columns
+    set pitch [expr {[dict get $design unit pfet l] + [dict get $kit finger_extra]}]
+    set lines [dict create]
+    set count [llength $line_order]
+    foreach net $line_order i [lsearch -all $line_order *] {
+        dict set lines $net [snap [expr {$centre + ($i - ($count - 1) / 2.0) * $pitch / 2.0}]]
+    }
+
+    return [dict create placements $placements rows $rows tracks $tracks lines $lines rings $rings \
+        height [snap [expr {$ptop + $cell_margin}]] kit $kit]
+}
+
+# Nets on the gate tracks of either row of an array
+proc rajex::layout::gate_nets {array} {
+    variable arrays
+    variable terminals
+    variable net_order
+    set nets {}
+    foreach name [dict get $arrays $array devices] {
+        lappend nets [dict get $terminals $name gate]
+    }
+    return [lmap net $net_order {expr {$net in $nets ? $net : [continue]}}]
+}
+
+# Nets on the channel tracks of an array
+proc rajex::layout::channel_nets {array} {
+    variable arrays
+    variable terminals
+    variable rails
+    variable net_order
+    set nets [list [dict get $rails $array]]
+    foreach name [dict get $arrays $array devices] {
+        lappend nets [dict get $terminals $name drain] [dict get $terminals $name source]
+    }
+    return [lmap net $net_order {expr {$net in $nets ? $net : [continue]}}]
+}
+
+# The placement list, one entry per device half or dummy
+proc rajex::layout::pattern {design} {
+    return [dict get [floorplan $design] placements]
+}
+
+# PATTERN CHECK
+
+# Problems of a placement list as sentences; empty when it is common-centroid
+proc rajex::layout::pattern_errors {placements pitches} {
+    set problems {}
+    set groups [dict create]
+    foreach entry $placements {
+        foreach key {device half array row x y width fingers} {
+            if {[catch {dict exists $entry $key} found] || !$found} {
+                error "placement entry has no $key: $entry"
+            }
+        }
+        foreach key {x y width fingers} {
+            if {![string is double -strict [dict get $entry $key]]} {
+                error "placement entry has a garbled $key: $entry"
+            }
+        }
+        dict lappend groups [dict get $entry array] $entry
+    }
+    if {[dict size $groups] == 0} {
+        error "placement list is empty"
+    }
+    dict for {array entries} $groups {
+        if {![dict exists $pitches $array]} {
+            error "no finger pitch for array $array"
+        }
+        set pitch [dict get $pitches $array]
+        set left Inf
+        set right -Inf
+        set low Inf
+        set high -Inf
+        set rows [dict create]
+        foreach entry $entries {
+            set x [dict get $entry x]
+            set y [dict get $entry y]
+            set left [expr {min($left, $x)}]
+            set right [expr {max($right, $x + [dict get $entry width])}]
+            set low [expr {min($low, $y)}]
+            set high [expr {max($high, $y)}]
+            dict lappend rows [dict get $entry row] [list $x $entry]
+        }
+        set middle [expr {($left + $right) / 2.0}]
+        set level [expr {($low + $high) / 2.0}]
+
+        # Dummies at both ends of every row
+        dict for {row members} $rows {
+            set members [lsort -real -index 0 $members]
+            foreach end {0 end} side {left right} {
+                if {[dict get [lindex $members $end 1] device] ne "dummy"} {
+                    lappend problems "row $row has no dummy at its $side end"
+                }
+            }
+        }
+
+        # Halves and centroids
+        set halves [dict create]
+        foreach entry $entries {
+            if {[dict get $entry device] ne "dummy"} {
+                dict lappend halves [dict get $entry device] $entry
+            }
+        }
+        dict for {device members} $halves {
+            if {[lsort [lmap member $members {dict get $member half}]] ne {a b}} {
+                lappend problems "device $device does not have exactly one half a and one half b"
+                continue
+            }
+            lassign $members first second
+            if {[dict get $first fingers] != [dict get $second fingers]} {
+                lappend problems [format "device %s has unequal halves of %s and %s fingers" \
+                    $device [dict get $first fingers] [dict get $second fingers]]
+            }
+            set weight 0.0
+            set sumx 0.0
+            set sumy 0.0
+            foreach member $members {
+                set width [dict get $member width]
+                set weight [expr {$weight + $width}]
+                set sumx [expr {$sumx + $width * ([dict get $member x] + $width / 2.0)}]
+                set sumy [expr {$sumy + $width * [dict get $member y]}]
+            }
+            set dx [expr {abs($sumx / $weight - $middle)}]
+            set dy [expr {abs($sumy / $weight - $level)}]
+            if {$dx > $pitch || $dy > $pitch} {
+                lappend problems [format "device %s has its centroid %.3f um off in x and %.3f um off in y %s" \
+                    $device $dx $dy "from the centre of array $array"]
+            }
+        }
+    }
+    return $problems
+}
+
+# SCRIPT
+
+proc rajex::layout::um {value} {
+    return [format %.3f [snap $value]]
+}
+
+proc rajex::layout::rect {layer x1 y1 x2 y2} {
+    return "rect $layer [um $x1] [um $y1] [um $x2] [um $y2]"
+}
+
+# A square cut of the given size centred on x y
+proc rajex::layout::cut {layer size x y} {
+    set h [expr {$size / 2.0}]
+    return [rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# Net of contact k, counted from the left of a placed half
+proc rajex::layout::contact_net {entry k rotated} {
+    variable terminals
+    variable rails
+    if {[dict get $entry device] eq "dummy"} {
+        return [dict get $rails [dict get $entry array]]
+    }
+    set index [expr {$rotated ? [dict get $entry fingers] - $k : $k}]
+    return [dict get $terminals [dict get $entry device] [expr {$index % 2 ? "source" : "drain"}]]
+}
+
+# Height of the track of a net, beside a row for a gate or in the channel
+proc rajex::layout::track_of {plan net row kind} {
+    set array [dict get $plan rows $row array]
+    set wanted [expr {$kind eq "gate" ? $row : ""}]
+    foreach track [dict get $plan tracks] {
+        if {[dict get $track net] eq $net && [dict get $track array] eq $array
+                && [dict get $track row] eq $wanted} {
+            return [dict get $track y]
+        }
+    }
+    error "no $kind track for net $net at row $row"
+}
+
+# Nwell over the n ring and everything inside it
+proc rajex::layout::well_commands {plan} {
+    variable rules
+    set margin [expr {[dict get $rules tap_width] / 2.0 + [dict get $rules well_margin]}]
+    dict with plan rings n {}
+    return [list [rect nwell [expr {$left - $margin}] [expr {$bottom - $margin}] \
+        [expr {$right + $margin}] [expr {$top + $margin}]]]
+}
+
+# Magic commands of both tap rings
+proc rajex::layout::ring_commands {plan} {
+    return [concat [ring_bands nsd nsc [dict get $plan rings n]] \
+        [ring_bands psd psc [dict get $plan rings p]]]
+}
+
+# Bands of a ring on their centre lines: bottom, top, inner bars and both sides
+proc rajex::layout::ring_bands {diffusion contact ring} {
+    variable rules
+    dict with rules {}
+    dict with ring {}
+    set levels [lsort -real [list $bottom {*}$bars $top]]
+    set layers [list $diffusion $tap_width li $tap_li m1 $tap_metal]
+    set lines {}
+    set h [expr {$cut_width / 2.0}]
+    foreach y $levels {
+        foreach {layer size} $layers {
+            set e [expr {$size / 2.0}]
+            lappend lines [rect $layer [expr {$left - $e}] [expr {$y - $e}] \
+                [expr {$right + $e}] [expr {$y + $e}]]
+        }
+        foreach layer [list $contact mcon] {
+            lappend lines [rect $layer [expr {$left + $cut_setback}] [expr {$y - $h}] \
+                [expr {$right - $cut_setback}] [expr {$y + $h}]]
+        }
+    }
+    foreach x [list $left $right] {
+        foreach {layer size} $layers {
+            set e [expr {$size / 2.0}]
+            lappend lines [rect $layer [expr {$x - $e}] [expr {$bottom - $e}] \
+                [expr {$x + $e}] [expr {$top + $e}]]
+        }
+        foreach from [lrange $levels 0 end-1] to [lrange $levels 1 end] {
+            foreach layer [list $contact mcon] {
+                lappend lines [rect $layer [expr {$x - $h}] [expr {$from + $cut_setback}] \
+                    [expr {$x + $h}] [expr {$to - $cut_setback}]]
+            }
+        }
+    }
+    return $lines
+}
+
+proc rajex::layout::script {design gdspath} {
+    variable arrays
+    variable rules
+    variable ports
+    variable rails
+    variable terminals
+    set plan [floorplan $design]
+    set kitinfo [rajex::kit::get [dict get $design kit]]
+    set kit [dict get $plan kit]
+    dict with rules {}
+    set hs [expr {$stub_width / 2.0}]
+    set reach [expr {$via1 / 2.0 + $via_overhang}]
+    set body [list "# DEVICES"]
+    set connections [dict create]
+
+    # DEVICES
+    set dummies [dict create]
+    foreach entry [dict get $plan placements] {
+        set device [dict get $entry device]
+        set array [dict get $entry array]
+        set row [dict get $entry row]
+        set fingers [dict get $entry fingers]
+        set y [dict get $entry y]
+        set info [dict get $plan rows $row]
+        set rotated [dict get $info rotated]
+        set pad [dict get $info pad]
+        set w [dict get $design unit $array w]
+        set l [dict get $design unit $array l]
+        set pitch [expr {$l + [dict get $kit finger_extra]}]
+        set first [expr {[dict get $entry x] + [dict get $kit $array well] + [dict get $kit contact_inset]}]
+        if {$device eq "dummy"} {
+            dict incr dummies $row
+            set name dummy$row[dict get $dummies $row]
+        } else {
+            set name $device[dict get $entry half]
+        }
+        lassign [cell_size $kit $array $w $l $fingers] width height
+        lappend body [list device $name [dict get $kit library] [dict get $kitinfo $array] \
+            [um [dict get $entry x]] [um [dict get $info bottom]] $rotated [list w $w l $l nf $fingers] \
+            [um $width] [um $height]]
+
+        # Source and drain stubs to the channel
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set cx [expr {$first + $k * $pitch}]
+            set net [contact_net $entry $k $rotated]
+            set ty [track_of $plan $net $row channel]
+            set end [expr {$rotated ? $ty + $reach : $ty - $reach}]
+            lappend body [rect m1 [expr {$cx - $hs}] [expr {min($y, $end)}] \
+                [expr {$cx + $hs}] [expr {max($y, $end)}]]
+            lappend body [cut via1 $via1 $cx $ty]
+            dict lappend connections [list $array $net $ty] $cx
+        }
+
+        # Gates to their track, or a dummy's gate shorted to its rail
+        set outer [expr {$rotated ? $pad - $hs : $pad + $hs}]
+        if {$device eq "dummy"} {
+            set last [expr {$first + $fingers * $pitch}]
+            lappend body [rect m1 [expr {$first - $hs}] [expr {min($y, $outer)}] \
+                [expr {$last + $hs}] [expr {max($y, $outer)}]]
+            continue
+        }
+        set net [dict get $terminals $device gate]
+        set ty [track_of $plan $net $row gate]
+        set end [expr {$rotated ? $ty - $reach : $ty + $reach}]
+        for {set j 0} {$j < $fingers} {incr j} {
+            set gx [expr {$first + ($j + 0.5) * $pitch}]
+            lappend body [rect m1 [expr {$gx - $hs}] [expr {min($pad, $end)}] \
+                [expr {$gx + $hs}] [expr {max($pad, $end)}]]
+            lappend body [cut via1 $via1 $gx $ty]
+            dict lappend connections [list $array $net $ty] $gx
+        }
+    }
+
+    # RAILS TO RINGS
+    lappend body "" "# RAILS TO RINGS"
+    foreach array {pfet nfet} ring {n p} {
+        set net [dict get $rails $array]
+        set ty [track_of $plan $net [lindex [dict get $arrays $array rows] 0] channel]
+        foreach side {left right} {
+            set sx [dict get $plan rings $ring $side]
+            lappend body [cut via1 $via1 $sx $ty]
+            dict lappend connections [list $array $net $ty] $sx
+        }
+    }
+
+    # LINES
+    lappend body "" "# LINES"
+    set hl [expr {$line_width / 2.0}]
+    set top [dict get $plan height]
+    dict for {net lx} [dict get $plan lines] {
+        lappend body [rect m3 [expr {$lx - $hl}] 0 [expr {$lx + $hl}] $top]
+        foreach track [dict get $plan tracks] {
+            if {[dict get $track net] eq $net} {
+                set ty [dict get $track y]
+                lappend body [cut via2 $via2 $lx $ty]
+                dict lappend connections [list [dict get $track array] $net $ty] $lx
+            }
+        }
+    }
+
+    # TRACKS
+    lappend body "" "# TRACKS"
+    set ht [expr {$track_width / 2.0}]
+    dict for {key xs} $connections {
+        set ty [lindex $key 2]
+        set xs [lsort -real $xs]
+        lappend body [rect m2 [expr {[lindex $xs 0] - $track_overhang}] [expr {$ty - $ht}] \
+            [expr {[lindex $xs end] + $track_overhang}] [expr {$ty + $ht}]]
+    }
+
+    # WELL AND RINGS
+    lappend body "" "# WELL" {*}[well_commands $plan]
+    lappend body "" "# RINGS" {*}[ring_commands $plan]
+
+    # PINS
+    lappend body "" "# PINS"
+    foreach net $ports index [lsearch -all $ports *] {
+        set lx [dict get $plan lines $net]
+        lappend body [list pin $net [expr {$index + 1}] [um [expr {$lx - $hl}]] \
+            [um [expr {$top - $pin_length}]] [um [expr {$lx + $hl}]] [um $top]]
+    }
+
+    set text [string map [list @TOLERANCE@ $tolerance @GDS@ [list $gdspath] \
+        @BODY@ [join [lmap command $body {expr {$command eq "" ? "" : "    $command"}}] \n]] {
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc device {name library model x y rotated sizes width height} {
+    set parameters [dict merge [${library}::${model}_defaults] $sizes {guard 0 topc 1 botc 0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell ${library}::$model $name {*}$parameters
+    select cell $name
+    if {$rotated} {
+        clockwise 180
+        select cell $name
+    }
+
+    # Every stub is drawn from the plan, so a cell that grew or moved stops the run.
+    set expected [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+    foreach got [box values] want $expected {
+        if {abs($got - $want) > @TOLERANCE@} {
+            error "device $name came out at [box values], planned $expected"
+        }
+    }
+    select clear
+}
+
+proc pin {net index x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c metal3
+    port make $index
+}
+
+proc quad_cell {} {
+    drc off
+    units microns
+    load quad_cell
+@BODY@
+    select top cell
+    gds write @GDS@
+}
+
+if {[catch quad_cell message]} {
+    puts stderr "quad_cell layout failed: [lindex [split $message \n] 0]"
+    exit 1
+}
+quit -noprompt
+}]
+    return [string trimleft $text \n]
+}
+
+# RUN
+
+proc rajex::layout::draw {design folder} {
+    devices $design
+    set kitinfo [rajex::kit::get [dict get $design kit]]
+    file mkdir $folder
+    set folder [file normalize $folder]
+    set gds [file join $folder quad_cell.gds]
+    set text [script $design $gds]
+    file delete $gds
+    set out [open [file join $folder quad_cell.tcl] w]
+    puts -nonewline $out $text
+    close $out
+
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile [dict get $kitinfo magicrc] quad_cell.tcl \
+            < /dev/null > [file join $folder quad_cell.log] 2>@1
+    } message]
+    cd $here
+    if {$status} {
+        set reason [lindex [split [string trim $message] \n] end]
+        if {[file readable [file join $folder quad_cell.log]]} {
+            set in [open [file join $folder quad_cell.log]]
+            set log [read $in]
+            close $in
+            foreach line [split $log \n] {
+                if {[string match "quad_cell layout failed:*" $line]} {
+                    set reason $line
+                }
+            }
+        }
+        error "magic failed on [file join $folder quad_cell.tcl]: $reason"
+    }
+    if {![file exists $gds] || [file size $gds] == 0} {
+        error "magic wrote no GDS at $gds"
+    }
+    return $gds
+}

@@ -1,0 +1,209 @@
+package provide rajex::netlist 0.1
+package require rajex::kit
+
+namespace eval rajex::netlist {
+    namespace export quad_cell devices compare ports
+
+    # QUAD CELL
+    variable ports {vdd vddb vss x irise ifall}
+    variable terminals {
+        M1 {kind pfet drain x     gate x    source vdd  body vdd}
+        M2 {kind nfet drain x     gate x    source vss  body vss}
+        M3 {kind pfet drain bias  gate bias source vddb body vdd}
+        M4 {kind nfet drain bias  gate bias source vss  body vss}
+        M5 {kind pfet drain irise gate x    source vdd  body vdd}
+        M6 {kind nfet drain ifall gate x    source vss  body vss}
+    }
+
+    variable diffusion 0.29 ;# drain or source length beside a finger, as the kit's xschem symbols take it (um)
+}
+
+proc rajex::netlist::ports {} {
+    variable ports
+    return $ports
+}
+
+# One dict per device of the cell: kit model, nets and instance parameters
+proc rajex::netlist::devices {design} {
+    variable terminals
+    variable diffusion
+
+    foreach key {kit unit devices} {
+        if {![dict exists $design $key]} {
+            error "design has no $key"
+        }
+    }
+    set kit [rajex::kit::get [dict get $design kit]]
+    set unit [dict get $design unit]
+    set sizes [dict get $design devices]
+    if {[catch {dict size $unit}] || [catch {dict size $sizes}]} {
+        error "design is garbled: unit and devices must be dicts"
+    }
+
+    # Unit fingers
+    set finger [dict create]
+    foreach kind {pfet nfet} {
+        if {![dict exists $unit $kind w] || ![dict exists $unit $kind l]} {
+            error "design has no $kind unit (w and l)"
+        }
+        foreach {key least} [list w [dict get $kit wmin] l [dict get $kit lmin]] {
+            set value [dict get $unit $kind $key]
+            if {![string is double -strict $value]} {
+                error "$kind unit $key '$value' is not a number"
+            }
+            if {$value < $least} {
+                error "$kind unit $key $value is below the kit's least $key $least"
+            }
+            dict set finger $kind $key $value
+        }
+    }
+
+    # Devices
+    set result [dict create]
+    dict for {name nets} $terminals {
+        if {![dict exists $sizes $name]} {
+            error "design has no device $name"
+        }
+        set kind [dict get $nets kind]
+        if {![dict exists $sizes $name kind] || [dict get $sizes $name kind] ne $kind} {
+            error "device $name must be a $kind"
+        }
+        if {![dict exists $sizes $name units]} {
+            error "device $name has no unit count"
+        }
+        set units [dict get $sizes $name units]
+        if {![regexp {^[1-9][0-9]*$} $units] || $units % 2 != 0} {
+            error "device $name has $units units; it needs an even count of at least 2, one half on each side"
+        }
+
+        set w [dict get $finger $kind w]
+        set l [dict get $finger $kind l]
+        set total [expr {$units * $w}]
+        set drains [expr {($units + 1) / 2}]
+        set sources [expr {($units + 2) / 2}]
+        dict set result $name [dict create \
+            kind $kind model [dict get $kit $kind] \
+            drain [dict get $nets drain] gate [dict get $nets gate] \
+            source [dict get $nets source] body [dict get $nets body] \
+            units $units w $w l $l W $total L $l nf $units \
+            ad [expr {$drains * $w * $diffusion}] \
+            as [expr {$sources * $w * $diffusion}] \
+            pd [expr {2 * $drains * ($w + $diffusion)}] \
+            ps [expr {2 * $sources * ($w + $diffusion)}] \
+            nrd [expr {$diffusion / $total}] \
+            nrs [expr {$diffusion / $total}]]
+    }
+    return $result
+}
+
+# Short decimal text, the same on every run and machine
+proc rajex::netlist::number {value} {
+    set text [format %.8g $value]
+    if {[string first e $text] < 0 && [string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+proc rajex::netlist::quad_cell {design} {
+    variable ports
+    set lines [list ".subckt quad_cell [join $ports]"]
+    dict for {name device} [devices $design] {
+        set line "X$name"
+        foreach pin {drain gate source body} {
+            append line " " [dict get $device $pin]
+        }
+        append line " " [dict get $device model]
+        foreach key {L W nf} {
+            append line " $key=[number [dict get $device $key]]"
+        }
+        lappend lines $line
+        set line "+"
+        foreach key {ad as pd ps nrd nrs} {
+            append line " $key=[number [dict get $device $key]]"
+        }
+        append line " sa=0 sb=0 sd=0"
+        lappend lines $line
+    }
+    lappend lines ".ends quad_cell"
+    return "[join $lines \n]\n"
+}
+
+# NETGEN COMPARISON
+# Returns 1 when netgen finds both cells equal in topology, pins and sizes,
+# 0 when it finds a difference, and fails when it cannot decide.
+proc rajex::netlist::compare {first second cell {kit sky130} {report ""}} {
+    if {[auto_execok netgen] eq ""} {
+        error "netgen is not on PATH"
+    }
+    foreach path [list $first $second] {
+        if {![file readable $path]} {
+            error "netlist $path is missing"
+        }
+        set in [open $path]
+        set text [read $in]
+        close $in
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+${cell}(\\s|\$)" $text]} {
+            error "netlist $path has no subcircuit $cell"
+        }
+    }
+    set setup [dict get [rajex::kit::get $kit] netgen]
+    if {$setup eq "" || ![file readable $setup]} {
+        error "kit $kit has no readable netgen setup '$setup'"
+    }
+    if {$report eq ""} {
+        set report [file rootname $second].lvs.log
+    }
+    set first [file normalize $first]
+    set second [file normalize $second]
+    set report [file normalize $report]
+    file delete $report
+
+    set here [pwd]
+    cd [file dirname $report]
+    set failed [catch {
+        exec netgen -batch lvs [list $first $cell] [list $second $cell] $setup $report 2>@1
+    } output]
+    cd $here
+    set last [lindex [split [string trim $output] \n] end]
+    if {$failed} {
+        error "netgen failed comparing $first with $second: $last"
+    }
+    if {![file readable $report]} {
+        error "netgen wrote no report comparing $first with $second: $last"
+    }
+    set in [open $report]
+    set text [read $in]
+    close $in
+    return [verdict $text $report]
+}
+
+# Reads a netgen report. Netgen closes with "Circuits match uniquely" even
+# when sizes or pins differ, so the lines after it and any "match uniquely
+# with ..." above it decide as well.
+proc rajex::netlist::verdict {text {report report}} {
+    set lines [split $text \n]
+    set start [lindex [lsearch -all -regexp $lines {^\s*Final result:}] end]
+    if {$start eq ""} {
+        error "netgen $report has no final result"
+    }
+    set block {}
+    foreach line [lrange $lines $start end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        lappend block [string trim $line]
+    }
+    set final [join $block " "]
+
+    if {[regexp -nocase {do not match|failed|property errors|port errors} $final]} {
+        return 0
+    }
+    if {[regexp -nocase {match uniquely with} $text]} {
+        return 0
+    }
+    if {[regexp -nocase {Circuits match uniquely\.} $final]} {
+        return 1
+    }
+    error "netgen $report has a final result Rajex does not know: $final"
+}

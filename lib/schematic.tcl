@@ -1,0 +1,231 @@
+package provide rajex::schematic 0.1
+package require rajex::kit
+package require rajex::netlist
+
+namespace eval rajex::schematic {
+    namespace export write netlist
+
+    # The files name this release so that a rebuild matches the committed copy
+    variable version "xschem version=3.4.7 file_version=1.2"
+    variable generator "* Written by rajex::schematic from the design file"
+
+    # Device symbols by kit
+    variable symbols {
+        sky130 {library sky130_fd_pr prefix sky130_fd_pr__}
+    }
+
+    # SCHEMATIC PLACES
+    variable places {
+        M3 {0 -220}  M1 {360 -220}  M5 {720 -220}
+        M4 {0 0}     M2 {360 0}     M6 {720 0}
+    }
+
+    # Terminal offsets of the kit's symbols, the way a stub leaves each and
+    # its length. Body stubs run past the size text beside the symbol.
+    variable pins {
+        pfet {source {20 -30 up 20} gate {-20 0 left 20} body {20 0 right 100} drain {20 30 down 20}}
+        nfet {drain {20 -30 up 20} gate {-20 0 left 20} body {20 0 right 100} source {20 30 down 20}}
+    }
+
+    # Port pins as xschem device symbols
+    variable directions {
+        vdd iopin vddb iopin vss iopin x ipin irise opin ifall opin
+    }
+}
+
+# lab_pin rotation and flip that keep the label text outside the stub
+proc rajex::schematic::label_turn {way} {
+    return [dict get {left {0 0} right {0 1} up {1 0} down {3 0}} $way]
+}
+
+proc rajex::schematic::kit_symbols {kit} {
+    variable symbols
+    if {![dict exists $symbols $kit]} {
+        error "no xschem device symbols known for kit '$kit'"
+    }
+    return [dict get $symbols $kit]
+}
+
+proc rajex::schematic::write {design folder} {
+    set devices [rajex::netlist::devices $design]
+    set library [kit_symbols [dict get $design kit]]
+    file mkdir $folder
+    save [file join $folder quad_cell.sch] [schematic_text $devices $library]
+    save [file join $folder quad_cell.sym] [symbol_text]
+}
+
+# Writes through a temporary file, so a failed write leaves no partial file
+proc rajex::schematic::save {path text} {
+    set temporary $path.tmp[pid]
+    set out [open $temporary w]
+    fconfigure $out -translation lf
+    puts -nonewline $out $text
+    close $out
+    file rename -force $temporary $path
+}
+
+proc rajex::schematic::header {} {
+    variable version
+    variable generator
+    return "v {$version\n$generator\n}\nG {}\n"
+}
+
+proc rajex::schematic::schematic_text {devices library} {
+    variable places
+    variable pins
+    variable directions
+
+    set text [header]
+    append text "K {}\nV {}\nS {}\nE {}\n"
+    set wires {}
+    set labels {}
+    set instances {}
+    set count 0
+
+    # Device terminals
+    dict for {name device} $devices {
+        lassign [dict get $places $name] x0 y0
+        set kind [dict get $device kind]
+        dict for {pin place} [dict get $pins $kind] {
+            lassign $place dx dy way stub
+            set net [dict get $device $pin]
+            set x1 [expr {$x0 + $dx}]
+            set y1 [expr {$y0 + $dy}]
+            lassign [dict get {left {-1 0} right {1 0} up {0 -1} down {0 1}} $way] sx sy
+            set x2 [expr {$x1 + $sx * $stub}]
+            set y2 [expr {$y1 + $sy * $stub}]
+            lappend wires "N $x1 $y1 $x2 $y2 {lab=$net}"
+            lassign [label_turn $way] turn flip
+            incr count
+            lappend labels "C {devices/lab_pin.sym} $x2 $y2 $turn $flip {name=l$count sig_type=std_logic lab=$net}"
+        }
+
+        set model [dict get $device model]
+        set prefix [dict get $library prefix]
+        if {[string first $prefix $model] != 0} {
+            error "device model $model has no symbol in [dict get $library library]"
+        }
+        set short [string range $model [string length $prefix] end]
+        set properties [list "name=$name"]
+        foreach key {L W nf} {
+            lappend properties "$key=[rajex::netlist::number [dict get $device $key]]"
+        }
+        lappend properties "mult=1" "model=$short" "spiceprefix=X"
+        lappend instances "C {[dict get $library library]/$short.sym} $x0 $y0 0 0 {[join $properties \n]\n}"
+    }
+
+    # Port pins
+    set y -240
+    set index 0
+    foreach port [rajex::netlist::ports] {
+        incr index
+        set symbol [dict get $directions $port]
+        set x [expr {$symbol eq "ipin" ? -240 : -280}]
+        lappend instances "C {devices/$symbol.sym} $x $y 0 0 {name=p$index lab=$port}"
+        incr y 40
+    }
+
+    append text [join $wires \n] \n [join $instances \n] \n [join $labels \n] \n
+    return $text
+}
+
+# SYMBOL
+# Supplies on top and bottom, the input on the left, outputs on the right
+proc rajex::schematic::symbol_text {} {
+    variable directions
+    set places {
+        vdd   {-20 -80 -20 -60 up}
+        vddb  {20 -80 20 -60 up}
+        vss   {0 80 0 60 down}
+        x     {-120 0 -100 0 left}
+        irise {120 -20 100 -20 right}
+        ifall {120 20 100 20 right}
+    }
+    set text [header]
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "V {}\nS {}\nE {}\n"
+
+    # Body
+    append text "L 4 -100 -60 100 -60 {}\nL 4 100 -60 100 60 {}\n"
+    append text "L 4 100 60 -100 60 {}\nL 4 -100 60 -100 -60 {}\n"
+
+    # Pins
+    set number 0
+    foreach port [rajex::netlist::ports] {
+        lassign [dict get $places $port] x1 y1 x2 y2 way
+        set dir [dict get {iopin inout ipin in opin out} [dict get $directions $port]]
+        append text "L 4 $x1 $y1 $x2 $y2 {}\n"
+        append text "B 5 [expr {$x1 - 2.5}] [expr {$y1 - 2.5}] [expr {$x1 + 2.5}] [expr {$y1 + 2.5}]\
+            {name=$port dir=$dir sim_pinnumber=[incr number]}\n"
+        set where [dict get {
+            up {0 5 0 0 {hcenter=true}} down {0 -20 0 0 {hcenter=true}}
+            left {5 -6 0 0 {}} right {-5 -6 0 1 {}}
+        } $way]
+        lassign $where tx ty turn flip style
+        append text "T {$port} [expr {$x2 + $tx}] [expr {$y2 + $ty}] $turn $flip 0.2 0.2 {$style}\n"
+    }
+    append text "T {@symname} 0 -12 0 0 0.3 0.3 {hcenter=true}\n"
+    append text "T {@name} -100 -78 0 0 0.2 0.2 {}\n"
+    return $text
+}
+
+# NETLIST
+proc rajex::schematic::netlist {kit folder} {
+    if {[auto_execok xschem] eq ""} {
+        error "xschem is not on PATH"
+    }
+    set schematic [file join $folder quad_cell.sch]
+    if {![file readable $schematic]} {
+        error "schematic $schematic is missing"
+    }
+    set rc [dict get [rajex::kit::get $kit] xschemrc]
+    if {$rc eq "" || ![file readable $rc]} {
+        error "kit $kit has no readable xschemrc '$rc'"
+    }
+    set folder [file normalize $folder]
+    file copy -force $rc [file join $folder xschemrc]
+    if {![info exists ::env(HOME)] || $::env(HOME) eq ""} {
+        error "HOME is not set"
+    }
+    # xschem can exit without a netlist when HOME has no .xschem folder
+    file mkdir [file join $::env(HOME) .xschem]
+    set spice [file join $folder quad_cell.spice]
+    file delete $spice
+
+    # top_is_subckt makes the netlist a .subckt, whose ports take the order
+    # of the symbol beside the schematic
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        exec xschem -n -s -q -x --rcfile ./xschemrc \
+            --tcl {set undo_type memory; set top_is_subckt 1} \
+            -o $folder quad_cell.sch 2>@1
+    } output options]
+    cd $here
+    set log [file join $folder xschem.log]
+    set out [open $log w]
+    puts -nonewline $out $output
+    close $out
+    if {$failed} {
+        set status [lindex [dict get $options -errorcode] end]
+        error "xschem failed on $schematic with status $status (see $log)"
+    }
+    if {![file readable $spice]} {
+        error "xschem wrote no netlist in $folder (see $log)"
+    }
+
+    set in [open $spice]
+    set text [read $in]
+    close $in
+    set ports [join [rajex::netlist::ports]]
+    if {![regexp -nocase -line {^\.subckt\s+quad_cell\s+(.*?)\s*$} $text -> pins]} {
+        error "xschem netlist $spice has no .subckt quad_cell"
+    }
+    if {[join $pins] ne $ports} {
+        error "xschem netlist $spice has ports '$pins', not '$ports'"
+    }
+    if {![regexp -line {^X\S+\s} $text]} {
+        error "xschem netlist $spice holds no device"
+    }
+    return $spice
+}

@@ -1,0 +1,343 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require rajex::design
+package require rajex::layout
+
+testConstraint magic [expr {[auto_execok magic] ne ""}]
+
+set core [rajex::design::read [file join $root design sky130 core.tcl]]
+
+# HELPERS
+
+proc pitches {design} {
+    return [dict create pfet [rajex::layout::pitch $design pfet] nfet [rajex::layout::pitch $design nfet]]
+}
+
+proc changed {design args} {
+    dict set design {*}[lrange $args 0 end-1] [lindex $args end]
+    return $design
+}
+
+proc without {design args} {
+    dict unset design {*}$args
+    return $design
+}
+
+# Width-weighted centre of a device's halves, and the centre of its array
+proc centroid {placements device} {
+    set weight 0.0
+    set sumx 0.0
+    set sumy 0.0
+    foreach entry $placements {
+        if {[dict get $entry device] eq $device} {
+            set width [dict get $entry width]
+            set weight [expr {$weight + $width}]
+            set sumx [expr {$sumx + $width * ([dict get $entry x] + $width / 2.0)}]
+            set sumy [expr {$sumy + $width * [dict get $entry y]}]
+            set array [dict get $entry array]
+        }
+    }
+    set xs {}
+    set ys {}
+    foreach entry $placements {
+        if {[dict get $entry array] eq $array} {
+            lappend xs [dict get $entry x] [expr {[dict get $entry x] + [dict get $entry width]}]
+            lappend ys [dict get $entry y]
+        }
+    }
+    set xs [lsort -real $xs]
+    set ys [lsort -real $ys]
+    return [list [expr {$sumx / $weight}] [expr {$sumy / $weight}] \
+        [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}] $array]
+}
+
+proc rows_of {placements} {
+    set rows [dict create]
+    foreach entry $placements {
+        dict lappend rows [dict get $entry row] $entry
+    }
+    dict for {row entries} $rows {
+        dict set rows $row [lsort -real -command {apply {{a b} {
+            expr {[dict get $a x] < [dict get $b x] ? -1 : ([dict get $a x] > [dict get $b x] ? 1 : 0)}
+        }}} $entries]
+    }
+    return $rows
+}
+
+# One entry of a hand-built placement
+proc cell {device half row x y fingers} {
+    return [dict create device $device half $half array pfet row $row x $x y $y \
+        width [expr {$fingers + 0.5}] fingers $fingers]
+}
+
+# Three unequal devices (6, 2 and 1 fingers a half) at pitch 1, rows reversed
+proc good_array {} {
+    return [list \
+        [cell dummy "" A 0 10 1] [cell M3 a A 2 10 6] [cell M1 a A 9 10 2] [cell M5 a A 12 10 1] [cell dummy "" A 14 10 1] \
+        [cell dummy "" B 0 5 1] [cell M5 b B 2 5 1] [cell M1 b B 4 5 2] [cell M3 b B 7 5 6] [cell dummy "" B 14 5 1]]
+}
+
+# One device moved d to the right in x, or to a row d above the array centre
+proc offset_x {d} {
+    return [list \
+        [cell dummy "" A 0 10 1] [cell M1 a A [expr {2 + $d}] 10 4] [cell dummy "" A 20 10 1] \
+        [cell dummy "" B 0 5 1] [cell M1 b B [expr {15 + $d}] 5 4] [cell dummy "" B 20 5 1]]
+}
+
+proc offset_y {d} {
+    set y [expr {7.5 + $d}]
+    return [list \
+        [cell dummy "" A 0 10 1] [cell dummy "" A 20 10 1] \
+        [cell dummy "" M 0 $y 1] [cell M1 a M 2 $y 4] [cell M1 b M 15 $y 4] [cell dummy "" M 20 $y 1] \
+        [cell dummy "" B 0 5 1] [cell dummy "" B 20 5 1]]
+}
+
+set unit_pitch {pfet 1.0}
+
+# COMMON-CENTROID PATTERN
+
+test layout-pattern-1.1 {every row of the core design has a dummy at both ends} -body {
+    set result {}
+    dict for {row entries} [rows_of [rajex::layout::pattern $core]] {
+        lappend result $row [dict get [lindex $entries 0] device] [dict get [lindex $entries end] device]
+    }
+    lsort -stride 3 $result
+} -result {A dummy dummy B dummy dummy C dummy dummy D dummy dummy}
+
+test layout-pattern-1.2 {both halves of each device hold half its units} -body {
+    set placements [rajex::layout::pattern $core]
+    set result {}
+    foreach device {M1 M2 M3 M4 M5 M6} {
+        set halves {}
+        foreach entry $placements {
+            if {[dict get $entry device] eq $device} {
+                lappend halves [dict get $entry half] [dict get $entry fingers] [dict get $entry width]
+            }
+        }
+        set halves [lsort -stride 3 $halves]
+        lassign $halves - fingers width - other otherwidth
+        lappend result $device [expr {$fingers == $other && $width == $otherwidth
+            && 2 * $fingers == [dict get $core devices $device units]}]
+    }
+    set result
+} -result {M1 1 M2 1 M3 1 M4 1 M5 1 M6 1}
+
+test layout-pattern-1.3 {each device's centroid lies within one finger pitch of its array's centre} -body {
+    set placements [rajex::layout::pattern $core]
+    set result {}
+    foreach device {M1 M2 M3 M4 M5 M6} {
+        lassign [centroid $placements $device] x y cx cy array
+        set pitch [rajex::layout::pitch $core $array]
+        lappend result $device [expr {abs($x - $cx) <= $pitch && abs($y - $cy) <= $pitch}]
+    }
+    set result
+} -result {M1 1 M2 1 M3 1 M4 1 M5 1 M6 1}
+
+test layout-pattern-1.4 {the second row of an array is the first one reversed} -body {
+    set rows [rows_of [rajex::layout::pattern $core]]
+    lmap row {A B C D} {lmap entry [dict get $rows $row] {string cat [dict get $entry device] [dict get $entry half]}}
+} -result {{dummy M3a M1a M5a dummy} {dummy M5b M1b M3b dummy} {dummy M4a M2a M6a dummy} {dummy M6b M2b M4b dummy}}
+
+test layout-pattern-1.5 {cells of a row are spaced, not overlapped} -body {
+    set result {}
+    dict for {row entries} [rows_of [rajex::layout::pattern $core]] {
+        foreach left [lrange $entries 0 end-1] right [lrange $entries 1 end] {
+            if {[dict get $left x] + [dict get $left width] >= [dict get $right x]} {
+                lappend result "$row [dict get $left device] [dict get $right device]"
+            }
+        }
+    }
+    set result
+} -result {}
+
+test layout-pattern-1.6 {the checker finds nothing wrong with the core pattern} -body {
+    rajex::layout::pattern_errors [rajex::layout::pattern $core] [pitches $core]
+} -result {}
+
+# PATTERN CHECKER
+
+test layout-check-1.1 {a reversed pattern of unequal devices passes in both list orders} -body {
+    list [rajex::layout::pattern_errors [good_array] $unit_pitch] \
+        [rajex::layout::pattern_errors [lreverse [good_array]] $unit_pitch]
+} -result {{} {}}
+
+test layout-check-1.2 {a second row left unreversed puts unequal devices off centre} -body {
+    set broken [list \
+        [cell dummy "" A 0 10 1] [cell M3 a A 2 10 6] [cell M1 a A 9 10 2] [cell M5 a A 12 10 1] [cell dummy "" A 14 10 1] \
+        [cell dummy "" B 0 5 1] [cell M3 b B 2 5 6] [cell M1 b B 9 5 2] [cell M5 b B 12 5 1] [cell dummy "" B 14 5 1]]
+    list [lsort [rajex::layout::pattern_errors $broken $unit_pitch]] \
+        [lsort [rajex::layout::pattern_errors [lreverse $broken] $unit_pitch]]
+} -result [lrepeat 2 [list \
+    {device M1 has its centroid 2.500 um off in x and 0.000 um off in y from the centre of array pfet} \
+    {device M3 has its centroid 2.500 um off in x and 0.000 um off in y from the centre of array pfet} \
+    {device M5 has its centroid 5.000 um off in x and 0.000 um off in y from the centre of array pfet}]]
+
+test layout-check-1.3 {a centroid just inside one pitch in x passes} -body {
+    rajex::layout::pattern_errors [offset_x 0.99] $unit_pitch
+} -result {}
+
+test layout-check-1.4 {a centroid just past one pitch in x fails, moved either way} -body {
+    list [llength [rajex::layout::pattern_errors [offset_x 1.01] $unit_pitch]] \
+        [llength [rajex::layout::pattern_errors [offset_x -1.01] $unit_pitch]]
+} -result {1 1}
+
+test layout-check-1.5 {a centroid just inside one pitch in y passes} -body {
+    rajex::layout::pattern_errors [offset_y 0.99] $unit_pitch
+} -result {}
+
+test layout-check-1.6 {a centroid just past one pitch in y fails, above or below} -body {
+    list [rajex::layout::pattern_errors [offset_y 1.01] $unit_pitch] \
+        [rajex::layout::pattern_errors [offset_y -1.01] $unit_pitch]
+} -result {{{device M1 has its centroid 0.000 um off in x and 1.010 um off in y from the centre of array pfet}} {{device M1 has its centroid 0.000 um off in x and 1.010 um off in y from the centre of array pfet}}}
+
+test layout-check-1.7 {halves of unequal fingers are caught, whichever is larger} -body {
+    set placements [good_array]
+    set first [lreplace $placements 1 1 [cell M3 a A 2 10 5]]
+    set second [lreplace $placements 8 8 [cell M3 b B 7 5 5]]
+    list [lsearch -inline -all [rajex::layout::pattern_errors $first $unit_pitch] *unequal*] \
+        [lsearch -inline -all [rajex::layout::pattern_errors $second $unit_pitch] *unequal*]
+} -result {{{device M3 has unequal halves of 5 and 6 fingers}} {{device M3 has unequal halves of 6 and 5 fingers}}}
+
+test layout-check-1.8 {a row without a dummy at its left or its right end is caught} -body {
+    set placements [good_array]
+    list [rajex::layout::pattern_errors [lreplace $placements 0 0] $unit_pitch] \
+        [rajex::layout::pattern_errors [lreplace $placements 9 9] $unit_pitch]
+} -result {{{row A has no dummy at its left end}} {{row B has no dummy at its right end}}}
+
+test layout-check-1.9 {a device with a missing half is caught} -body {
+    rajex::layout::pattern_errors [lreplace [good_array] 2 2] $unit_pitch
+} -result {{device M1 does not have exactly one half a and one half b}}
+
+test layout-check-2.1 {an entry without a key fails} -body {
+    rajex::layout::pattern_errors [list [dict remove [cell dummy "" A 0 10 1] y]] $unit_pitch
+} -returnCodes error -match glob -result {placement entry has no y: *}
+
+test layout-check-2.2 {a garbled coordinate fails} -body {
+    rajex::layout::pattern_errors [list [changed [cell dummy "" A 0 10 1] x 1.2.3]] $unit_pitch
+} -returnCodes error -match glob -result {placement entry has a garbled x: *}
+
+test layout-check-2.3 {an entry that is no dict fails} -body {
+    rajex::layout::pattern_errors {{device dummy half}} $unit_pitch
+} -returnCodes error -match glob -result {placement entry has no device: *}
+
+test layout-check-2.4 {an empty placement list fails} -body {
+    rajex::layout::pattern_errors {} $unit_pitch
+} -returnCodes error -result {placement list is empty}
+
+test layout-check-2.5 {an array without a pitch fails} -body {
+    rajex::layout::pattern_errors [good_array] {nfet 1.0}
+} -returnCodes error -result {no finger pitch for array pfet}
+
+# DESIGN ERRORS
+
+test layout-design-1.1 {an odd unit count fails} -body {
+    rajex::layout::pattern [changed $core devices M5 units 7]
+} -returnCodes error -result {device M5 has an odd unit count (7), so it cannot be split into two equal halves}
+
+test layout-design-1.2 {a missing device fails} -body {
+    rajex::layout::pattern [without $core devices M4]
+} -returnCodes error -result {design has no device M4}
+
+test layout-design-1.3 {a missing unit entry fails} -body {
+    rajex::layout::pattern [without $core unit nfet]
+} -returnCodes error -result {design has no unit w for nfet}
+
+test layout-design-1.4 {a missing unit length fails} -body {
+    rajex::layout::pattern [without $core unit pfet l]
+} -returnCodes error -result {design has no unit l for pfet}
+
+test layout-design-1.5 {a device without a unit count fails} -body {
+    rajex::layout::pattern [without $core devices M2 units]
+} -returnCodes error -result {device M2 has no unit count}
+
+test layout-design-1.6 {a zero or negative width fails} -body {
+    list [catch {rajex::layout::pattern [changed $core unit nfet w 0]} zero] $zero \
+        [catch {rajex::layout::pattern [changed $core unit pfet w -3.075]} negative] $negative
+} -result {1 {unit w of nfet must be a positive number, not '0'} 1 {unit w of pfet must be a positive number, not '-3.075'}}
+
+test layout-design-1.7 {a garbled width fails} -body {
+    rajex::layout::pattern [changed $core unit pfet w 3.0.75]
+} -returnCodes error -result {unit w of pfet must be a positive number, not '3.0.75'}
+
+test layout-design-1.8 {a device of the wrong kind fails} -body {
+    rajex::layout::pattern [changed $core devices M1 kind nfet]
+} -returnCodes error -result {device M1 must be a pfet}
+
+test layout-design-1.9 {an unknown kit fails} -body {
+    rajex::layout::pattern [changed $core kit nokit]
+} -returnCodes error -match glob -result {unknown kit 'nokit' *}
+
+test layout-design-1.10 {a kit without a Magic generator here fails} -body {
+    rajex::layout::pattern [changed $core kit sg13g2]
+} -returnCodes error -result {kit sg13g2 has no Magic device generator here}
+
+# SCRIPT
+
+test layout-script-1.1 {the script places every half and dummy of the pattern where the pattern says} -body {
+    set text [rajex::layout::script $core quad_cell.gds]
+    set placed {}
+    foreach line [lsearch -all -inline -regexp [split $text \n] {^\s*device }] {
+        lappend placed [lindex $line 4] [lindex $line 7]
+    }
+    set planned {}
+    foreach entry [rajex::layout::pattern $core] {
+        lappend planned [format %.3f [dict get $entry x]] [list w [dict get $core unit [dict get $entry array] w] \
+            l [dict get $core unit [dict get $entry array] l] nf [dict get $entry fingers]]
+    }
+    expr {$placed eq $planned && [llength $placed] == 40}
+} -result 1
+
+test layout-script-1.2 {the script labels the six ports in port order} -body {
+    set text [rajex::layout::script $core quad_cell.gds]
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^\s*pin }] {lrange $line 1 2}
+} -result {{vdd 1} {vddb 2} {vss 3} {x 4} {irise 5} {ifall 6}}
+
+test layout-script-1.3 {the script draws both tap rings and writes the given GDS path} -body {
+    set text [rajex::layout::script $core {build/sky130/layout/quad_cell.gds}]
+    list [expr {[regexp -line {^\s*rect nsc } $text] && [regexp -line {^\s*rect psc } $text]}] \
+        [regexp -line {^\s*gds write build/sky130/layout/quad_cell.gds$} $text]
+} -result {1 1}
+
+# DRAWING
+
+test layout-draw-1.0 {magic is on the path} -body {
+    expr {[auto_execok magic] ne ""}
+} -result 1
+
+test layout-draw-1.1 {draw writes the script and a GDS of the core design} -constraints magic -setup {
+    set folder [exec mktemp -d]
+} -body {
+    set gds [rajex::layout::draw $core $folder]
+    list [expr {$gds eq [file join [file normalize $folder] quad_cell.gds]}] [file size $gds] \
+        [file exists [file join $folder quad_cell.tcl]]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 [1-9]* 1}
+
+test layout-draw-1.2 {draw fails in one line when a generated cell differs from the plan} -constraints magic -setup {
+    set folder [exec mktemp -d]
+} -body {
+    set status [catch {rajex::layout::draw [changed $core unit nfet w 0.3] $folder} message]
+    list $status [llength [split $message \n]] [string match "magic failed on *: quad_cell layout failed: device * came out at *" $message] \
+        [file exists [file join $folder quad_cell.gds]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 0}
+
+test layout-draw-1.3 {draw of an unknown kit fails before magic runs} -setup {
+    set folder [exec mktemp -d]
+} -body {
+    list [catch {rajex::layout::draw [changed $core kit nokit] $folder} message] $message \
+        [file exists [file join $folder quad_cell.tcl]]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {unknown kit 'nokit' *} 0}
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+if {[info script] eq $::argv0} {
+    exit $failed
+}

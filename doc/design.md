@@ -55,4 +55,14 @@ M3 and M4 are drawn from the unit devices of M1 and M2. Every device is split in
 
 ## The iref pin of exp_cell
 
-The law of the cell is set by I0, which moves with the corner (the `derive` run in `doc/derive.md` gives the simulated bias current at tt, ss and ff). A driver that draws a fixed current would see a different x at every corner. exp_cell therefore gets a pin iref, which sinks a copy of I0 from the driver through an nfet mirror of M4. The driver scales its input from that current. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current and holds it to 30 dB, like range_db. exp_cell is not built yet, so the row is pending.
+The law of the cell is set by I0, which moves with the corner. The `derive` run in `doc/derive.md` gives the simulated bias current at tt, ss and ff. A driver that draws a fixed current would see a different x at every corner. exp_cell therefore gets a pin iref, which sources a copy of I0 from vdd through a pfet copy of M3 (M8), placed in M3's common-centroid array. vddb still carries only M3, so a bench reads I0 there as before, and the copy's current counts in the vdd supply.
+
+The driver takes iref into an nfet diode and draws Iin out of x through nfet copies of that diode. The output is defined relative to the delivered current, Iout = (I_ref/8) exp(Iin/I_ref), so its scale still follows I0 over the corners.
+
+| Pin | Direction | Description |
+|---|---|---|
+| iref | output | sources I_ref, a copy of I0, into the driver; to be held between 0.6 and 0.9 V |
+
+A copy's drain-voltage error tilts the output by about e (x - 1), where e is the copy's relative error. The copy is exact when iref sits at the bias node's voltage (about 0.70 V), which an nfet diode of M4's current density gives. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current, at both ends of the 0.6 to 0.9 V window, and holds each to 30 dB, like range_db. The dc benches print V(x) over the in-bound range, which is the driver's output compliance. The mc bench will draw its input from iref too, so that the copy's mismatch is in the Monte Carlo rows.
+
+exp_cell is not built yet, so the row and the copy are pending.
