@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+file mkdir build/tests/cli
+configure -tmpdir [file normalize build/tests/cli]
 
 proc rajex_exec {path args} {
     set saved $::env(PATH)

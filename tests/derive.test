@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+file mkdir build/tests/derive
+configure -tmpdir [file normalize build/tests/derive]
 lappend auto_path [file join [pwd] lib]
 package require rajex::derive
 package require rajex::units
