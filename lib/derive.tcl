@@ -1,5 +1,6 @@
 package provide rajex::derive 0.1
 package require rajex::units
+package require rajex::options
 package require rajex::kit
 package require rajex::ngspice
 package require rajex::design
@@ -225,22 +226,9 @@ proc rajex::derive::snap {value grid} {
 
 proc rajex::derive::run {argv} {
     variable length
-    set options [dict create kit "" vdd "" i0 "" core positive o build length $length]
-    if {[llength $argv] % 2} {
-        error "derive: options come in pairs: -kit K -vdd V -i0 I \[-core positive\] \[-length L\] \[-o build|design\]"
-    }
-    foreach {flag value} $argv {
-        set key [string range $flag 1 end]
-        if {[string index $flag 0] ne "-" || ![dict exists $options $key]} {
-            error "derive: unknown option '$flag'"
-        }
-        dict set options $key $value
-    }
-    foreach key {kit vdd i0} {
-        if {[dict get $options $key] eq ""} {
-            error "derive: -$key is missing"
-        }
-    }
+    set options [rajex::options::parse derive $argv \
+        [dict create kit "" vdd "" i0 "" core positive o build length $length] \
+        "-kit K -vdd V -i0 I \[-core positive\] \[-length L\] \[-o build|design\]"]
     set kit [rajex::kit::get [dict get $options kit]]
     set vdd [rajex::units::parse [dict get $options vdd] "derive: -vdd"]
     set i0 [rajex::units::parse [dict get $options i0] "derive: -i0"]

@@ -1,4 +1,5 @@
 package provide rajex::draw 0.1
+package require rajex::options
 package require rajex::kit
 package require rajex::design
 package require rajex::netlist
@@ -10,20 +11,7 @@ namespace eval rajex::draw {
 }
 
 proc rajex::draw::run {argv} {
-    set options [dict create kit "" o build]
-    if {[llength $argv] % 2} {
-        error "draw: options come in pairs: -kit K \[-o build|design\]"
-    }
-    foreach {flag value} $argv {
-        set key [string range $flag 1 end]
-        if {[string index $flag 0] ne "-" || ![dict exists $options $key]} {
-            error "draw: unknown option '$flag'"
-        }
-        dict set options $key $value
-    }
-    if {[dict get $options kit] eq ""} {
-        error "draw: -kit is missing"
-    }
+    set options [rajex::options::parse draw $argv [dict create kit "" o build] "-kit K \[-o build|design\]"]
     if {[dict get $options o] ni {build design}} {
         error "draw: -o takes build or design"
     }

@@ -1,19 +1,11 @@
 package provide rajex::layout 0.1
 package require rajex::kit
+package require rajex::netlist
 
 namespace eval rajex::layout {
     namespace export pattern pattern_errors pitch script draw
 
     # CELL
-    variable ports {vdd vddb vss x irise ifall}
-    variable terminals {
-        M1 {kind pfet drain x     gate x    source vdd}
-        M2 {kind nfet drain x     gate x    source vss}
-        M3 {kind pfet drain bias  gate bias source vddb}
-        M4 {kind nfet drain bias  gate bias source vss}
-        M5 {kind pfet drain irise gate x    source vdd}
-        M6 {kind nfet drain ifall gate x    source vss}
-    }
     variable rails {pfet vdd nfet vss}
 
     # ARRAYS
@@ -70,56 +62,18 @@ namespace eval rajex::layout {
 
 # DESIGN CHECKS
 
-# Fingers a half and unit geometry of every device, or a one-line error
+# Fingers a half, unit geometry and nets of every device, or a one-line error
 proc rajex::layout::devices {design} {
-    variable terminals
     variable generators
-    foreach key {kit unit devices} {
-        if {![dict exists $design $key]} {
-            error "design has no $key"
-        }
-    }
+    set cell [rajex::netlist::devices $design]
     set kit [dict get $design kit]
-    if {$kit ni [rajex::kit::names]} {
-        error "unknown kit '$kit' (known: [join [rajex::kit::names] {, }])"
-    }
     if {![dict exists $generators $kit]} {
         error "kit $kit has no Magic device generator here"
     }
-    set unit [dict get $design unit]
-    foreach kind {pfet nfet} {
-        foreach key {w l} {
-            if {![dict exists $unit $kind $key]} {
-                error "design has no unit $key for $kind"
-            }
-            set value [dict get $unit $kind $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "unit $key of $kind must be a positive number, not '$value'"
-            }
-        }
-    }
     set result [dict create]
-    foreach name [dict keys $terminals] {
-        if {![dict exists $design devices $name]} {
-            error "design has no device $name"
-        }
-        set entry [dict get $design devices $name]
-        set kind [dict get $terminals $name kind]
-        if {![dict exists $entry kind] || [dict get $entry kind] ne $kind} {
-            error "device $name must be a $kind"
-        }
-        if {![dict exists $entry units]} {
-            error "device $name has no unit count"
-        }
-        set units [dict get $entry units]
-        if {![string is integer -strict $units] || $units < 2} {
-            error "device $name needs a unit count of at least 2, not '$units'"
-        }
-        if {$units % 2} {
-            error "device $name has an odd unit count ($units), so it cannot be split into two equal halves"
-        }
-        dict set result $name [dict create kind $kind fingers [expr {$units / 2}] \
-            w [dict get $unit $kind w] l [dict get $unit $kind l]]
+    dict for {name device} $cell {
+        dict set result $name [dict create kind [dict get $device kind] \
+            fingers [expr {[dict get $device units] / 2}] w [dict get $device w] l [dict get $device l]]
     }
     return $result
 }
@@ -319,7 +273,7 @@ proc rajex::layout::floorplan {design} {
 # Nets on the gate tracks of either row of an array
 proc rajex::layout::gate_nets {array} {
     variable arrays
-    variable terminals
+    set terminals [rajex::netlist::terminals]
     variable net_order
     set nets {}
     foreach name [dict get $arrays $array devices] {
@@ -331,7 +285,7 @@ proc rajex::layout::gate_nets {array} {
 # Nets on the channel tracks of an array
 proc rajex::layout::channel_nets {array} {
     variable arrays
-    variable terminals
+    set terminals [rajex::netlist::terminals]
     variable rails
     variable net_order
     set nets [list [dict get $rails $array]]
@@ -455,7 +409,7 @@ proc rajex::layout::cut {layer size x y} {
 
 # Net of contact k, counted from the left of a placed half
 proc rajex::layout::contact_net {entry k rotated} {
-    variable terminals
+    set terminals [rajex::netlist::terminals]
     variable rails
     if {[dict get $entry device] eq "dummy"} {
         return [dict get $rails [dict get $entry array]]
@@ -531,9 +485,9 @@ proc rajex::layout::ring_bands {diffusion contact ring} {
 proc rajex::layout::script {design gdspath} {
     variable arrays
     variable rules
-    variable ports
+    set ports [rajex::netlist::ports]
     variable rails
-    variable terminals
+    set terminals [rajex::netlist::terminals]
     set plan [floorplan $design]
     set kitinfo [rajex::kit::get [dict get $design kit]]
     set kit [dict get $plan kit]

@@ -2,7 +2,7 @@ package provide rajex::netlist 0.1
 package require rajex::kit
 
 namespace eval rajex::netlist {
-    namespace export quad_cell devices compare ports
+    namespace export quad_cell devices compare ports terminals
 
     # QUAD CELL
     variable ports {vdd vddb vss x irise ifall}
@@ -21,6 +21,11 @@ namespace eval rajex::netlist {
 proc rajex::netlist::ports {} {
     variable ports
     return $ports
+}
+
+proc rajex::netlist::terminals {} {
+    variable terminals
+    return $terminals
 }
 
 # One dict per device of the cell: kit model, nets and instance parameters

@@ -1,5 +1,6 @@
 foreach {name file} {
     rajex::units     units.tcl
+    rajex::options   options.tcl
     rajex::kit       kit.tcl
     rajex::ngspice   ngspice.tcl
     rajex::design    design.tcl

@@ -235,7 +235,7 @@ test layout-check-2.5 {an array without a pitch fails} -body {
 
 test layout-design-1.1 {an odd unit count fails} -body {
     rajex::layout::pattern [changed $core devices M5 units 7]
-} -returnCodes error -result {device M5 has an odd unit count (7), so it cannot be split into two equal halves}
+} -returnCodes error -result {device M5 has 7 units; it needs an even count of at least 2, one half on each side}
 
 test layout-design-1.2 {a missing device fails} -body {
     rajex::layout::pattern [without $core devices M4]
@@ -243,11 +243,11 @@ test layout-design-1.2 {a missing device fails} -body {
 
 test layout-design-1.3 {a missing unit entry fails} -body {
     rajex::layout::pattern [without $core unit nfet]
-} -returnCodes error -result {design has no unit w for nfet}
+} -returnCodes error -result {design has no nfet unit (w and l)}
 
 test layout-design-1.4 {a missing unit length fails} -body {
     rajex::layout::pattern [without $core unit pfet l]
-} -returnCodes error -result {design has no unit l for pfet}
+} -returnCodes error -result {design has no pfet unit (w and l)}
 
 test layout-design-1.5 {a device without a unit count fails} -body {
     rajex::layout::pattern [without $core devices M2 units]
@@ -256,11 +256,11 @@ test layout-design-1.5 {a device without a unit count fails} -body {
 test layout-design-1.6 {a zero or negative width fails} -body {
     list [catch {rajex::layout::pattern [changed $core unit nfet w 0]} zero] $zero \
         [catch {rajex::layout::pattern [changed $core unit pfet w -3.075]} negative] $negative
-} -result {1 {unit w of nfet must be a positive number, not '0'} 1 {unit w of pfet must be a positive number, not '-3.075'}}
+} -result {1 {nfet unit w 0 is below the kit's least w 0.42} 1 {pfet unit w -3.075 is below the kit's least w 0.42}}
 
 test layout-design-1.7 {a garbled width fails} -body {
     rajex::layout::pattern [changed $core unit pfet w 3.0.75]
-} -returnCodes error -result {unit w of pfet must be a positive number, not '3.0.75'}
+} -returnCodes error -result {pfet unit w '3.0.75' is not a number}
 
 test layout-design-1.8 {a device of the wrong kind fails} -body {
     rajex::layout::pattern [changed $core devices M1 kind nfet]
@@ -317,10 +317,12 @@ test layout-draw-1.1 {draw writes the script and a GDS of the core design} -cons
     file delete -force $folder
 } -match glob -result {1 [1-9]* 1}
 
+# The generator draws gates on a 10 nm grid, so 2.005 um fingers come out
+# longer than planned and the row drifts off its box
 test layout-draw-1.2 {draw fails in one line when a generated cell differs from the plan} -constraints magic -setup {
     set folder [exec mktemp -d]
 } -body {
-    set status [catch {rajex::layout::draw [changed $core unit nfet w 0.3] $folder} message]
+    set status [catch {rajex::layout::draw [changed $core unit pfet l 2.005] $folder} message]
     list $status [llength [split $message \n]] [string match "magic failed on *: quad_cell layout failed: device * came out at *" $message] \
         [file exists [file join $folder quad_cell.gds]]
 } -cleanup {
