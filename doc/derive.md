@@ -18,7 +18,7 @@ These V0 values are higher than those in the plan's headroom table (0.116 to 0.1
 
 ## Drawn ratios
 
-k is drawn as 58/20 = 2.9, the ratio of whole unit counts at or above 2 sqrt(2) that best holds both k and the rising weight, with every nfet finger at least 0.5 um wide. For k = 2.9 the rising weight is 0.2974, drawn as 6/20 = 0.300 (+0.9%), the falling weight is 0.0474, and the bias branch must add 0.0488 of I0/8. The ratio of the simulated bias and core currents is 2.900 at all three corners.
+k is drawn as 58/20 = 2.9, the ratio of whole unit counts at or above 2 sqrt(2) that best holds both k and the rising weight, with every nfet finger at least 0.5 um wide. For k = 2.9 the rising weight is 0.2974, drawn as 6/20 = 0.300 (+0.9%), the falling weight is 0.0474, and the bias branch must add 0.0488 of I0/8. The ratio of the simulated bias and core currents is 2.900 at tt, 2.906 at ss and 2.895 at ff, from the I0sim and I0c_sim columns above.
 
 | Device | Kind | Units | Finger w (um) | L (um) | W (um) |
 |---|---|---|---|---|---|
