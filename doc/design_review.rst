@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI (this part)
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
@@ -25,7 +25,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - A copy at another drain voltage than its diode carries a different current (nfet +1.8%, pfet -0.8% at 0.9 V). In the subtractive forms this put the output at x = 0 4.7 to 22.7 dB low.
      - high
      - The positive core subtracts nothing, so the error appears at its own size. A copy whose error moves the output by more than 1% at a binding corner gets a cascode, with its diode cascoded alike.
-     - The quad_cell bench on the extracted cell at tt, ss and ff (next part of 1, *not built yet*). The dc bench at x = 0 (part 2, *not built yet*).
+     - The rows quad_drain_rise_out_pct and quad_drain_fall_out_pct of the quad_cell bench on the extracted cell at tt, ss and ff (built): the largest shares are 0.59% and 0.30%, so no cascode was added (``doc/quad_cell.md``). The dc bench at x = 0 (part 2, *not built yet*).
    * - R2
      - A range tuned at tt splits at ss or ff (ss out of bound from x = 0.33 to 1.06 in the subtractive core).
      - high
@@ -35,7 +35,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - A core-to-replica difference d appears as 8 d on the output of the subtractive forms (sigma of d 1.81%).
      - high
      - The positive core has no replica term with weight 8. M3 and M4 are drawn from the unit devices of M1 and M2, with their halves on both sides of the quads so that all three devices of an array share one centroid.
-     - The common-centroid pattern test in ``tests/layout.test`` (built). The mismatch run of the quad_cell bench and the mc bench near x = 0 (parts 1 and 2, *not built yet*).
+     - The common-centroid pattern test in ``tests/layout.test`` (built). The row quad_sigma_replica_pct, 100 samples at tt, ss and ff on the extracted cell (built, 0.81% at ss against derive's 0.80%). The mc bench near x = 0 (part 2, *not built yet*).
    * - R4
      - An output at or below zero aborts ngspice's log10 and Tcl's log10, so a fault becomes a crash.
      - high
@@ -54,13 +54,13 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - R7
      - The X pole at ss falls below 20 MHz with 9.5 pF on X, and per-segment input pairs nearly double the gate on X.
      - medium
-     - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X.
-     - bandwidth_mhz at ss in ``signoff run`` (parts 2 to 4), and derive's predicted X pole against an AC run (next part of 1, *not built yet*).
+     - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X. ``derive`` budgets X from the simulated conductance: the core may take half of X's capacitance, so its own pole at ss must reach 50 MHz with a 200 fF wiring allowance, and it asks 5% more.
+     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 66.4 MHz at ss). bandwidth_mhz at ss in ``signoff run`` (parts 2 to 4, *not built yet*).
    * - R8
      - Matching scaled from one coefficient, and the nfet bin with L from 4 to 8 um at W of 7 um or more matches worse.
      - medium
-     - ``derive`` measures sigma with a pair Monte Carlo for each geometry and avoids that bin. Its first form uses L = 2 um, outside the bin.
-     - A derive test of two geometries against a separate pair run (next part of 1, *not built yet*).
+     - ``derive`` simulates each candidate length as drawn, every finger its own device, with a 30-sample mismatch run of the whole cell at its operating current, and refuses a candidate in that bin. The chosen L is 1.8 um.
+     - The tests sigma-rise-committed, sigma-rise-doubled, sigma-geometries-apart and sigma-fall-committed (derive against a separate pair run, within a factor of 1.6), and the bin tests of ``pick_length`` and ``avoided``, in ``tests/derive_sim.test`` (built).
    * - R9
      - ``segment`` needed a netlist that only ``draw`` writes, and CI's ``derive`` overwrote the committed design file.
      - medium
@@ -69,8 +69,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - P1
      - The positive core at balanced K stays in bound over 10.3 dB, not the 12.9 dB first quoted.
      - medium
-     - ``derive`` sets K_p/K_n and the two branch weights by simulation at the worst corner and quotes only what it simulated.
-     - A derive test comparing the printed core range with a separate dc run at each corner (next part of 1, *not built yet*).
+     - ``derive`` sets K_p/K_n, k and the two branch weights by simulation, scored at the worst of tt, ss and ff, and quotes only what it simulated (15.94, 15.40 and 16.44 dB, ``doc/derive.md``).
+     - The tests core-range-tt, core-range-ss and core-range-ff in ``tests/derive_sim.test`` (the written core against a separate dc run, built), and the weight search tests in ``tests/derive.test`` (built).
    * - P2
      - A rectifier just above its threshold at mid-range has a slow pole and pulls the bandwidth under 20 MHz.
      - medium
@@ -126,3 +126,53 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - low
      - ``doc/derive.md`` holds the run, and the copy goes in M3's array with its halves on both sides.
      - The layout pattern test, once exp_cell is drawn (part 4, *not built yet*).
+   * - D1
+     - The square law's constant (0.02 of I0/8 at k = 2.857) is a tenth of one bias unit and cannot be drawn. Without it the core kept 7.0 dB, and one whole unit gave 2.8 dB (reviewer's runs).
+     - high
+     - ``derive`` searches the bias half count with the weights, so k is trimmed from 2 to 4, and it allows only a constant of whole bias units up to a quarter of I0/8. The search chose k = 34/14 and no constant (15.40 dB worst corner).
+     - The tests search-constant-limit and search-ratio-orders in ``tests/derive.test``, and core-range-tt, -ss and -ff with the drawn weights in ``tests/derive_sim.test`` (built).
+   * - D2
+     - M5 moves in steps of 2/14 of I_rise, so the search over M5's count was one point, and a count under one was possible by the note's text.
+     - medium
+     - k is now the fine trim (D1). M5's count is searched within one of the square law's value for each k, never under one.
+     - The weight search tests in ``tests/derive.test`` (built).
+   * - D3
+     - L is chosen before K_p/K_n, which can miss a better pair (L = 1.5 um with K_p/K_n 1.6 gave 12.3 dB in the reviewer's scaling), and the X pole was not predicted again after the final width scaling.
+     - medium
+     - ``derive`` now predicts the pole of the drawn design and fails if it falls under 52.5 MHz at ss (60.3 MHz). A joint search of L and K_p/K_n is not built. With k trimmed, the chosen design holds 15.4 dB at the worst corner.
+     - The row quad_x_pole_mhz (built). The joint search is listed here and not built.
+   * - D4
+     - A 30-sample sigma cannot rank candidates closer than about 30%, and M5's 2% row is near its true sigma.
+     - medium
+     - derive's final predictions use 100 samples. The quad_cell mismatch rows use 100 samples too, after a 30-sample run gave 2.03% for M5 at ss, and their limits are unchanged (1.77% at 100 samples). The length candidates still use 30 samples. Their sigmas differ by 23% and more in this run.
+     - The rows quad_sigma_copy_rise_pct, quad_sigma_copy_fall_pct and quad_sigma_replica_pct (built). The length ranking is not tested with a second seed.
+   * - D5
+     - The segments' path has no pole budget. With the segments carrying 55% of the gain, a 15 MHz rectifier pole gives 15 MHz overall (reviewer's hand calculation).
+     - medium
+     - ``segment`` is to give each segment path a pole of at least 40 MHz at ss at mid-range, besides P2's rejection under 25 MHz.
+     - bandwidth_mhz at ss and a segment test of the rule (part 3, *not built yet*).
+   * - D6
+     - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.
+     - low
+     - Stretch rows only. The crossing runs of the quad_cell bench are in ``doc/crossings.md``, and the core range at the stretch conditions comes with exp_cell's dc bench.
+     - range_db_temperature and range_db_supply (stretch, part 2, *not built yet*).
+   * - D7
+     - The bin-edge move happens before the last width scaling, and can move K by up to 1.8%.
+     - low
+     - The drawn widths are snapped and moved off the edges after the scaling, and derive's predictions simulate those drawn widths. Its fit table comes from the widths before snapping, and the extracted I0 differed from it by 0.7% at tt.
+     - The I0 and I0c rows of ``doc/quad_cell.md`` (built).
+   * - D8
+     - No bench covers the M11/M7 mirror or the constant's source.
+     - low
+     - They belong to exp_cell. The reviewer's run of a 20:1 mirror gave 1.65% output sigma at x = -0.6, within the rows.
+     - exp_cell's dc and mc benches (part 2, *not built yet*).
+   * - C1
+     - At ss and -40 C the core runs in weak inversion (V0 0.056 V at 1.8 V, 0.011 V at 1.71 V), and quad_cell's X pole falls to 26.2 and 10.8 MHz against its 50 MHz row.
+     - low
+     - None yet. Only the stretch rows reach -40 C, and the plan expects the -40 C range row to miss on SKY130 at 1.8 V.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C2
+     - At ss and -40 C the sigma of M5 against M1 is 2.67% against its 2% row, because gm/Id rises 1.5 times in weak inversion.
+     - low
+     - None yet, for the same reason as C1.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).

@@ -5,6 +5,7 @@ package require rajex::design
 package require rajex::netlist
 package require rajex::schematic
 package require rajex::layout
+package require rajex::bench
 
 namespace eval rajex::draw {
     namespace export run
@@ -19,7 +20,7 @@ proc rajex::draw::run {argv} {
     set name [dict get $kit name]
     set source [file join design $name core.tcl]
     set design [rajex::design::read $source]
-    rajex::design::require $design $source {kit unit devices}
+    rajex::design::require $design $source {kit unit devices weights}
     if {[dict get $design kit] ne $name} {
         error "draw: $source is for kit [dict get $design kit], not $name"
     }
@@ -36,6 +37,14 @@ proc rajex::draw::run {argv} {
     puts -nonewline $out [rajex::netlist::quad_cell $design]
     close $out
 
+    # BENCH
+    set benches [file join $build benches]
+    file mkdir $benches
+    set deck [rajex::bench::quad_cell $design]
+    set out [open [file join $benches quad_cell.sp] w]
+    puts -nonewline $out $deck
+    close $out
+
     # LAYOUT
     set gds [rajex::layout::draw $design [file join $build layout]]
 
@@ -46,6 +55,10 @@ proc rajex::draw::run {argv} {
             file copy -force [file join $views $view] [file join $committed $view]
         }
         puts "wrote $committed/quad_cell.sch and quad_cell.sym"
+        set committed [file join benches $name]
+        file mkdir $committed
+        file copy -force [file join $benches quad_cell.sp] [file join $committed quad_cell.sp]
+        puts "wrote $committed/quad_cell.sp"
     }
-    puts "wrote $views/quad_cell.spice, $netlists/quad_cell.spice and $gds"
+    puts "wrote $views/quad_cell.spice, $netlists/quad_cell.spice, $benches/quad_cell.sp and $gds"
 }

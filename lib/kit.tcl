@@ -5,6 +5,10 @@ namespace eval rajex::kit {
 
     # KIT TABLE
     # Paths hold $PDK_ROOT and are expanded when a deck or script is written.
+    # opname formats an operating-point name from the instance path and the
+    # model; avoid lists model bins by kind, L from and below, and least finger
+    # width (um) whose mismatch slope is much larger than their neighbours';
+    # edges are the finger widths where the model bins change.
     variable table {
         sky130 {
             title     "SKY130, 1.8 V core devices"
@@ -20,6 +24,9 @@ namespace eval rajex::kit {
             wmin      0.42
             wmax      7
             lmin      0.15
+            opname    {@m.%s.m%s}
+            avoid     {{nfet 4 8 7}}
+            edges     {0.42 0.55 1 3 5 7}
             xschemrc  {$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc}
             magicrc   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
             netgen    {$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl}
@@ -38,6 +45,9 @@ namespace eval rajex::kit {
             wmin      0.15
             wmax      10
             lmin      0.13
+            opname    ""
+            avoid     {}
+            edges     {}
             xschemrc  {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc}
             magicrc   ""
             netgen    ""

@@ -2,7 +2,7 @@ package provide rajex::netlist 0.1
 package require rajex::kit
 
 namespace eval rajex::netlist {
-    namespace export quad_cell devices compare ports terminals
+    namespace export quad_cell fingers finger_line devices compare ports terminals
 
     # QUAD CELL
     variable ports {vdd vddb vss x irise ifall}
@@ -132,6 +132,32 @@ proc rajex::netlist::quad_cell {design} {
     }
     lappend lines ".ends quad_cell"
     return "[join $lines \n]\n"
+}
+
+# The cell as Magic extracts it, every finger a device of its own. The kit
+# bins its models by the width of each device, and draws mismatch for each,
+# so simulations that must agree with the extracted cell use this form.
+proc rajex::netlist::fingers {design} {
+    variable ports
+    set lines [list ".subckt quad_cell [join $ports]"]
+    dict for {name device} [devices $design] {
+        for {set index 1} {$index <= [dict get $device units]} {incr index} {
+            lappend lines [finger_line X${name}_$index [dict get $device drain] [dict get $device gate] \
+                [dict get $device source] [dict get $device body] [dict get $device model] \
+                [dict get $device w] [dict get $device l]]
+        }
+    }
+    lappend lines ".ends quad_cell"
+    return "[join $lines \n]\n"
+}
+
+# One finger, with half of each shared diffusion beside it
+proc rajex::netlist::finger_line {name drain gate source body model w l} {
+    variable diffusion
+    set area [number [expr {$w * $diffusion / 2.0}]]
+    set perimeter [number [expr {$w + $diffusion}]]
+    return "$name $drain $gate $source $body $model L=[number $l] W=[number $w] nf=1\
+ ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 # NETGEN COMPARISON

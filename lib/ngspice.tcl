@@ -1,19 +1,93 @@
 package provide rajex::ngspice 0.1
 
 namespace eval rajex::ngspice {
-    namespace export run
+    namespace export run run_many table
 }
 
 # Runs one deck in batch mode in its own folder and returns a dict of the
 # "name = number" lines it printed. Every name in $expect must appear, or the
 # run counts as failed.
 proc rajex::ngspice::run {folder deck {expect {}} {spiceinit ""}} {
+    prepare $folder $deck $spiceinit
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} text]
+    cd $here
+    return [finish $folder $text $failed $expect]
+}
+
+# Runs several decks, at most $jobs at once, each in its own folder. A job is
+# a dict of folder, deck and, optionally, expect and spiceinit. Returns the
+# value dicts in the order of the jobs; the first failed run raises its error
+# once every run has ended.
+proc rajex::ngspice::run_many {runs {jobs 2}} {
+    variable pending
+    variable outputs
+    if {$jobs < 1} {
+        error "ngspice: at least one job must run at a time"
+    }
+    set count [llength $runs]
+    foreach job $runs {
+        prepare [dict get $job folder] [dict get $job deck] \
+            [expr {[dict exists $job spiceinit] ? [dict get $job spiceinit] : ""}]
+    }
+    array unset outputs
+    set pending 0
+    set next 0
+    set results [lrepeat $count {}]
+    set errors {}
+    while {$next < $count || $pending > 0} {
+        while {$next < $count && $pending < $jobs} {
+            start $next [dict get [lindex $runs $next] folder]
+            incr next
+            incr pending
+        }
+        vwait [namespace current]::pending
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        set job [lindex $runs $index]
+        lassign $outputs($index) text failed
+        set expect [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
+        if {[catch {finish [dict get $job folder] $text $failed $expect} values]} {
+            lappend errors $values
+        } else {
+            lset results $index $values
+        }
+    }
+    if {[llength $errors]} {
+        error [lindex $errors 0]
+    }
+    return $results
+}
+
+proc rajex::ngspice::start {index folder} {
+    set command [list | sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
+    set channel [open $command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::collect $index $channel ""]
+}
+
+proc rajex::ngspice::collect {index channel {text ""}} {
+    variable pending
+    variable outputs
+    variable buffer
+    append buffer($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    set outputs($index) [list $buffer($index) $failed]
+    unset buffer($index)
+    incr pending -1
+}
+
+proc rajex::ngspice::prepare {folder deck spiceinit} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
     file mkdir $folder
-    set path [file join $folder deck.sp]
-    set out [open $path w]
+    set out [open [file join $folder deck.sp] w]
     puts -nonewline $out $deck
     close $out
 
@@ -27,11 +101,9 @@ proc rajex::ngspice::run {folder deck {expect {}} {spiceinit ""}} {
     set out [open [file join $folder .spiceinit] w]
     puts -nonewline $out $init
     close $out
+}
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp 2>@1} text]
-    cd $here
+proc rajex::ngspice::finish {folder text failed expect} {
     set out [open [file join $folder ngspice.log] w]
     puts -nonewline $out $text
     close $out
@@ -70,4 +142,43 @@ proc rajex::ngspice::parse {text} {
         }
     }
     return $values
+}
+
+# Columns of a file that wrdata wrote with wr_vecnames and wr_singlescale set;
+# returns a dict of column name -> list of numbers
+proc rajex::ngspice::table {path {expect {}}} {
+    if {![file readable $path]} {
+        error "ngspice table $path is missing"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {[llength $lines] < 2} {
+        error "ngspice table $path holds no rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "ngspice table $path: row $row has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "ngspice table $path: row $row holds '$field', not a number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    foreach name $expect {
+        if {![dict exists $columns $name]} {
+            error "ngspice table $path has no column '$name'"
+        }
+    }
+    return $columns
 }

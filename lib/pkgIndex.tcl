@@ -9,6 +9,8 @@ foreach {name file} {
     rajex::schematic schematic.tcl
     rajex::layout    layout.tcl
     rajex::draw      draw.tcl
+    rajex::measure   measure.tcl
+    rajex::bench     bench.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -41,7 +41,8 @@ test fit-level1 {the ngspice fit recovers VTO and KP/2 W/L of level-1 diodes} -b
     set currents {10e-6 40e-6}
     set folder [file join [temporaryDirectory] fit_level1]
     set deck [rajex::derive::diode_deck "level-1 fit" $models $diodes $currents 1.8]
-    lassign [rajex::derive::fit_run $folder $deck $diodes $currents] fits
+    set values [rajex::ngspice::run $folder $deck [rajex::derive::fit_names $diodes]]
+    set fits [rajex::derive::fit_values $values $diodes $currents]
     file delete -force $folder
     list [near [dict get $fits n1 k] 1.0e-3 1e-6] [near [dict get $fits n1 vt] 0.5 1e-4] \
         [near [dict get $fits p1 k] 0.8e-3 1e-6] [near [dict get $fits p1 vt] 0.45 1e-4]
@@ -140,11 +141,68 @@ test committed-design {the committed design file holds the drawn ratios} -body {
     set design [rajex::design::read design/sky130/core.tcl]
     set devices [dict get $design devices]
     set m1 [dict get $devices M1 units]
-    list [expr {abs([dict get $devices M3 units] / double($m1) - [dict get $design k]) < 1e-9}] \
+    list [expr {abs([dict get $devices M3 units] / double($m1) / [dict get $design k] - 1.0) < 1e-5}] \
         [expr {[dict get $devices M4 units] == [dict get $devices M3 units]}] \
         [expr {[dict get $devices M2 units] == $m1 && [dict get $devices M6 units] == $m1}] \
         [expr {abs([dict get $devices M5 units] / double($m1) / [dict get $design weights rise] - 1.0) < 0.02}]
 } -result {1 1 1 1}
+
+# WEIGHT SEARCH
+# A made-up curve: the rising copy equals (I0/8) exp(x) for abs(x) up to half,
+# and ten times (+20 dB) outside. By hand for half = 0.5: the crossings lie
+# 0.5/20 of a step out, at x = -0.50125 and 0.50125, both at +0.5 dB; the
+# largest output is the upper crossing and the smallest the point at x = -0.5,
+# so the range is 20 log10(e^1.00125) + 0.5 = 9.197 dB
+
+proc made_curve {half} {
+    set x {}
+    set rise {}
+    set fall {}
+    for {set index -40} {$index <= 40} {incr index} {
+        set value [expr {$index * 0.05}]
+        lappend x $value
+        lappend rise [expr {exp($value) / 8.0 * (abs($value) <= $half + 1e-9 ? 1.0 : 10.0)}]
+        lappend fall 0.0
+    }
+    dict create i0 1.0 iin $x x $x rise $rise fall $fall
+}
+
+test worst-range-orders {the least range over the corners is taken in either order} -body {
+    set narrow [made_curve 0.5]
+    set wide [made_curve 1.0]
+    list [format %.1f [rajex::derive::worst_range [list $narrow $wide] 1.0 0.0 0.0]] \
+        [format %.1f [rajex::derive::worst_range [list $wide $narrow] 1.0 0.0 0.0]]
+} -result {9.2 9.2}
+
+test worst-range-out {a corner with no in-bound point scores zero} -body {
+    rajex::derive::worst_range [list [made_curve 1.0]] 3.0 0.0 0.0
+} -result 0.0
+
+test search-ratio-orders {the ratio whose least range is larger wins in either order} -body {
+    set base [dict create units [dict create a 7 b 2 c 20 k [expr {20.0 / 7}]]]
+    set limits {0.8 40 1.25 40}
+    set first [rajex::derive::search_weights [dict create tt [list [made_curve 0.5] [made_curve 1.0]]] {0.8 1.25} $base $limits]
+    set second [rajex::derive::search_weights [dict create tt [list [made_curve 1.0] [made_curve 0.5]]] {1.25 0.8} $base $limits]
+    list [dict get $first ratio] [dict get $second ratio] [format %.4f [dict get $first rise]] [format %.4f [dict get $second rise]] \
+        [dict get $first c] [dict get $first constant_units]
+} -result {1.25 1.25 0.2857 0.2857 20 0}
+
+# One pair of bias units at c = 20 is 0.4 of I0/8, so no constant is tried;
+# at c = 32 it is 0.25 and is tried
+test search-constant-limit {a constant of whole bias units is tried only up to a quarter of I0/8} -body {
+    set base [dict create units [dict create a 8 b 2 c 32 k 4.0]]
+    set curve [made_curve 1.0]
+    dict set curve rise [lmap value [dict get $curve rise] x [dict get $curve x] {expr {$value - 0.25 / 8.0 * 2 / 2}}]
+    set result [rajex::derive::search_weights [dict create tt [list $curve]] {1.0} $base {1.0 32}]
+    list [dict get $result c] [dict get $result constant_units]
+} -result {32 2}
+
+test search-none {no ratio in bound at any weight is an error} -body {
+    set base [dict create units [dict create a 7 b 2 c 20 k [expr {20.0 / 7}]]]
+    set curve [made_curve 1.0]
+    dict set curve rise [lmap value [dict get $curve rise] {expr {$value * 100}}]
+    rajex::derive::search_weights [dict create tt [list $curve]] {1.0} $base {1.0 40}
+} -returnCodes error -match glob -result {*no ratio and weights*}
 
 # UNITS
 
@@ -181,6 +239,14 @@ test cli-negative-i0 {a negative -i0 is out of range} -body {
 test cli-unknown-option {an unknown option is an error} -body {
     rajex_run derive -kit sky130 -vdd 1.8 -i0 40u -speed fast
 } -result {1 {rajex: derive: unknown option '-speed'}}
+
+test cli-jobs-zero {no ngspice run at a time is an error} -body {
+    rajex_run derive -kit sky130 -vdd 1.8 -i0 40u -jobs 0
+} -result {1 {rajex: derive: -jobs takes a whole number of at least 1}}
+
+test cli-short-length {a length under the kit's least is an error} -body {
+    rajex_run derive -kit sky130 -vdd 1.8 -i0 40u -length 0.14
+} -result {1 {rajex: derive: -length 0.14 um is below the kit's 0.15 um}}
 
 test cli-low-supply {a supply too low for the stack fails and leaves no design file} -body {
     set before [file exists build/sky130/core.tcl]

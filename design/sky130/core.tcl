@@ -3,12 +3,18 @@ set kit sky130
 set vdd 1.8
 set i0 4e-05
 set core positive
-set length 2
-set corners {tt {vtn 0.534295 vtp 0.921834 kn 0.00135266 kp 0.00134863 v0 0.171935 i0_sim 3.99141e-05 i0c_sim 1.37635e-05} ss {vtn 0.552981 vtp 0.933025 kn 0.00127567 kp 0.0013422 v0 0.156997 i0_sim 3.11831e-05 i0c_sim 1.0732e-05} ff {vtn 0.515949 vtp 0.910642 kn 0.00142365 kp 0.00135494 v0 0.186704 i0_sim 5.0331e-05 i0c_sim 1.73858e-05}}
+set length 1.8
+set unit {nfet {w 1.06 l 1.8} pfet {w 4.75 l 1.8}}
+set devices {M1 {kind pfet units 14} M2 {kind nfet units 14} M3 {kind pfet units 34} M4 {kind nfet units 34} M5 {kind pfet units 4} M6 {kind nfet units 14}}
+set corners {tt {vtn 0.520322 vtp 0.929542 kn 0.00136137 kp 0.00125139 v0 0.175068 i0_sim 3.99835e-05 i0c_sim 1.64638e-05} ss {vtn 0.540534 vtp 0.941127 kn 0.00131554 kp 0.00124384 v0 0.159169 i0_sim 3.13512e-05 i0c_sim 1.29093e-05} ff {vtn 0.500189 vtp 0.917953 kn 0.00140552 kp 0.00125882 v0 0.190929 i0_sim 5.03253e-05 i0c_sim 2.07222e-05}}
 set worst_corner ss
 set k_ideal 2.82843
-set k 2.9
-set weights {rise 0.297414 fall 0.0474138 constant 0.0487515 rise_drawn 0.3}
+set k 2.42857
+set kp_kn 0.8
+set weights {rise 0.285714 fall 0.017544 fall_ratio {1 57} constant 0 constant_units 0}
 set paper {rise 2 fall 1 direct_rise 11/8 direct_fall 11/8 sink 7/8}
-set unit {nfet {w 0.55 l 2} pfet {w 4.05 l 2}}
-set devices {M1 {kind pfet units 20} M2 {kind nfet units 20} M3 {kind pfet units 58} M4 {kind nfet units 58} M5 {kind pfet units 6} M6 {kind nfet units 20}}
+set x_pole_min 5e+07
+set x_pole_guard 1.05
+set lengths {{length 1.2 pole 93958956.48807293 fingers {nfet 0.6200 pfet 3.1100} sigma 2.030172609526521 state kept} {length 1.5 pole 72293945.41296506 fingers {nfet 0.6400 pfet 3.5600} sigma 1.3063611571106482 state kept} {length 1.8 pole 55927945.24139912 fingers {nfet 0.8000 pfet 4.4900} sigma 1.0624259107198255 state chosen} {length 2.2 pole 39866931.62041771 fingers {nfet 0.6200 pfet 3.7200} state slow} {length 2.6 pole 30453516.576785393 fingers {nfet 0.5700 pfet 3.2900} state slow} {length 3.0 pole 23653033.099205695 fingers {nfet 0.6900 pfet 3.9400} state slow} {length 3.5 pole 17611051.76719064 fingers {nfet 0.8300 pfet 4.9400} state slow} {length 4.5 pole 11394396.823637957 fingers {nfet 0.6800 pfet 3.7400} state slow} {length 6.0 pole 6386797.989370797 fingers {nfet 0.9400 pfet 5.5100} state slow}}
+set ratios {{ratio 0.8 pole 59006224.50913109 range_db 15.446707568238205 state chosen} {ratio 1.0 pole 55977090.17328386 range_db 15.23655936024441 state kept} {ratio 1.25 pole 52259758.84145447 state slow} {ratio 1.6 pole 48150059.845772676 state slow} {ratio 2.0 pole 44023107.04441145 state slow}}
+set predicted {tt {x_pole_mhz 71.8093 x_cap_ff 986.231 range_db 15.9448 x_lo -1.01517 x_hi 0.935676 sigma_copy_rise_pct 1.6337 sigma_copy_fall_pct 1.59127 sigma_replica_pct 0.752011 sigma_output_pct 1.64443} ss {x_pole_mhz 60.325 x_cap_ff 975.052 range_db 15.3978 x_lo -0.936221 x_hi 0.95165 sigma_copy_rise_pct 1.7242 sigma_copy_fall_pct 1.69348 sigma_replica_pct 0.797118 sigma_output_pct 1.73624} ff {x_pole_mhz 84.2491 x_cap_ff 996.361 range_db 16.4377 x_lo -1.08884 x_hi 0.918749 sigma_copy_rise_pct 1.54226 sigma_copy_fall_pct 1.49312 sigma_replica_pct 0.707621 sigma_output_pct 1.55196}}

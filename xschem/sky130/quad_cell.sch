@@ -31,49 +31,49 @@ N 700 0 680 0 {lab=x}
 N 740 0 840 0 {lab=vss}
 N 740 30 740 50 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -220 0 0 {name=M1
-L=2
-W=81
-nf=20
+L=1.8
+W=66.5
+nf=14
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
-L=2
-W=11
-nf=20
+L=1.8
+W=14.84
+nf=14
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=M3
-L=2
-W=234.9
-nf=58
+L=1.8
+W=161.5
+nf=34
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4
-L=2
-W=31.9
-nf=58
+L=1.8
+W=36.04
+nf=34
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 720 -220 0 0 {name=M5
-L=2
-W=24.3
-nf=6
+L=1.8
+W=19
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M6
-L=2
-W=11
-nf=20
+L=1.8
+W=14.84
+nf=14
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -20,7 +20,9 @@ The core runs at I0c = I0/k. With the weights
 
     a = (1/k + 1/4) / 2,   b = (1/k - 1/4) / 2
 
-the sum a I_rise + b I_fall equals (I0/8)(1 + x + x^2/2) less a constant (1 - 8/k^2) I0/8, which the bias branch adds. Both weights are positive for k from 2 sqrt(2) to 4, so no output current is the difference of large currents. `derive` draws k as a ratio of whole unit counts at or above 2 sqrt(2) and recomputes a and b for it.
+the sum a I_rise + b I_fall equals (I0/8)(1 + x + x^2/2) less a constant (1 - 8/k^2) I0/8, which the bias branch adds. Both weights are positive for k from 2 sqrt(2) to 4, so no output current is the difference of large currents.
+
+The real diodes leave square law near both ends of the core's range, where they enter moderate and weak inversion (`doc/quad_cell.md`). `derive` therefore trims K_p/K_n, k and both weights by simulation, scored by the least range over tt, ss and ff, and allows only ratios of whole unit counts. The drawn core has k = 34/14 = 2.43, a = 4/14 (M5 against M1), b = 1/57 and no constant, and holds the output within 0.5 dB over 15.4 dB at ss and 15.9 dB at tt on the schematic (`doc/derive.md`). A constant of whole bias units would be at least 0.47 of I0/8 here, far more than the trim asks for.
 
 The paper's Section 2.2 Eq. (8), as printed, reads I_out = I2 - 2 I1 - (11/8) I0 x - (7/8) I0. It does not follow from Eqs. (3), (4) and (7). At x = 1 it gives 1.5625 - 1.125 - 1.375 - 0.875 = -1.8125 I0, where (I0/8)(1 + x + x^2/2) is 0.3125 I0. The consistent form, with the rising current doubled, is
 
@@ -39,7 +41,7 @@ quad_cell holds the quadratic cell, the bias branch and the two copies that feed
 | M2 | nfet | x | x | vss | quadratic cell, falling branch |
 | M3 | pfet | bias | bias | vddb | bias branch at I0 = k I0c |
 | M4 | nfet | bias | bias | vss | bias branch |
-| M5 | pfet | irise | x | vdd | copy of M1 at weight a |
+| M5 | pfet | irise | x | vdd | copy of M1 at weight a (4 of M1's 14 units) |
 | M6 | nfet | ifall | x | vss | copy of M2, feeds the mirror of the small term |
 
 | Pin | Direction | Description |
@@ -50,6 +52,8 @@ quad_cell holds the quadratic cell, the bias branch and the two copies that feed
 | x | input | node X, the input current is drawn out of it |
 | irise | output | M5's drain, sources a I_rise |
 | ifall | output | M6's drain, sinks I_fall |
+
+`derive` sizes the cell (`doc/derive.md`): L = 1.8 um, pfet fingers 4.75 um and nfet fingers 1.06 um wide, M1, M2 and M6 14 units, M3 and M4 34, M5 4. The length is the one of least output sigma among those whose X pole at ss leaves half of X's capacitance to the segments, here the longest of them, and every simulation writes each finger as its own device, as the layout is extracted. `doc/quad_cell.md` gives the extracted cell's figures beside derive's predictions.
 
 M3 and M4 are drawn from the unit devices of M1 and M2. Every device is split into two equal halves. In each array the rows are placed point-symmetrically (M3a M1a M5a above M5b M1b M3b), so that all three devices share one centroid. A p+ ring to vss and an n+ ring to vdd in the nwell are the only ties.
 
