@@ -22,7 +22,7 @@ The test runner ends with a line `N passed, N failed`. A test listed in `tests/k
 
 | Command | Does |
 |---|---|
-| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, 2 by default). It takes about 7 minutes on 2 cores. |
+| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, 2 by default). It took 7 minutes with two ngspice runs at a time. |
 | `tclsh rajex.tcl draw -kit sky130` | writes quad_cell's xschem schematic and symbol, the xschem netlist, Rajex's own netlist, the quad_cell bench, and the Magic script and GDS, all under build/sky130/ (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
 | `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
 
