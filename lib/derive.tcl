@@ -319,25 +319,14 @@ proc rajex::derive::pick_length {kit candidates pole_min} {
 # point gives, with the wiring added
 proc rajex::derive::x_pole {conductance capacitance wiring} {
     foreach {name value} [list conductance $conductance capacitance $capacitance] {
-        if {![finite $value] || $value <= 0} {
+        if {[rajex::measure::number $value "X pole: the $name"] <= 0} {
             error "X pole: the $name '$value' is not a positive finite number"
         }
     }
-    if {![finite $wiring] || $wiring < 0} {
+    if {[rajex::measure::number $wiring "X pole: the wiring"] < 0} {
         error "X pole: the wiring '$wiring' is not a finite number of at least zero"
     }
     return [expr {$conductance / (2.0 * acos(-1) * ($capacitance + $wiring))}]
-}
-
-# 1 for a number that is neither infinite nor NaN
-proc rajex::derive::finite {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    if {[catch {expr {double($value)}} number] || $number != $number || abs($number) == Inf} {
-        return 0
-    }
-    return 1
 }
 
 # Sample standard deviation
@@ -348,9 +337,7 @@ proc rajex::derive::sigma {values} {
     }
     set sum 0.0
     foreach value $values {
-        if {![finite $value]} {
-            error "sigma: sample '$value' is not a finite number"
-        }
+        rajex::measure::number $value "sigma: sample"
         set sum [expr {$sum + $value}]
     }
     set mean [expr {$sum / $count}]
@@ -1003,7 +990,7 @@ proc rajex::derive::finger {kit width {grid ""}} {
 }
 
 proc rajex::derive::fit_result {values currents} {
-    set fits [fit_values $values [fit_diodes n p 0 0 0 0] $currents]
+    set fits [fit_values $values {nfet pfet} $currents]
     dict set fits bias_i [dict get $values bias_i]
     dict set fits core_i [dict get $values core_i]
     return $fits
