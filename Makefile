@@ -3,7 +3,7 @@ VDD ?= 1.8
 I0  ?= 40u
 TCLSH ?= tclsh
 
-.PHONY: all derive draw design test signoff crossings clean
+.PHONY: all derive draw design test signoff crossings plots clean
 
 all: derive draw signoff
 
@@ -35,7 +35,26 @@ crossings:
 		--out build/signoff/crossings_sky130.mc.quad || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	signoff sim signoff/crossings_sky130.toml quad -j 2 --corner ss_rc_low --samples 100 \
 		--out build/signoff/crossings_sky130.mc_ref.quad || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	signoff sim signoff/crossings_sky130.toml dc ac -j 2 --corner $(CROSSINGS) --samples 0 \
+		--out build/signoff/crossings_sky130.sim.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	signoff sim signoff/crossings_sky130.toml mc -j 2 --corner ss_cold --samples 30 \
+		--out build/signoff/crossings_sky130.mc.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	signoff sim signoff/crossings_sky130.toml mc -j 2 --corner ss_rc_low --samples 30 \
+		--out build/signoff/crossings_sky130.mc_ref.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	exit $$status
+
+# Figures of doc/exp_cell.md: the schematic as xschem draws it, and the dc
+# bench on the extracted cell at tt. Needs gnuplot-nox; CI does not run it.
+plots:
+	mkdir -p build/plots
+	cp xschem/$(KIT)/exp_cell.sch xschem/$(KIT)/exp_cell.sym build/$(KIT)/xschem/xschemrc build/plots/
+	cd build/plots && xschem -x -q --rcfile ./xschemrc --tcl 'set dark_colorscheme 0' \
+		--svg --plotfile $(CURDIR)/doc/exp_cell_schematic.svg exp_cell.sch
+	rm -rf build/signoff/plots.dc
+	# The sim exits 1 while range_db misses its limit; the sweep file decides
+	-signoff sim signoff/exp_$(KIT).toml dc --corner tt --out build/signoff/plots.dc
+	test -s build/signoff/plots.dc/spec/dc/tt/dc.txt
+	gnuplot -e "sweep='build/signoff/plots.dc/spec/dc/tt/dc.txt'; out='doc/exp_cell_dc_tt.png'" doc/plots/exp_cell_dc.gp
 
 clean:
 	rm -rf build runs

@@ -9,6 +9,9 @@ set usage {usage: tclsh rajex.tcl COMMAND [options]
           writes quad_cell's schematic, symbol, netlists and layout
   signoff -kit K
           runs `signoff run signoff/exp_K.toml` and passes its output through
+  crosscheck [FOLDER]
+          compares the dc bench's range with Rajex's own, from the bench's files
+          in FOLDER (default: $SIGNOFF_DIR)
   help    prints this text
 
 Only a last line of SIGNOFF PASS from signoff is signed off.}
@@ -46,6 +49,24 @@ switch -- $command {
             set code [lindex [dict get $options -errorcode] end]
             exit [expr {[string is integer -strict $code] ? $code : 1}]
         }
+    }
+    crosscheck {
+        package require rajex::measure
+        if {[llength $options] > 1} {
+            fail "crosscheck takes at most one folder"
+        }
+        if {[llength $options] == 1} {
+            set folder [lindex $options 0]
+        } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+            set folder $env(SIGNOFF_DIR)
+        } else {
+            fail "crosscheck takes a folder, or SIGNOFF_DIR must be set"
+        }
+        if {[catch {rajex::measure::crosscheck $folder} result]} {
+            fail $result
+        }
+        puts [format "range_tcl_db = %.4f" [dict get $result range_tcl_db]]
+        puts [format "range_diff_db = %.4f" [dict get $result range_diff_db]]
     }
     help - -h - --help {
         puts $usage

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
-1. quad_cell, ``derive`` for SKY130, the repository and CI (this part)
-2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
+1. quad_cell, ``derive`` for SKY130, the repository and CI
+2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement (this part)
 3. ``segment`` with both plug-in types, corner scoring and the supply ceiling
 4. the full cell layout, the three faults and the binding rows at every corner
 5. the ``mc`` study, the datasheet, the crossing study and SG13G2 sizing
@@ -25,7 +25,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - A copy at another drain voltage than its diode carries a different current (nfet +1.8%, pfet -0.8% at 0.9 V). In the subtractive forms this put the output at x = 0 4.7 to 22.7 dB low.
      - high
      - The positive core subtracts nothing, so the error appears at its own size. A copy whose error moves the output by more than 1% at a binding corner gets a cascode, with its diode cascoded alike.
-     - The rows quad_drain_rise_out_pct and quad_drain_fall_out_pct of the quad_cell bench on the extracted cell at tt, ss and ff (built): the largest shares are 0.59% and 0.30%, so no cascode was added (``doc/quad_cell.md``). The dc bench at x = 0 (part 2, *not built yet*).
+     - The rows quad_drain_rise_out_pct and quad_drain_fall_out_pct of the quad_cell bench on the extracted cell at tt, ss and ff (built): the largest shares are 0.58% and 0.21%, so no cascode was added (``doc/quad_cell.md``). exp_cell's dc bench on the extracted cell (built): the output at x = 0 is 0.30 dB above I0/8 at tt, ss and ff, and the fresh review of exp_cell measured M7's drain error at -0.1% (E7).
    * - R2
      - A range tuned at tt splits at ss or ff (ss out of bound from x = 0.33 to 1.06 in the subtractive core).
      - high
@@ -35,17 +35,17 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - A core-to-replica difference d appears as 8 d on the output of the subtractive forms (sigma of d 1.81%).
      - high
      - The positive core has no replica term with weight 8. M3 and M4 are drawn from the unit devices of M1 and M2, with their halves on both sides of the quads so that all three devices of an array share one centroid.
-     - The common-centroid pattern test in ``tests/layout.test`` (built). The row quad_sigma_replica_pct, 100 samples at tt, ss and ff on the extracted cell (built, 0.81% at ss against derive's 0.80%). The mc bench near x = 0 (part 2, *not built yet*).
+     - The common-centroid pattern test in ``tests/layout.test`` (built). The row quad_sigma_replica_pct, 100 samples at tt, ss and ff on the extracted cell (built, 0.75% at ss against derive's 0.79%). The mc rows on the extracted exp_cell, 30 samples at tt, ss and ff (built, 1.77% at ss at the input x = -0.11).
    * - R4
      - An output at or below zero aborts ngspice's log10 and Tcl's log10, so a fault becomes a crash.
      - high
      - Such points are out of bound before the logarithm, in the deck and in the Tcl measurement.
-     - Tcltest and ngspice cases with a negative output, and the M5 fault (parts 2 and 4, *not built yet*).
+     - The tests nonpositive-inside in ``tests/measure.test``, dc-nonpositive-away and dc-nonpositive-beside in ``tests/bench_dc.test`` (the dc deck's control script on made-up cells), and bench-exp-made-3.2 (the mc deck refuses a cell with no output) (built). The M5 fault (part 4, *not built yet*).
    * - R5
      - The Monte Carlo and bandwidth rows cannot both be met with the subtractive forms at 40 uA.
      - high
      - The positive core is drawn, and the merged form is kept for comparison. Attempts at a missed row are recorded in doc/attempts.md, and a row is declared out of reach only after analysis and three attempts.
-     - The mc rows in ``signoff run`` and the ``mc`` study (parts 2 and 5, *not built yet*).
+     - The rows mc_sigma_pct_1 to _5 on the extracted exp_cell (built, at most 1.99% at ss against 4%, ``doc/exp_cell.md``). The ``mc`` study (part 5, *not built yet*).
    * - R6
      - Supply and output swing at the top of the range at ff (1.03 mA at x = 4.95).
      - high
@@ -55,7 +55,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The X pole at ss falls below 20 MHz with 9.5 pF on X, and per-segment input pairs nearly double the gate on X.
      - medium
      - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X. ``derive`` budgets X from the simulated conductance: the core may take half of X's capacitance, so its own pole at ss must reach 50 MHz with a 200 fF wiring allowance, and it asks 5% more.
-     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 66.4 MHz at ss). bandwidth_mhz at ss in ``signoff run`` (parts 2 to 4, *not built yet*).
+     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 78.8 MHz at ss). bandwidth_mhz on the extracted exp_cell (built, 142.5 MHz at ss; E2 says what it measures). With the segments (parts 3 and 4, *not built yet*).
    * - R8
      - Matching scaled from one coefficient, and the nfet bin with L from 4 to 8 um at W of 7 um or more matches worse.
      - medium
@@ -85,32 +85,32 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The driver cannot know I0, which no pin delivers. With the simulated bias currents of the ``derive`` run in ``doc/derive.md``, a fixed 120 uA input is x = 3.0 at tt, 3.85 at ss and 2.38 at ff, and the ideal output spreads from 68 to 183 uA (8.6 dB), while every row passes because each bench rescales Iin to the I0 it has just read.
      - high
      - exp_cell gets a pin iref that sources a copy of I0, and the driver scales Iin from it. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current and holds it to 30 dB.
-     - range_db_iref in ``signoff run`` (part 2, *not built yet*, pending under exp_sky130:spec). The spread of I0 is shown by the ``derive`` run.
+     - range_db_iref on the extracted exp_cell (built, 16.88 dB at ss and 0.9 V, pending with range_db until the segments exist). The spread of I0 is shown by the ``derive`` run.
    * - I1
      - The iref voltage was not stated. Held at the bias node's voltage the row repeats range_db, and held at 1.2 V the copy's +3.2% error tilts an ideal exponential out of bound above x = 2.76.
      - high
      - The pin is specified for 0.6 to 0.9 V, and range_db_iref runs at both ends (copy error -0.78% and +1.34% at tt in the review's run).
-     - range_db_iref at both ends (part 2, *not built yet*).
+     - range_db_iref at both ends (built): the core's range moves by at most 0.26 dB from 0.6 to 0.9 V.
    * - I2
      - A sinking nfet copy forces an extra pfet-to-nfet stage in a driver that draws current out of x.
      - medium
      - iref sources a pfet copy of M3 from vdd, which also matched better (0.66% against 0.86% sigma in the review's 30-sample runs).
-     - The pin table in ``doc/design.md``. The netlist and layout of exp_cell (parts 2 and 4, *not built yet*).
+     - The pin table in ``doc/design.md``. The netlist, schematic and layout of exp_cell (built).
    * - I3
      - No row saw the copy's mismatch, which adds about 1.9% sigma at the 90% input by the review's estimate.
      - medium
      - The mc bench draws its input from iref, and the copy sits in M3's common-centroid array.
-     - The mc rows (parts 2 and 5, *not built yet*).
+     - The mc rows (built). E6 notes what the statistic leaves out.
    * - I4
      - A cascode on the iref copy would need more than the 0.84 V that a pfet diode receiver can give (reasoned, not run).
      - medium
      - No cascode. The driver's nfet diode at M4's density holds iref at the bias node's voltage, where the copy error was 0.00% at tt, ss and ff in the review's run.
-     - range_db_iref at both ends of the window (part 2, *not built yet*).
+     - range_db_iref at both ends of the window (built).
    * - I5
      - The bench's ideal source still makes Iin, so the driver's own output compliance is never tested (V(x) near 0.4 V at x = 3.5 by hand estimate).
      - medium
      - The dc benches print V(x) over the in-bound range as the driver's required output compliance.
-     - The dc bench (part 2, *not built yet*).
+     - The dc bench's vin_lo_v and vin_hi_v (built, 0.60 to 0.81 V over the in-bound range).
    * - I6
      - The scale Ik = I_ref/8 still moves by -2.1 dB at ss and +2.0 dB at ff.
      - low
@@ -120,12 +120,12 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - supply_ma would not count a sunk iref current.
      - low
      - The sourcing copy sits on vdd, so its current is in the supply row.
-     - supply_ma (part 2, *not built yet*).
+     - supply_ma on the extracted exp_cell (built, 0.170 mA at ff).
    * - I8
      - The change cited a report that did not exist yet and gave no place for the copy in the arrays.
      - low
      - ``doc/derive.md`` holds the run, and the copy goes in M3's array with its halves on both sides.
-     - The layout pattern test, once exp_cell is drawn (part 4, *not built yet*).
+     - The layout pattern tests of exp_cell in ``tests/layout.test`` (built).
    * - D1
      - The square law's constant (0.02 of I0/8 at k = 2.857) is a tenth of one bias unit and cannot be drawn. Without it the core kept 7.0 dB, and one whole unit gave 2.8 dB (reviewer's runs).
      - high
@@ -155,7 +155,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.
      - low
      - Stretch rows only. The crossing runs of the quad_cell bench are in ``doc/crossings.md``, and the core range at the stretch conditions comes with exp_cell's dc bench.
-     - range_db_temperature and range_db_supply (stretch, part 2, *not built yet*).
+     - range_db_temperature and range_db_supply on the extracted exp_cell (built, stretch, 11.85 to 14.86 dB).
    * - D7
      - The bin-edge move happens before the last width scaling, and can move K by up to 1.8%.
      - low
@@ -165,7 +165,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - No bench covers the M11/M7 mirror or the constant's source.
      - low
      - They belong to exp_cell. The reviewer's run of a 20:1 mirror gave 1.65% output sigma at x = -0.6, within the rows.
-     - exp_cell's dc and mc benches (part 2, *not built yet*).
+     - exp_cell's dc and mc benches on the extracted cell (built). E4 and E5 list the mirror's speed and matching.
    * - C1
      - At ss and -40 C the core runs in weak inversion (V0 0.056 V at 1.8 V, 0.011 V at 1.71 V), and quad_cell's X pole falls to 26.2 and 10.8 MHz against its 50 MHz row.
      - low
@@ -175,4 +175,74 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - At ss and -40 C the sigma of M5 against M1 is 2.67% against its 2% row, because gm/Id rises 1.5 times in weak inversion.
      - low
      - None yet, for the same reason as C1.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - E1
+     - The mc bench printed figures for a cell with no output, and a sigma row cannot see a constant error (fresh review of exp_cell: a run with M5 and M7 cut off gave -100% in every sample and a sigma of 0).
+     - high
+     - The mc deck quits without figures when an output is at or below zero, and prints each sample's largest error, which the project row mc_relerr_worst_pct holds to 15% in every sample.
+     - bench-exp-made-3.1 and bench-exp-made-3.2 in ``tests/bench.test``, and the row mc_relerr_worst_pct in ``signoff run`` (built).
+   * - E2
+     - The ac bandwidth comes from a zero, not from X's pole. The drain share of M5's channel charge couples X into iout like 56 fF, and the response levels off about 4 dB down (review's runs, 246 MHz against X's 104 MHz at tt on the schematic). At x = -0.99 it never falls 3 dB, so the bench would fail there.
+     - medium
+     - None yet. The figure follows the plan's definition, and ``doc/exp_cell.md`` says what it measures. quad_cell's row holds X's own pole at 50 MHz.
+     - quad_x_pole_mhz (built). A row on exp_cell's own X pole is not built.
+   * - E3
+     - The 100 fF load sits across the ideal source that holds iout and changes nothing (review's run).
+     - low
+     - Kept, as the plan names it, and said in ``doc/exp_cell.md``.
+     - ``doc/exp_cell.md``.
+   * - E4
+     - The M11/M7 mirror runs in weak inversion at about 0.1 uA a unit with 0.9 pF on node fall, a pole of 9 to 19 MHz at ss over the range (review's runs). It carries 4 to 14% of the small-signal gain.
+     - medium
+     - None yet. A smaller mirror unit or a pole check in ``derive`` belongs with the segments, which change the low end of the range.
+     - Listed here. The ac peaking of 0.28 to 0.32 dB is in ``doc/exp_cell.md``.
+   * - E5
+     - The falling path's mismatch grows at low x (M6 and M7 of 2 units, about 3.4% by the review's hand calculation), and the falling share reaches 0.5 of the output at x = -1.5.
+     - medium
+     - None yet. It is a matter for the low-side segments (part 3).
+     - Listed here.
+   * - E6
+     - The mc rows take I0 from the bias branch, so the iref copy's mismatch enters only as x times its error, and not as the scale that a user who references iref sees (review's runs, 1.58% against 1.74% at x = -0.99).
+     - low
+     - The plan defines the error against the bias branch, and the bench follows it.
+     - Listed here.
+   * - E7
+     - Drain-voltage errors of M5, M6, M7 and M8 (review's runs: -0.4%, +1.3%, -0.1%, and +0.17 to -0.41% for iref over its window).
+     - low
+     - None needed.
+     - range_db_iref and the quad drain rows (built).
+   * - E8
+     - The nf= netlist that netgen compares gives other corner currents than the finger form (ss I0 32.4 against 31.5 uA), because the kit shifts its corners by device width.
+     - low
+     - Every simulation that must match the layout uses the finger form, and sign-off simulates the extracted netlist.
+     - The finger-form tests in ``tests/derive_sim.test`` (built).
+   * - E9
+     - The kit's two model libraries give different corners (ngspice library ss 16.34 dB and ff 14.26 dB against 17.10 and 19.02 dB with the combined library, review's runs).
+     - medium
+     - None yet. derive and signoff both use the combined library, and the segment margins are to be checked under the other.
+     - Listed here.
+   * - E10
+     - The driver of ``doc/design.md`` draws current out of X through nfet copies and cannot source current for x below zero, where 10.4 dB of the present range lies. V(X) also swings from 0.61 to 0.79 V (reasoned from the plan's wording, V(X) from a run).
+     - medium
+     - None yet. The driver is to be settled before the segments are tuned. The dc_iref bench's ideal driver works both ways.
+     - Listed here.
+   * - E11
+     - A seed set in .spiceinit did not repeat a mismatch draw, where one in the deck did (review's run).
+     - low
+     - signoff sets the seed of every sample, and derive sets its seed in the deck.
+     - The quad and mc rows (built).
+   * - C3
+     - At ss, -40 C and 1.71 V exp_cell's bandwidth is 16.1 MHz against 20 MHz, with X's pole at 13.0 MHz, for the reason of C1.
+     - low
+     - None yet, as for C1.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C4
+     - At ss and -40 C the sigma of M6 against M2 is 5.08% against its 4% row, now that M6 has 2 units (3.18% at 27 C), for the reason of C2.
+     - low
+     - None yet, as for C2.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C5
+     - The mc inputs are fixed parts of the tt range, so at ss and -40 C the first two lie below x_lo (mean error 23.5% at the first).
+     - low
+     - None yet. Only stretch conditions reach -40 C.
      - ``make crossings`` (``doc/crossings.md``, run outside CI).

@@ -2,10 +2,17 @@ package provide rajex::bench 0.1
 package require rajex::netlist
 
 namespace eval rajex::bench {
-    namespace export quad_cell
+    namespace export quad_cell dc dc_iref ac mc
 
     variable points {-1 -0.5 0 0.5 1 1.4} ;# input points in x = Iin/I0
     variable devices {n1 M1 n2 M2 n3 M3 n5 M5 n6 M6}
+
+    # EXP_CELL BENCHES
+    variable sweep {-4 8 0.01}  ;# input sweep in x: first, last, step
+    variable bound 0.5          ;# gain error bound of the output range, dB
+    variable tie 1e-9           ;# ranges closer than this, dB, count as equal
+    variable viref 0.75         ;# iref voltage, middle of its window (V)
+    variable mc_count 5         ;# Monte Carlo inputs a design gives
 }
 
 # Unit counts and output weights that the deck is written from
@@ -35,7 +42,7 @@ proc rajex::bench::parameters {design} {
         dict set result $name $units
     }
     dict set result rise_weight [expr {double([dict get $result n5]) / [dict get $result n1]}]
-    foreach {name key} {fall_weight fall constant constant} {
+    foreach {name key} {fall fall constant constant} {
         if {![dict exists $weights $key]} {
             error "design has no $key weight"
         }
@@ -45,6 +52,9 @@ proc rajex::bench::parameters {design} {
         }
         dict set result $name $value
     }
+    # The falling weight is on M2's current; M6 carries n6/n2 of it
+    dict set result fall_weight [expr {[dict get $result fall] * [dict get $result n2] / double([dict get $result n6])}]
+    dict unset result fall
     return $result
 }
 
@@ -212,5 +222,437 @@ proc rajex::bench::quad_cell {design {prelude {}}} {
         "end" \
         ".endc" \
         ".end"
+    return "[join $lines \n]\n"
+}
+
+# EXP_CELL BENCHES
+
+# Lines of a control-language fragment, indented and without blank lines
+proc rajex::bench::block {text {indent ""}} {
+    set lines {}
+    foreach line [split [string trim $text \n] \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $indent$line
+        }
+    }
+    return $lines
+}
+
+# Where the interval ends between the in-bound point inner and its
+# out-of-bound neighbour outer, as cross_x and cross_out, by the rule of
+# rajex::measure::crossing. Next to a point with an error the crossing is
+# interpolated where the error meets the bound; next to one without, where
+# the output, linear in x, meets the lower bound line.
+proc rajex::bench::crossing_lines {indent} {
+    block {
+if positive[outer] gt 0.5
+  if error_db[outer] gt 0
+    let target = bound
+  else
+    let target = -bound
+  end
+  let fraction = (target - error_db[inner]) / (error_db[outer] - error_db[inner])
+else
+  let target = -bound
+  let lower_line = ik * 10^(-bound / 20)
+  let above = out[inner] - lower_line * exp(x[inner])
+  let below = out[outer] - lower_line * exp(x[outer])
+  let fraction = above / (above - below)
+end
+if fraction lt 0
+  let fraction = 0
+end
+if fraction gt 1
+  let fraction = 1
+end
+let cross_x = x[inner] + fraction * (x[outer] - x[inner])
+let cross_out = ik * exp(cross_x) * 10^(target / 20)
+    } $indent
+}
+
+# Output range over the longest contiguous in-bound interval of the vectors
+# x and out, judged against ik exp(x). Sets range_db, x_lo, x_hi, at_start,
+# at_end and the interval's first and last points lo_index and hi_index, and
+# found to 1 when there is an in-bound point. An output at or below zero is
+# replaced by the ideal value before log10 and marked out of bound, because
+# ngspice voids the whole vector on one element outside log10's domain.
+proc rajex::bench::range_lines {} {
+    variable bound
+    variable tie
+    set lines [list "let bound = [rajex::netlist::number $bound]" "let tie = [rajex::netlist::number $tie]"]
+    lappend lines {*}[block {
+let ideal = ik * exp(x)
+let positive = out gt 0
+let error_db = 20 * log10((positive * out + (1 - positive) * ideal) / ideal)
+let within = positive * (abs(error_db) le bound)
+let count = length(x)
+let best = -1
+let found = 0
+let range_db = 0
+let x_lo = 0
+let x_hi = 0
+let at_start = 0
+let at_end = 0
+let lo_index = 0
+let hi_index = 0
+let first = 0
+while first lt count
+  if within[first] gt 0.5
+    let final = first
+    while final lt count - 1
+      if within[final + 1] lt 0.5
+        break
+      end
+      let final = final + 1
+    end
+    if first gt 0
+      let inner = first
+      let outer = first - 1
+    }]
+    lappend lines {*}[crossing_lines "      "]
+    lappend lines {*}[block {
+      let lo_x = cross_x
+      let lo_out = cross_out
+    else
+      let lo_x = x[first]
+      let lo_out = out[first]
+    end
+    if final lt count - 1
+      let inner = final
+      let outer = final + 1
+    }]
+    lappend lines {*}[crossing_lines "      "]
+    lappend lines {*}[block {
+      let hi_x = cross_x
+      let hi_out = cross_out
+    else
+      let hi_x = x[final]
+      let hi_out = out[final]
+    end
+    let top = vecmax(out[first,final])
+    let bottom = vecmin(out[first,final])
+    if lo_out gt top
+      let top = lo_out
+    end
+    if hi_out gt top
+      let top = hi_out
+    end
+    if lo_out lt bottom
+      let bottom = lo_out
+    end
+    if hi_out lt bottom
+      let bottom = hi_out
+    end
+    let span = 20 * log10(top / bottom)
+    if span gt best + tie
+      let best = span
+      let found = 1
+      let range_db = span
+      let x_lo = lo_x
+      let x_hi = hi_x
+      let at_start = first eq 0
+      let at_end = final eq count - 1
+      let lo_index = first
+      let hi_index = final
+    end
+    let first = final
+  end
+  let first = first + 1
+end
+    }]
+    return $lines
+}
+
+# Largest supply current and least and greatest V(iin) over the points of
+# the in-bound interval
+proc rajex::bench::interval_lines {} {
+    block {
+let supply_ma = 1e3 * vecmax(supply[lo_index,hi_index])
+let vin_lo_v = vecmin(vin[lo_index,hi_index])
+let vin_hi_v = vecmax(vin[lo_index,hi_index])
+    }
+}
+
+# Title, generator line, prelude and the elements every exp_cell bench has
+proc rajex::bench::exp_head {design title prelude} {
+    if {![dict exists $design kit]} {
+        error "design has no kit"
+    }
+    set kit [dict get $design kit]
+    set lines [list $title \
+        "* Generated by rajex.tcl draw from design/$kit/core.tcl; run draw again rather than edit it."]
+    lappend lines {*}$prelude
+    lappend lines \
+        "" \
+        "xdut vdd vddb 0 iin iout iref exp_cell" \
+        "vdd vdd 0 {vdd}" \
+        "vddb vddb 0 {vdd}" \
+        "vout iout 0 {vdd/2}" \
+        "cload iout 0 100f"
+}
+
+# Start of the control block, with the results plot that holds the figures
+proc rajex::bench::control_lines {} {
+    list \
+        "" \
+        ".control" \
+        "set numdgt = 10" \
+        "setplot new" \
+        "set results = \$curplot" \
+        "let done = 0"
+}
+
+# Operating point at Iin = 0: I0 from the vddb current, the iref current and
+# the output
+proc rajex::bench::bias_lines {} {
+    list \
+        "op" \
+        "set last = \$curplot" \
+        "setplot \$results" \
+        "let i0 = -{\$last}.vddb#branch" \
+        "let iref = {\$last}.viref#branch" \
+        "let iout_zero = {\$last}.vout#branch" \
+        "let done = done + 1 + 0 * (i0 + iref + iout_zero)"
+}
+
+# Number of points of the input sweep
+proc rajex::bench::sweep_count {} {
+    variable sweep
+    lassign $sweep first last step
+    expr {round(($last - $first) / $step) + 1}
+}
+
+# The input sweep. From the source iin it runs in steps of I0/100, and from
+# the source vxs, which sets x for a driver that copies the iref current,
+# in steps of 0.01. The stop value lies half a step past the last point,
+# because ngspice rounds the values that a control line passes to dc to six
+# digits and could otherwise drop the last point. Leaves x, out, supply and
+# vin in the results plot, and writes the sweep to $table when one is named.
+proc rajex::bench::sweep_lines {source {table ""}} {
+    variable sweep
+    lassign $sweep first last step
+    set scale [dict get {iin " * i0" vxs ""} $source]
+    set count [sweep_count]
+    set lines [list \
+        "let start = [rajex::netlist::number $first]$scale" \
+        "let stop = [rajex::netlist::number [expr {$last + $step / 2.0}]]$scale" \
+        "let step = [rajex::netlist::number $step]$scale" \
+        "if step gt 0" \
+        "  dc $source \$&start \$&stop \$&step" \
+        "end" \
+        "set last = \$curplot" \
+        "setplot \$last" \
+        "let vin = v(iin)"]
+    if {$source eq "iin"} {
+        lappend lines "let iin = \"i-sweep\"" "let x = iin / {\$results}.i0"
+    } else {
+        lappend lines "let x = \"v-sweep\"" "let iin = x * viref#branch"
+    }
+    lappend lines \
+        "let i0 = 0 * iin + {\$results}.i0" \
+        "let iout = vout#branch" \
+        "let supply = -vdd#branch - vddb#branch"
+    if {$table ne ""} {
+        lappend lines "wrdata $table iin i0 iout supply vin"
+    }
+    lappend lines \
+        "setplot \$results" \
+        "let x = {\$last}.x" \
+        "let out = {\$last}.iout" \
+        "let supply = {\$last}.supply" \
+        "let vin = {\$last}.vin" \
+        "let done = done + (length(x) eq $count) * (length(out) eq $count) * (length(supply) eq $count) * (length(vin) eq $count)"
+}
+
+# Checked Monte Carlo inputs of a design, in x
+proc rajex::bench::mc_inputs {design} {
+    variable mc_count
+    if {![dict exists $design mc_inputs]} {
+        error "design has no mc_inputs"
+    }
+    set inputs [dict get $design mc_inputs]
+    if {[catch {llength $inputs} length] || $length != $mc_count} {
+        error "mc_inputs must be $mc_count numbers, got '$inputs'"
+    }
+    foreach value $inputs {
+        if {![string is double -strict $value] || abs($value) == Inf} {
+            error "mc_inputs must be $mc_count numbers, got '$inputs'"
+        }
+    }
+    return $inputs
+}
+
+# Figure lines, printed only when done has reached its count
+proc rajex::bench::figure_block {bench count figures {extra {}}} {
+    set lines [list "" "* FIGURES" "if done eq $count"]
+    foreach name $figures {
+        lappend lines "  print $name"
+    }
+    foreach line $extra {
+        lappend lines "  $line"
+    }
+    lappend lines \
+        "else" \
+        "  echo \"$bench bench: a measurement failed, so no figure is printed\"" \
+        "  quit 1" \
+        "end" \
+        ".endc" \
+        ".end"
+}
+
+proc rajex::bench::dc_figures {} {
+    list range_db x_lo x_hi i0_ua supply_ma vin_lo_v vin_hi_v at_start at_end err_x0_db
+}
+
+proc rajex::bench::dc_iref_figures {} {
+    list range_db x_lo x_hi iref_ua i0_ua at_start at_end
+}
+
+proc rajex::bench::ac_figures {} {
+    list bandwidth_mhz peaking_db x_mid
+}
+
+proc rajex::bench::mc_figures {} {
+    variable mc_count
+    set names {}
+    for {set n 1} {$n <= $mc_count} {incr n} {
+        lappend names relerr_pct_$n
+    }
+    lappend names relerr_worst_pct
+    return $names
+}
+
+# The dc bench. Besides its figures it writes the sweep to dc.txt, with
+# columns i-sweep, iin, i0, iout, supply and vin, and the range to
+# dc_range.txt as one line "range_db = N", for the cross-check that runs
+# after it.
+proc rajex::bench::dc {design {prelude {}}} {
+    variable viref
+    set lines [exp_head $design "exp_cell dc bench: output range, bias and supply currents, input compliance" $prelude]
+    lappend lines \
+        "viref iref 0 [rajex::netlist::number $viref]" \
+        "iin iin 0 dc 0" \
+        {*}[control_lines] \
+        "set wr_vecnames" \
+        "set wr_singlescale"
+
+    # An output at or below zero at Iin = 0 leaves the count short, because
+    # its gain error has no value
+    lappend lines "" "* BIAS" {*}[bias_lines] \
+        "let zero_positive = iout_zero gt 0" \
+        "let err_x0_db = 20 * log10((zero_positive * iout_zero + (1 - zero_positive) * i0 / 8) / (i0 / 8))" \
+        "let done = done + zero_positive"
+    lappend lines "" "* SWEEP" {*}[sweep_lines iin dc.txt]
+    lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let done = done + found" \
+        {*}[interval_lines] \
+        "let i0_ua = 1e6 * i0"
+    lappend lines {*}[figure_block dc 4 [dc_figures] {{print range_db > dc_range.txt}}]
+    return "[join $lines \n]\n"
+}
+
+# The dc bench with Iin drawn as x times the iref current, judged against
+# (I_ref/8) exp(x). The driver's nfet diode and copies are ideal here.
+proc rajex::bench::dc_iref {design {prelude {}}} {
+    variable viref
+    set lines [exp_head $design "exp_cell dc_iref bench: output range with the input drawn from the iref current" $prelude]
+    lappend lines \
+        ".param viref=[rajex::netlist::number $viref]" \
+        "viref iref 0 {viref}" \
+        "vxs xs 0 dc 0" \
+        "bdrv iin 0 i = v(xs) * i(viref)" \
+        {*}[control_lines]
+    lappend lines "" "* BIAS" {*}[bias_lines] "let done = done + (iref gt 0)"
+    lappend lines "" "* SWEEP" {*}[sweep_lines vxs]
+    lappend lines "" "* RANGE" "let ik = iref / 8" {*}[range_lines] "let done = done + found" \
+        "let iref_ua = 1e6 * iref" \
+        "let i0_ua = 1e6 * i0"
+    lappend lines {*}[figure_block dc_iref 4 [dc_iref_figures]]
+    return "[join $lines \n]\n"
+}
+
+# First frequency above 1 kHz where the output current falls 3 dB below its
+# 1 kHz value, interpolated between sweep points, and the largest rise over
+# that value. Adds one to done only when the fall is found.
+proc rajex::bench::bandwidth_lines {} {
+    block {
+ac dec 50 1k 10g
+set last = $curplot
+setplot $results
+let response = db({$last}.vout#branch) - db({$last}.vout#branch[0])
+let hertz = real({$last}.frequency)
+let peaking_db = vecmax(response)
+if peaking_db lt 0
+  let peaking_db = 0
+end
+let j = 1
+while j lt length(response)
+  if response[j] le -3
+    let bandwidth_mhz = (hertz[j - 1] + (hertz[j] - hertz[j - 1]) * (-3 - response[j - 1]) / (response[j] - response[j - 1])) / 1e6
+    let done = done + 1
+    break
+  end
+  let j = j + 1
+end
+    }
+}
+
+# The ac bench, biased at the middle of the in-bound range in x
+proc rajex::bench::ac {design {prelude {}}} {
+    variable viref
+    set lines [exp_head $design "exp_cell ac bench: bandwidth and peaking of the output current" $prelude]
+    lappend lines \
+        "viref iref 0 [rajex::netlist::number $viref]" \
+        "iin iin 0 dc 0 ac 1" \
+        {*}[control_lines]
+    lappend lines "" "* BIAS" {*}[bias_lines]
+    lappend lines "" "* SWEEP" {*}[sweep_lines iin]
+    lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let done = done + found" \
+        "let x_mid = (x_lo + x_hi) / 2" \
+        "let level = x_mid * i0" \
+        "alter iin dc = level"
+    lappend lines "" "* BANDWIDTH" {*}[bandwidth_lines]
+    lappend lines {*}[figure_block ac 4 [ac_figures]]
+    return "[join $lines \n]\n"
+}
+
+# One Monte Carlo sample. The seed comes from signoff, so the deck sets
+# none. Each input is drawn as x times the iref current and judged against
+# (I0/8) exp(x), with I0 read from this sample's bias branch.
+proc rajex::bench::mc {design {prelude {}}} {
+    variable viref
+    variable mc_count
+    set inputs [mc_inputs $design]
+    set lines [exp_head $design "exp_cell mc bench: relative output error of one mismatch sample at five inputs" $prelude]
+    lappend lines \
+        "viref iref 0 [rajex::netlist::number $viref]" \
+        "vxs xs 0 dc 0" \
+        "bdrv iin 0 i = v(xs) * i(viref)" \
+        {*}[control_lines]
+    lappend lines "" "* INPUTS" "let inputs = vector($mc_count)"
+    set index 0
+    foreach value $inputs {
+        lappend lines "let inputs\[$index\] = [rajex::netlist::number $value]"
+        incr index
+    }
+    lappend lines "let relerr = 0 * inputs"
+    lappend lines {*}[block {
+let n = 0
+while n lt length(inputs)
+  let level = inputs[n]
+  alter vxs dc = level
+  op
+  set last = $curplot
+  setplot $results
+  let i0 = -{$last}.vddb#branch
+  let relerr[n] = 100 * ({$last}.vout#branch / (i0 / 8 * exp(level)) - 1)
+  let done = done + ({$last}.vout#branch gt 0)
+  let n = n + 1
+end
+let relerr_worst_pct = vecmax(abs(relerr))
+    }]
+    for {set index 0} {$index < $mc_count} {incr index} {
+        lappend lines "let relerr_pct_[expr {$index + 1}] = relerr\[$index\]"
+    }
+    lappend lines {*}[figure_block mc $mc_count [mc_figures]]
     return "[join $lines \n]\n"
 }

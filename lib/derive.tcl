@@ -28,6 +28,10 @@ namespace eval rajex::derive {
     variable bound      0.5    ;# gain error bound, dB
     variable sweep      {-2.0 2.5 0.01} ;# core sweep in Iin/I0 at the nominal I0
     variable jobs       2      ;# ngspice runs at once
+    variable mirror_most 32    ;# greatest unit count of M11, the diode of the falling term's mirror
+    variable cell_sweep {-4 8 0.01} ;# exp_cell sweep in Iin/I0 at the nominal I0, as the dc bench sweeps
+    variable iref_hold  0.75   ;# iref held in the middle of its 0.6 to 0.9 V window, V
+    variable mc_points  {0.1 0.3 0.5 0.7 0.9} ;# Monte Carlo inputs as parts of the in-bound range at tt
 }
 
 # SQUARE-LAW FIT
@@ -507,18 +511,39 @@ proc rajex::derive::worst_range {curves scale fall constant} {
     return $worst
 }
 
-# Falling weights that whole units can draw: p/q with p of 1 or 2
-proc rajex::derive::fall_fractions {largest} {
+# Falling weights that whole units can draw, each as {n6 n7 n11}: M6 takes
+# n6 of M2's n2 units and feeds the pfet diode M11 of n11 units, which M7 of
+# n7 units mirrors, so the weight is (n6 / n2) (n7 / n11). Every count is
+# even, one half on each side of its array. Of the drawings of one weight
+# the one with the most M6 units, then the fewest M11 units, is kept, since
+# M6's mismatch counts more than the mirror's area.
+proc rajex::derive::fall_fractions {largest n2} {
+    variable mirror_most
+    if {![string is integer -strict $n2] || $n2 < 2 || $n2 % 2} {
+        error "fall fractions: M2 must have an even count of at least 2 units, not '$n2'"
+    }
     set fractions [dict create]
-    foreach p {1 2} {
-        for {set q 2} {$q <= 60} {incr q} {
-            set value [expr {double($p) / $q}]
-            if {$value <= $largest + 1e-12 && ![dict exists $fractions [format %.6f $value]]} {
-                dict set fractions [format %.6f $value] [list $p $q]
+    for {set n6 $n2} {$n6 >= 2} {incr n6 -2} {
+        set n7 2
+        for {set n11 [expr {$n7 + 2}]} {$n11 <= $mirror_most} {incr n11 2} {
+            set value [expr {double($n6 * $n7) / ($n2 * $n11)}]
+            set key [format %.6f $value]
+            if {$value <= $largest + 1e-12 && ![dict exists $fractions $key]} {
+                dict set fractions $key [list $n6 $n7 $n11]
             }
         }
     }
     return $fractions
+}
+
+# The weight's fraction in least terms, as {p q}
+proc rajex::derive::least_terms {numerator denominator} {
+    set a $numerator
+    set b $denominator
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return [list [expr {$numerator / $a}] [expr {$denominator / $a}]]
 }
 
 # COMMAND
@@ -694,6 +719,18 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     set constant [dict get $trim constant]
     set fall [dict get $trim fall]
 
+    # exp_cell's devices: the falling term's split, the iref copy M8 of M3
+    # and the constant's copy M9 of bias units where the trim asks for one
+    lassign [dict get $trim fall_units] n6 n7 n11
+    set n2 [dict get $design devices M2 units]
+    dict set design devices M6 units $n6
+    dict set design devices M11 [dict create kind pfet units $n11]
+    dict set design devices M7 [dict create kind pfet units $n7]
+    dict set design devices M8 [dict create kind pfet units [dict get $design devices M3 units]]
+    if {[dict get $trim constant_units] > 0} {
+        dict set design devices M9 [dict create kind pfet units [dict get $trim constant_units]]
+    }
+
     # Fits and stack currents at every corner
     set runs {}
     foreach corner [dict get $kit corners] {
@@ -713,7 +750,9 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     set worst [worst_v0 $v0s $vdd]
 
     # PREDICTIONS
-    set predicted [predict $kit $vdd $i0 $design $fall $constant $folder/predict]
+    # M6 carries n6/n2 of the falling current, so its own weight is n7/n11
+    set predicted [predict $kit $vdd $i0 $design [expr {double($n7) / $n11}] $constant $folder/predict]
+    set schematic [cell_ranges $kit $vdd $i0 $design $folder/cell]
     set pole [expr {[dict get $predicted ss x_pole_mhz] * 1e6}]
     if {$pole < $pole_need} {
         error [format "derive: the drawn design's X pole at ss is %.1f MHz, under %.1f MHz" [expr {$pole / 1e6}] [expr {$pole_need / 1e6}]]
@@ -726,7 +765,8 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     dict set design kp_kn [dict get $trim ratio]
     dict set design weights [dict create \
         rise [expr {double([dict get $item units b]) / $a}] fall $fall \
-        fall_ratio [dict get $trim fall_ratio] constant $constant constant_units [dict get $trim constant_units]]
+        fall_ratio [least_terms [expr {$n6 * $n7}] [expr {$n2 * $n11}]] \
+        constant $constant constant_units [dict get $trim constant_units]]
     dict set design paper [dict create rise 2 fall 1 direct_rise 11/8 direct_fall 11/8 sink 7/8]
     dict set design x_pole_min $pole_min
     dict set design x_pole_guard $guard
@@ -747,6 +787,8 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     }
     dict set design ratios $table
     dict set design predicted $predicted
+    dict set design schematic $schematic
+    dict set design mc_inputs [mc_inputs [dict get $schematic tt]]
     return $design
 }
 
@@ -1040,7 +1082,7 @@ proc rajex::derive::search_weights {curves ratios base limits} {
     set a [dict get $units a]
     set b [dict get $units b]
     set c_base [dict get $units c]
-    set fractions [fall_fractions 0.15]
+    set fractions [fall_fractions 0.15 [expr {2 * $a}]]
     set values [lsort -real [dict keys $fractions]]
     set count_values [llength $values]
     set best ""
@@ -1082,7 +1124,7 @@ proc rajex::derive::search_weights {curves ratios base limits} {
                             set value [lindex $values $step]
                             set ratio_best [dict create ratio $ratio c $c k $k count $count \
                                 rise [expr {double($count) / $a}] fall [expr {double($value)}] \
-                                fall_ratio [dict get $fractions $value] constant $constant constant_units $m range $range]
+                                fall_units [dict get $fractions $value] constant $constant constant_units $m range $range]
                         }
                     }
                 }
@@ -1132,6 +1174,70 @@ proc rajex::derive::predict {kit vdd i0 design fall constant folder} {
             sigma_output_pct [sigma [samples $mc output $final_samples]]]
     }
     return $predicted
+}
+
+# EXP_CELL ON THE SCHEMATIC
+
+# A dc sweep of exp_cell as draw writes it, every finger its own device, with
+# iout held at VDD/2 and iref in the middle of its window. Writes cell.txt
+# with the input, the bias branch's current (I0) and the output.
+proc rajex::derive::cell_deck {kit corner design vdd i0} {
+    variable cell_sweep
+    variable iref_hold
+    lassign $cell_sweep from to step
+    set half [expr {$vdd / 2.0}]
+    set lines [list "* derive exp_cell sweep, $corner" [rajex::kit::lib_lines $kit $corner] \
+        [string trimright [rajex::netlist::fingers $design exp_cell]] \
+        "x1 vdd vddb 0 iin iout iref exp_cell" \
+        "vdd vdd 0 $vdd" "vddb vddb 0 $vdd" "vout iout 0 $half" "viref iref 0 $iref_hold" \
+        "iin iin 0 dc 0" \
+        .control \
+        [format "dc iin %.6g %.6g %.6g" [expr {$from * $i0}] [expr {$to * $i0}] [expr {$step * $i0}]] \
+        "let bias = -i(vddb)" "let output = i(vout)" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata cell.txt bias output" \
+        "let points = length(bias)" "print points" .endc .end]
+    return "[join $lines \n]\n"
+}
+
+# Rajex's range of exp_cell at every corner, each as range_db, x_lo, x_hi,
+# i0 and which ends of the sweep the interval touches
+proc rajex::derive::cell_ranges {kit vdd i0 design folder} {
+    variable bound
+    set corners [dict get $kit corners]
+    set runs {}
+    foreach corner $corners {
+        lappend runs [dict create folder $folder/$corner deck [cell_deck $kit $corner $design $vdd $i0] \
+            expect points spiceinit [dict get $kit spiceinit]]
+    }
+    run_all $runs
+    set result [dict create]
+    foreach corner $corners {
+        set table [rajex::ngspice::table $folder/$corner/cell.txt]
+        foreach name {i-sweep bias output} {
+            if {![dict exists $table $name]} {
+                error "exp_cell sweep at $corner has no column $name"
+            }
+        }
+        set curve [curves [dict create iin_1 [dict get $table i-sweep] bias_1 [dict get $table bias] \
+            rise_1 [dict get $table output] fall_1 [dict get $table output]] 1]
+        set range [rajex::measure::range [dict get $curve x] [dict get $curve rise] \
+            [expr {[dict get $curve i0] / 8.0}] $bound]
+        dict set result $corner [dict create range_db [dict get $range range_db] \
+            x_lo [dict get $range x_lo] x_hi [dict get $range x_hi] i0 [dict get $curve i0] \
+            at_start [dict get $range at_start] at_end [dict get $range at_end]]
+    }
+    return $result
+}
+
+# The Monte Carlo inputs in x, at fixed parts of an in-bound range
+proc rajex::derive::mc_inputs {range} {
+    variable mc_points
+    set low [rajex::measure::number [dict get $range x_lo] "mc inputs: x_lo"]
+    set high [rajex::measure::number [dict get $range x_hi] "mc inputs: x_hi"]
+    if {$high <= $low} {
+        error "mc inputs: the in-bound range from $low to $high is empty"
+    }
+    return [lmap part $mc_points {format %.6g [expr {$low + $part * ($high - $low)}]}]
 }
 
 # REPORT

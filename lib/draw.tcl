@@ -9,9 +9,14 @@ package require rajex::bench
 
 namespace eval rajex::draw {
     namespace export run
+
+    variable cells {quad_cell exp_cell}
+    variable benches {quad_cell dc dc_iref ac mc}
 }
 
 proc rajex::draw::run {argv} {
+    variable cells
+    variable benches
     set options [rajex::options::parse draw $argv [dict create kit "" o build] "-kit K \[-o build|design\]"]
     if {[dict get $options o] ni {build design}} {
         error "draw: -o takes build or design"
@@ -20,45 +25,59 @@ proc rajex::draw::run {argv} {
     set name [dict get $kit name]
     set source [file join design $name core.tcl]
     set design [rajex::design::read $source]
-    rajex::design::require $design $source {kit unit devices weights}
+    rajex::design::require $design $source {kit unit devices weights mc_inputs}
     if {[dict get $design kit] ne $name} {
         error "draw: $source is for kit [dict get $design kit], not $name"
     }
     set build [file join build $name]
 
-    # SCHEMATIC AND NETLISTS
+    # SCHEMATICS AND NETLISTS
     set views [file join $build xschem]
-    file mkdir $views
-    rajex::schematic::write $design $views
-    rajex::schematic::netlist $name $views
     set netlists [file join $build netlist]
-    file mkdir $netlists
-    set out [open [file join $netlists quad_cell.spice] w]
-    puts -nonewline $out [rajex::netlist::quad_cell $design]
-    close $out
+    file mkdir $views $netlists
+    foreach cell $cells {
+        rajex::schematic::write $design $views $cell
+        rajex::schematic::netlist $name $views $cell
+        save [file join $netlists $cell.spice] [rajex::netlist::cell $design $cell]
+    }
 
-    # BENCH
-    set benches [file join $build benches]
-    file mkdir $benches
-    set deck [rajex::bench::quad_cell $design]
-    set out [open [file join $benches quad_cell.sp] w]
-    puts -nonewline $out $deck
-    close $out
+    # BENCHES
+    set decks [file join $build benches]
+    file mkdir $decks
+    foreach bench $benches {
+        save [file join $decks $bench.sp] [rajex::bench::$bench $design]
+    }
 
-    # LAYOUT
-    set gds [rajex::layout::draw $design [file join $build layout]]
+    # LAYOUTS
+    set written {}
+    foreach cell $cells {
+        lappend written [rajex::layout::draw $design [file join $build layout] $cell]
+    }
 
     if {[dict get $options o] eq "design"} {
         set committed [file join xschem $name]
         file mkdir $committed
-        foreach view {quad_cell.sch quad_cell.sym} {
-            file copy -force [file join $views $view] [file join $committed $view]
+        foreach cell $cells {
+            foreach view [list $cell.sch $cell.sym] {
+                file copy -force [file join $views $view] [file join $committed $view]
+            }
         }
-        puts "wrote $committed/quad_cell.sch and quad_cell.sym"
+        puts "wrote the schematics and symbols in $committed"
         set committed [file join benches $name]
         file mkdir $committed
-        file copy -force [file join $benches quad_cell.sp] [file join $committed quad_cell.sp]
-        puts "wrote $committed/quad_cell.sp"
+        foreach bench $benches {
+            file copy -force [file join $decks $bench.sp] [file join $committed $bench.sp]
+        }
+        puts "wrote the benches in $committed"
     }
-    puts "wrote $views/quad_cell.spice, $netlists/quad_cell.spice, $benches/quad_cell.sp and $gds"
+    puts "wrote the views in $views, the netlists in $netlists, the benches in $decks and [join $written {, }]"
+}
+
+# Writes through a temporary file, so a failed write leaves no partial file
+proc rajex::draw::save {path text} {
+    set temporary $path.tmp[pid]
+    set out [open $temporary w]
+    puts -nonewline $out $text
+    close $out
+    file rename -force $temporary $path
 }

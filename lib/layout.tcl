@@ -3,20 +3,40 @@ package require rajex::kit
 package require rajex::netlist
 
 namespace eval rajex::layout {
-    namespace export pattern pattern_errors pitch script draw
+    namespace export pattern pattern_errors pitch pitches floorplan script draw
 
-    # CELL
+    # CELLS
     variable rails {pfet vdd nfet vss}
+    variable taps {pfet n nfet p}  ;# ring that ties each kind's body
 
-    # ARRAYS
-    # Listed from the top of the cell down. The second row of an array holds
-    # the first row's devices in reverse order, rotated by 180 degrees.
-    variable arrays {
-        pfet {rows {A B} devices {M3 M1 M5}}
-        nfet {rows {C D} devices {M4 M2 M6}}
+    # Arrays are listed from the top of the cell down, every pfet array above
+    # every nfet array. The second row of an array holds the first row's
+    # devices in reverse order, rotated by 180 degrees. A device that the
+    # design leaves out is skipped. Lines run the cell's full height, or only
+    # between their own tracks. exp_cell keeps M1 and M5 mid-row and the
+    # mirror array above the iin line's end, so iin, its slowest node, has
+    # little metal.
+    variable cells {
+        quad_cell {
+            arrays {
+                pfet {kind pfet rows {A B} devices {M3 M1 M5}}
+                nfet {kind nfet rows {C D} devices {M4 M2 M6}}
+            }
+            net_order  {vdd vddb vss x bias irise ifall}
+            line_order {vdd vddb irise x bias ifall vss}
+            lines      full
+        }
+        exp_cell {
+            arrays {
+                mirror {kind pfet rows {A B} devices {M11 M7}}
+                pfet   {kind pfet rows {C D} devices {M8 M1 M5 M9 M3}}
+                nfet   {kind nfet rows {E F} devices {M4 M2 M6}}
+            }
+            net_order  {vdd vddb vss iin bias iout fall iref}
+            line_order {vdd vddb iref iout iin bias fall vss}
+            lines      own
+        }
     }
-    variable net_order {vdd vddb vss x bias irise ifall}
-    variable line_order {vdd vddb irise x bias ifall vss}
 
     # GENERATORS
     # Offsets of the kit's Magic MOS generator with guard 0, topc 1 and botc 0
@@ -56,22 +76,41 @@ namespace eval rajex::layout {
     dict set rules cut_setback    0.4    ;# ring contacts stop short of a band end
     dict set rules well_margin    0.25   ;# nwell past the n ring diffusion
     dict set rules device_gap     0.3    ;# least diffusion gap between neighbour devices
+    dict set rules line_overhang  0.03   ;# metal3 past the outer via2 of a line
+    dict set rules line_least     0.6    ;# shortest line, for the metal3 area rule
     dict set rules pin_length     0.4    ;# pin label at the top of a line
     dict set rules tolerance      0.011  ;# generated cell against its planned box
 }
 
 # DESIGN CHECKS
 
+# The layout entry of a cell
+proc rajex::layout::layout_of {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "no layout for cell '$cell'; the cells are [join [dict keys $cells] {, }]"
+    }
+    return [dict get $cells $cell]
+}
+
 # Fingers a half, unit geometry and nets of every device, or a one-line error
-proc rajex::layout::devices {design} {
+proc rajex::layout::devices {design {cell quad_cell}} {
     variable generators
-    set cell [rajex::netlist::devices $design]
+    set arrays [dict get [layout_of $cell] arrays]
+    set netlist [rajex::netlist::devices $design $cell]
     set kit [dict get $design kit]
     if {![dict exists $generators $kit]} {
         error "kit $kit has no Magic device generator here"
     }
+    set placed {}
+    dict for {array info} $arrays {
+        lappend placed {*}[dict get $info devices]
+    }
     set result [dict create]
-    dict for {name device} $cell {
+    dict for {name device} $netlist {
+        if {[llength [lsearch -all -exact $placed $name]] != 1} {
+            error "device $name of $cell needs exactly one place in the arrays"
+        }
         dict set result $name [dict create kind [dict get $device kind] \
             fingers [expr {[dict get $device units] / 2}] w [dict get $device w] l [dict get $device l]]
     }
@@ -87,11 +126,20 @@ proc rajex::layout::snap {value} {
 }
 
 # Finger pitch of a kind's unit device
-proc rajex::layout::pitch {design kind} {
+proc rajex::layout::pitch {design kind {cell quad_cell}} {
     variable generators
-    devices $design
+    devices $design $cell
     set kit [dict get $generators [dict get $design kit]]
     return [expr {[dict get $design unit $kind l] + [dict get $kit finger_extra]}]
+}
+
+# Finger pitch of every array of a cell
+proc rajex::layout::pitches {design {cell quad_cell}} {
+    set result [dict create]
+    dict for {array info} [dict get [layout_of $cell] arrays] {
+        dict set result $array [pitch $design [dict get $info kind] $cell]
+    }
+    return $result
 }
 
 # Width and height of a generated cell of nf fingers
@@ -105,10 +153,14 @@ proc rajex::layout::cell_size {kit kind w l nf} {
         [expr {[dict get $kit poly_end] + $well + $w + $pad + $top}]]
 }
 
+# An array's entry: kind, rows and devices
+proc rajex::layout::array_of {cell array} {
+    return [dict get [layout_of $cell] arrays $array]
+}
+
 # Row contents from left to right, each {device half fingers}
-proc rajex::layout::row_contents {array devices second} {
-    variable arrays
-    set order [dict get $arrays $array devices]
+proc rajex::layout::row_contents {cell array devices second} {
+    set order [dict get [array_of $cell $array] devices]
     set half a
     if {$second} {
         set order [lreverse $order]
@@ -116,7 +168,9 @@ proc rajex::layout::row_contents {array devices second} {
     }
     set contents [list {dummy "" 1}]
     foreach name $order {
-        lappend contents [list $name $half [dict get $devices $name fingers]]
+        if {[dict exists $devices $name]} {
+            lappend contents [list $name $half [dict get $devices $name fingers]]
+        }
     }
     lappend contents {dummy "" 1}
     return $contents
@@ -124,13 +178,14 @@ proc rajex::layout::row_contents {array devices second} {
 
 # Cells of both rows of an array, each {device half fingers left width}, left
 # measured from the first contact of the upper row
-proc rajex::layout::row_spans {design kit devices array} {
-    variable arrays
+proc rajex::layout::row_spans {design kit devices cell array} {
     variable rules
-    set w [dict get $design unit $array w]
-    set l [dict get $design unit $array l]
+    set info [array_of $cell $array]
+    set kind [dict get $info kind]
+    set w [dict get $design unit $kind w]
+    set l [dict get $design unit $kind l]
     set pitch [expr {$l + [dict get $kit finger_extra]}]
-    set well [dict get $kit $array well]
+    set well [dict get $kit $kind well]
     set inset [dict get $kit contact_inset]
 
     # Whole pitches between neighbours keep every contact on one grid.
@@ -142,12 +197,12 @@ proc rajex::layout::row_spans {design kit devices array} {
     # The lower row sits half a pitch over, so its stubs fall between those of the upper row.
     set shift [snap [expr {$pitch / 2.0}]]
     set spans [dict create]
-    foreach row [dict get $arrays $array rows] second {0 1} {
+    foreach row [dict get $info rows] second {0 1} {
         set contact 0.0
         set cells {}
-        foreach item [row_contents $array $devices $second] {
+        foreach item [row_contents $cell $array $devices $second] {
             lassign $item name half fingers
-            lassign [cell_size $kit $array $w $l $fingers] width
+            lassign [cell_size $kit $kind $w $l $fingers] width
             set left [expr {$contact - $inset - $well + ($second ? $shift : 0)}]
             lappend cells [list $name $half $fingers $left $width]
             set contact [expr {$contact + ($fingers + $slots) * $pitch}]
@@ -172,40 +227,41 @@ proc rajex::layout::extent {spans} {
 }
 
 # Rows and tracks of one array from its lower ring up; returns the upper ring centre
-proc rajex::layout::stack {design kit devices array y rowsName tracksName} {
-    variable arrays
+proc rajex::layout::stack {design kit devices cell array y rowsName tracksName} {
     variable rules
     upvar 1 $rowsName rows $tracksName tracks
     dict with rules {}
-    set w [dict get $design unit $array w]
-    set pad [dict get $kit $array pad]
-    set well [dict get $kit $array well]
+    set info [array_of $cell $array]
+    set kind [dict get $info kind]
+    set w [dict get $design unit $kind w]
+    set pad [dict get $kit $kind pad]
+    set well [dict get $kit $kind well]
     set reach [expr {max([dict get $kit pad_reach], $well)}]
-    lassign [dict get $arrays $array rows] upper lower
+    lassign [dict get $info rows] upper lower
 
     # Lower row, gates facing down
     set y [expr {$y + $ring_to_track}]
-    foreach net [gate_nets $array] {
+    foreach net [gate_nets $cell $array $devices] {
         lappend tracks [dict create net $net y [snap $y] array $array row $lower]
         set y [expr {$y + $track_pitch}]
     }
     set y [expr {$y - $track_pitch + $pad_to_track}]
-    dict set rows $lower [dict create array $array rotated 1 pad [snap $y] \
+    dict set rows $lower [dict create array $array kind $kind rotated 1 pad [snap $y] \
         y [expr {$y + $pad + $w / 2.0}] bottom [snap [expr {$y - $reach}]]]
     set y [expr {$y + $pad + $w + $diff_to_track}]
 
     # Channel between the rows
-    foreach net [channel_nets $array] {
+    foreach net [channel_nets $cell $array $devices] {
         lappend tracks [dict create net $net y [snap $y] array $array row ""]
         set y [expr {$y + $track_pitch}]
     }
     set y [expr {$y - $track_pitch + $diff_to_track}]
 
     # Upper row, gates facing up
-    dict set rows $upper [dict create array $array rotated 0 pad [snap [expr {$y + $w + $pad}]] \
+    dict set rows $upper [dict create array $array kind $kind rotated 0 pad [snap [expr {$y + $w + $pad}]] \
         y [expr {$y + $w / 2.0}] bottom [snap [expr {$y - [dict get $kit poly_end] - $well}]]]
     set y [expr {$y + $w + $pad + $pad_to_track}]
-    foreach net [gate_nets $array] {
+    foreach net [gate_nets $cell $array $devices] {
         lappend tracks [dict create net $net y [snap $y] array $array row $upper]
         set y [expr {$y + $track_pitch}]
     }
@@ -213,45 +269,67 @@ proc rajex::layout::stack {design kit devices array y rowsName tracksName} {
 }
 
 # Everything the script draws: placements, rows, tracks, lines and rings
-proc rajex::layout::floorplan {design} {
+proc rajex::layout::floorplan {design {cell quad_cell}} {
     variable generators
     variable rules
-    variable line_order
-    set devices [devices $design]
+    set devices [devices $design $cell]
+    set layout [layout_of $cell]
     set kit [dict get $generators [dict get $design kit]]
     dict with rules {}
 
-    # One centre line for both arrays
-    foreach array {pfet nfet} {
-        set spans($array) [row_spans $design $kit $devices $array]
+    # One centre line for every array
+    set halfwidth [dict create pfet 0.0 nfet 0.0]
+    set stacks [dict create pfet {} nfet {}]
+    dict for {array info} [dict get $layout arrays] {
+        set kind [dict get $info kind]
+        set spans($array) [row_spans $design $kit $devices $cell $array]
         lassign [extent $spans($array)] low high
-        set halfwidth($array) [expr {($high - $low) / 2.0}]
+        dict set halfwidth $kind [expr {max([dict get $halfwidth $kind], ($high - $low) / 2.0)}]
+        dict set stacks $kind [linsert [dict get $stacks $kind] 0 $array]
     }
-    set centre [expr {$cell_margin + $ring_to_cell + max($halfwidth(nfet), $halfwidth(pfet) + $ring_gap)}]
+    set centre [expr {$cell_margin + $ring_to_cell \
+        + max([dict get $halfwidth nfet], [dict get $halfwidth pfet] + $ring_gap)}]
 
-    # Rows and rings, bottom up
+    # Rows and rings, bottom up, with a ring bar between neighbour arrays
     set rows [dict create]
     set tracks {}
     set pbottom $cell_margin
-    set pmiddle [stack $design $kit $devices nfet $pbottom rows tracks]
-    set nbottom [snap [expr {$pmiddle + $ring_gap}]]
-    set ntop [stack $design $kit $devices pfet $nbottom rows tracks]
+    set pbars {}
+    set y $pbottom
+    foreach array [dict get $stacks nfet] {
+        if {$array ne [lindex [dict get $stacks nfet] 0]} {
+            lappend pbars $y
+        }
+        set y [stack $design $kit $devices $cell $array $y rows tracks]
+    }
+    lappend pbars $y
+    set nbottom [snap [expr {$y + $ring_gap}]]
+    set nbars {}
+    set y $nbottom
+    foreach array [dict get $stacks pfet] {
+        if {$array ne [lindex [dict get $stacks pfet] 0]} {
+            lappend nbars $y
+        }
+        set y [stack $design $kit $devices $cell $array $y rows tracks]
+    }
+    set ntop $y
     set ptop [snap [expr {$ntop + $ring_gap}]]
     set rings [dict create \
         n [dict create bottom $nbottom top $ntop \
-            left [snap [expr {$centre - $halfwidth(pfet) - $ring_to_cell}]] \
-            right [snap [expr {$centre + $halfwidth(pfet) + $ring_to_cell}]] bars {}] \
+            left [snap [expr {$centre - [dict get $halfwidth pfet] - $ring_to_cell}]] \
+            right [snap [expr {$centre + [dict get $halfwidth pfet] + $ring_to_cell}]] bars $nbars] \
         p [dict create bottom $pbottom top $ptop left $cell_margin \
-            right [snap [expr {2 * $centre - $cell_margin}]] bars [list $pmiddle]]]
+            right [snap [expr {2 * $centre - $cell_margin}]] bars $pbars]]
+    set height [snap [expr {$ptop + $cell_margin}]]
 
     # Placements, top row first, left to right
     set placements {}
-    foreach array {pfet nfet} {
+    foreach array [dict keys [dict get $layout arrays]] {
         lassign [extent $spans($array)] low high
         set offset [snap [expr {$centre - ($high + $low) / 2.0}]]
         dict for {row cells} $spans($array) {
-            foreach cell $cells {
-                lassign $cell name half fingers left width
+            foreach entry $cells {
+                lassign $entry name half fingers left width
                 lappend placements [dict create device $name half $half array $array row $row \
                     x [snap [expr {$left + $offset}]] y [dict get $rows $row y] width $width fingers $fingers]
             }
@@ -259,45 +337,66 @@ proc rajex::layout::floorplan {design} {
     }
 
     # Metal3 lines, a quarter pitch off the stub columns
+    set line_order [dict get $layout line_order]
     set pitch [expr {[dict get $design unit pfet l] + [dict get $kit finger_extra]}]
     set lines [dict create]
     set count [llength $line_order]
     foreach net $line_order i [lsearch -all $line_order *] {
-        dict set lines $net [snap [expr {$centre + ($i - ($count - 1) / 2.0) * $pitch / 2.0}]]
+        dict set lines $net [snap [expr {$centre + ($i - $count / 2) * $pitch / 2.0}]]
     }
 
-    return [dict create placements $placements rows $rows tracks $tracks lines $lines rings $rings \
-        height [snap [expr {$ptop + $cell_margin}]] kit $kit]
+    # Line ends, at the cell's edges or just past the outer vias
+    set ends [dict create]
+    set reach [expr {$via2 / 2.0 + $line_overhang}]
+    foreach net $line_order {
+        if {[dict get $layout lines] eq "full"} {
+            dict set ends $net [list 0 $height]
+            continue
+        }
+        set levels [lsort -real [lmap track $tracks {
+            expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
+        }]]
+        if {![llength $levels]} {
+            error "net $net of $cell has a line but no track"
+        }
+        set bottom [snap [expr {[lindex $levels 0] - $reach}]]
+        set top [snap [expr {max([lindex $levels end] + $reach, $bottom + $line_least)}]]
+        dict set ends $net [list $bottom $top]
+    }
+
+    return [dict create placements $placements rows $rows tracks $tracks lines $lines ends $ends \
+        rings $rings height $height kit $kit]
+}
+
+# Nets on the given pins of an array's devices, in the cell's track order
+proc rajex::layout::array_nets {cell array devices pins {extra {}}} {
+    set terminals [rajex::netlist::terminals $cell]
+    set nets $extra
+    foreach name [dict get [array_of $cell $array] devices] {
+        if {[dict exists $devices $name]} {
+            foreach pin $pins {
+                lappend nets [dict get $terminals $name $pin]
+            }
+        }
+    }
+    return [lmap net [dict get [layout_of $cell] net_order] {expr {$net in $nets ? $net : [continue]}}]
 }
 
 # Nets on the gate tracks of either row of an array
-proc rajex::layout::gate_nets {array} {
-    variable arrays
-    set terminals [rajex::netlist::terminals]
-    variable net_order
-    set nets {}
-    foreach name [dict get $arrays $array devices] {
-        lappend nets [dict get $terminals $name gate]
-    }
-    return [lmap net $net_order {expr {$net in $nets ? $net : [continue]}}]
+proc rajex::layout::gate_nets {cell array devices} {
+    return [array_nets $cell $array $devices gate]
 }
 
 # Nets on the channel tracks of an array
-proc rajex::layout::channel_nets {array} {
-    variable arrays
-    set terminals [rajex::netlist::terminals]
+proc rajex::layout::channel_nets {cell array devices} {
     variable rails
-    variable net_order
-    set nets [list [dict get $rails $array]]
-    foreach name [dict get $arrays $array devices] {
-        lappend nets [dict get $terminals $name drain] [dict get $terminals $name source]
-    }
-    return [lmap net $net_order {expr {$net in $nets ? $net : [continue]}}]
+    set rail [dict get $rails [dict get [array_of $cell $array] kind]]
+    return [array_nets $cell $array $devices {drain source} $rail]
 }
 
 # The placement list, one entry per device half or dummy
-proc rajex::layout::pattern {design} {
-    return [dict get [floorplan $design] placements]
+proc rajex::layout::pattern {design {cell quad_cell}} {
+    return [dict get [floorplan $design $cell] placements]
 }
 
 # PATTERN CHECK
@@ -408,11 +507,10 @@ proc rajex::layout::cut {layer size x y} {
 }
 
 # Net of contact k, counted from the left of a placed half
-proc rajex::layout::contact_net {entry k rotated} {
-    set terminals [rajex::netlist::terminals]
+proc rajex::layout::contact_net {terminals kind entry k rotated} {
     variable rails
     if {[dict get $entry device] eq "dummy"} {
-        return [dict get $rails [dict get $entry array]]
+        return [dict get $rails $kind]
     }
     set index [expr {$rotated ? [dict get $entry fingers] - $k : $k}]
     return [dict get $terminals [dict get $entry device] [expr {$index % 2 ? "source" : "drain"}]]
@@ -482,13 +580,14 @@ proc rajex::layout::ring_bands {diffusion contact ring} {
     return $lines
 }
 
-proc rajex::layout::script {design gdspath} {
-    variable arrays
+proc rajex::layout::script {design gdspath {cell quad_cell}} {
     variable rules
-    set ports [rajex::netlist::ports]
+    set ports [rajex::netlist::ports $cell]
     variable rails
-    set terminals [rajex::netlist::terminals]
-    set plan [floorplan $design]
+    variable taps
+    set terminals [rajex::netlist::terminals $cell]
+    set arrays [dict get [layout_of $cell] arrays]
+    set plan [floorplan $design $cell]
     set kitinfo [rajex::kit::get [dict get $design kit]]
     set kit [dict get $plan kit]
     dict with rules {}
@@ -506,27 +605,28 @@ proc rajex::layout::script {design gdspath} {
         set fingers [dict get $entry fingers]
         set y [dict get $entry y]
         set info [dict get $plan rows $row]
+        set kind [dict get $info kind]
         set rotated [dict get $info rotated]
         set pad [dict get $info pad]
-        set w [dict get $design unit $array w]
-        set l [dict get $design unit $array l]
+        set w [dict get $design unit $kind w]
+        set l [dict get $design unit $kind l]
         set pitch [expr {$l + [dict get $kit finger_extra]}]
-        set first [expr {[dict get $entry x] + [dict get $kit $array well] + [dict get $kit contact_inset]}]
+        set first [expr {[dict get $entry x] + [dict get $kit $kind well] + [dict get $kit contact_inset]}]
         if {$device eq "dummy"} {
             dict incr dummies $row
             set name dummy$row[dict get $dummies $row]
         } else {
             set name $device[dict get $entry half]
         }
-        lassign [cell_size $kit $array $w $l $fingers] width height
-        lappend body [list device $name [dict get $kit library] [dict get $kitinfo $array] \
+        lassign [cell_size $kit $kind $w $l $fingers] width height
+        lappend body [list device $name [dict get $kit library] [dict get $kitinfo $kind] \
             [um [dict get $entry x]] [um [dict get $info bottom]] $rotated [list w $w l $l nf $fingers] \
             [um $width] [um $height]]
 
         # Source and drain stubs to the channel
         for {set k 0} {$k <= $fingers} {incr k} {
             set cx [expr {$first + $k * $pitch}]
-            set net [contact_net $entry $k $rotated]
+            set net [contact_net $terminals $kind $entry $k $rotated]
             set ty [track_of $plan $net $row channel]
             set end [expr {$rotated ? $ty + $reach : $ty - $reach}]
             lappend body [rect m1 [expr {$cx - $hs}] [expr {min($y, $end)}] \
@@ -557,9 +657,11 @@ proc rajex::layout::script {design gdspath} {
 
     # RAILS TO RINGS
     lappend body "" "# RAILS TO RINGS"
-    foreach array {pfet nfet} ring {n p} {
-        set net [dict get $rails $array]
-        set ty [track_of $plan $net [lindex [dict get $arrays $array rows] 0] channel]
+    dict for {array info} $arrays {
+        set kind [dict get $info kind]
+        set ring [dict get $taps $kind]
+        set net [dict get $rails $kind]
+        set ty [track_of $plan $net [lindex [dict get $info rows] 0] channel]
         foreach side {left right} {
             set sx [dict get $plan rings $ring $side]
             lappend body [cut via1 $via1 $sx $ty]
@@ -570,9 +672,9 @@ proc rajex::layout::script {design gdspath} {
     # LINES
     lappend body "" "# LINES"
     set hl [expr {$line_width / 2.0}]
-    set top [dict get $plan height]
     dict for {net lx} [dict get $plan lines] {
-        lappend body [rect m3 [expr {$lx - $hl}] 0 [expr {$lx + $hl}] $top]
+        lassign [dict get $plan ends $net] bottom top
+        lappend body [rect m3 [expr {$lx - $hl}] $bottom [expr {$lx + $hl}] $top]
         foreach track [dict get $plan tracks] {
             if {[dict get $track net] eq $net} {
                 set ty [dict get $track y]
@@ -600,11 +702,12 @@ proc rajex::layout::script {design gdspath} {
     lappend body "" "# PINS"
     foreach net $ports index [lsearch -all $ports *] {
         set lx [dict get $plan lines $net]
+        set top [lindex [dict get $plan ends $net] 1]
         lappend body [list pin $net [expr {$index + 1}] [um [expr {$lx - $hl}]] \
             [um [expr {$top - $pin_length}]] [um [expr {$lx + $hl}]] [um $top]]
     }
 
-    set text [string map [list @TOLERANCE@ $tolerance @GDS@ [list $gdspath] \
+    set text [string map [list @CELL@ $cell @TOLERANCE@ $tolerance @GDS@ [list $gdspath] \
         @BODY@ [join [lmap command $body {expr {$command eq "" ? "" : "    $command"}}] \n]] {
 # DRAWING
 proc rect {layer x1 y1 x2 y2} {
@@ -638,17 +741,17 @@ proc pin {net index x1 y1 x2 y2} {
     port make $index
 }
 
-proc quad_cell {} {
+proc @CELL@ {} {
     drc off
     units microns
-    load quad_cell
+    load @CELL@
 @BODY@
     select top cell
     gds write @GDS@
 }
 
-if {[catch quad_cell message]} {
-    puts stderr "quad_cell layout failed: [lindex [split $message \n] 0]"
+if {[catch @CELL@ message]} {
+    puts stderr "@CELL@ layout failed: [lindex [split $message \n] 0]"
     exit 1
 }
 quit -noprompt
@@ -658,38 +761,38 @@ quit -noprompt
 
 # RUN
 
-proc rajex::layout::draw {design folder} {
-    devices $design
+proc rajex::layout::draw {design folder {cell quad_cell}} {
+    devices $design $cell
     set kitinfo [rajex::kit::get [dict get $design kit]]
     file mkdir $folder
     set folder [file normalize $folder]
-    set gds [file join $folder quad_cell.gds]
-    set text [script $design $gds]
+    set gds [file join $folder $cell.gds]
+    set text [script $design $gds $cell]
     file delete $gds
-    set out [open [file join $folder quad_cell.tcl] w]
+    set out [open [file join $folder $cell.tcl] w]
     puts -nonewline $out $text
     close $out
 
     set here [pwd]
     cd $folder
     set status [catch {
-        exec magic -dnull -noconsole -rcfile [dict get $kitinfo magicrc] quad_cell.tcl \
-            < /dev/null > [file join $folder quad_cell.log] 2>@1
+        exec magic -dnull -noconsole -rcfile [dict get $kitinfo magicrc] $cell.tcl \
+            < /dev/null > [file join $folder $cell.log] 2>@1
     } message]
     cd $here
     if {$status} {
         set reason [lindex [split [string trim $message] \n] end]
-        if {[file readable [file join $folder quad_cell.log]]} {
-            set in [open [file join $folder quad_cell.log]]
+        if {[file readable [file join $folder $cell.log]]} {
+            set in [open [file join $folder $cell.log]]
             set log [read $in]
             close $in
             foreach line [split $log \n] {
-                if {[string match "quad_cell layout failed:*" $line]} {
+                if {[string match "$cell layout failed:*" $line]} {
                     set reason $line
                 }
             }
         }
-        error "magic failed on [file join $folder quad_cell.tcl]: $reason"
+        error "magic failed on [file join $folder $cell.tcl]: $reason"
     }
     if {![file exists $gds] || [file size $gds] == 0} {
         error "magic wrote no GDS at $gds"

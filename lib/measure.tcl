@@ -1,9 +1,11 @@
 package provide rajex::measure 0.1
+package require rajex::ngspice
 
 namespace eval rajex::measure {
-    namespace export range gain_error
+    namespace export range gain_error crosscheck
 
-    variable tie 1e-9    ;# ranges closer than this, dB, count as equal
+    variable tie 1e-9        ;# ranges closer than this, dB, count as equal
+    variable constant 1e-6   ;# relative spread allowed in the printed bias column
 }
 
 # INPUT CHECKS
@@ -155,4 +157,59 @@ proc rajex::measure::range {x iout ik {bound_db 0.5}} {
     dict set best error $errors
     dict set best intervals $intervals
     return $best
+}
+
+# CROSS-CHECK
+
+# The deck's range_db from its one-line file
+proc rajex::measure::deck_range {path} {
+    if {![file readable $path]} {
+        error "crosscheck: $path is missing"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*range_db\s*=\s*(\S*)\s*$} $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "crosscheck: $path has no range_db line"
+    }
+    if {[llength $values] > 1} {
+        error "crosscheck: $path has [llength $values] range_db lines"
+    }
+    number [lindex $values 0] "crosscheck: range_db in $path"
+}
+
+# Rajex's range on the dc deck's own sweep, beside the range the deck found
+proc rajex::measure::crosscheck {folder} {
+    variable constant
+
+    set table [file join $folder dc.txt]
+    if {[catch {rajex::ngspice::table $table {iin i0 iout}} columns]} {
+        error "crosscheck: $columns"
+    }
+    set deck_db [deck_range [file join $folder dc_range.txt]]
+
+    set i0 [positive [lindex [dict get $columns i0] 0] "crosscheck: i0 in $table"]
+    set row 1
+    foreach value [dict get $columns i0] {
+        incr row
+        if {abs([number $value "crosscheck: i0 in $table"] - $i0) > $constant * $i0} {
+            error "crosscheck: i0 in $table is not constant (row $row holds $value, row 2 $i0)"
+        }
+    }
+    set x [lmap value [dict get $columns iin] {
+        expr {[number $value "crosscheck: iin in $table"] / $i0}
+    }]
+    if {[catch {range $x [dict get $columns iout] [expr {$i0 / 8.0}] 0.5} result]} {
+        error "crosscheck: $table: $result"
+    }
+
+    set tcl_db [dict get $result range_db]
+    dict create range_tcl_db $tcl_db range_deck_db $deck_db \
+        range_diff_db [expr {abs($tcl_db - $deck_db)}]
 }

@@ -2,36 +2,71 @@ package provide rajex::netlist 0.1
 package require rajex::kit
 
 namespace eval rajex::netlist {
-    namespace export quad_cell fingers finger_line devices compare ports terminals
+    namespace export quad_cell exp_cell cell cells fingers finger_line devices compare ports terminals
 
-    # QUAD CELL
-    variable ports {vdd vddb vss x irise ifall}
-    variable terminals {
-        M1 {kind pfet drain x     gate x    source vdd  body vdd}
-        M2 {kind nfet drain x     gate x    source vss  body vss}
-        M3 {kind pfet drain bias  gate bias source vddb body vdd}
-        M4 {kind nfet drain bias  gate bias source vss  body vss}
-        M5 {kind pfet drain irise gate x    source vdd  body vdd}
-        M6 {kind nfet drain ifall gate x    source vss  body vss}
+    # CELLS
+    # Ports in the order of the symbol, and each device's kind and nets. A
+    # device marked optional is drawn only when the design gives it units.
+    variable cells {
+        quad_cell {
+            ports {vdd vddb vss x irise ifall}
+            terminals {
+                M1 {kind pfet drain x     gate x    source vdd  body vdd}
+                M2 {kind nfet drain x     gate x    source vss  body vss}
+                M3 {kind pfet drain bias  gate bias source vddb body vdd}
+                M4 {kind nfet drain bias  gate bias source vss  body vss}
+                M5 {kind pfet drain irise gate x    source vdd  body vdd}
+                M6 {kind nfet drain ifall gate x    source vss  body vss}
+            }
+        }
+        exp_cell {
+            ports {vdd vddb vss iin iout iref}
+            terminals {
+                M1  {kind pfet drain iin  gate iin  source vdd  body vdd}
+                M2  {kind nfet drain iin  gate iin  source vss  body vss}
+                M3  {kind pfet drain bias gate bias source vddb body vdd}
+                M4  {kind nfet drain bias gate bias source vss  body vss}
+                M5  {kind pfet drain iout gate iin  source vdd  body vdd}
+                M6  {kind nfet drain fall gate iin  source vss  body vss}
+                M11 {kind pfet drain fall gate fall source vdd  body vdd}
+                M7  {kind pfet drain iout gate fall source vdd  body vdd}
+                M8  {kind pfet drain iref gate bias source vdd  body vdd}
+                M9  {kind pfet drain iout gate bias source vdd  body vdd optional 1}
+            }
+        }
     }
 
     variable diffusion 0.29 ;# drain or source length beside a finger, as the kit's xschem symbols take it (um)
 }
 
-proc rajex::netlist::ports {} {
-    variable ports
-    return $ports
+proc rajex::netlist::cells {} {
+    variable cells
+    return [dict keys $cells]
 }
 
-proc rajex::netlist::terminals {} {
-    variable terminals
-    return $terminals
+proc rajex::netlist::known {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "no cell '$cell'; the cells are [join [dict keys $cells] {, }]"
+    }
+    return [dict get $cells $cell]
 }
 
-# One dict per device of the cell: kit model, nets and instance parameters
-proc rajex::netlist::devices {design} {
-    variable terminals
+proc rajex::netlist::ports {{cell quad_cell}} {
+    return [dict get [known $cell] ports]
+}
+
+# Kinds and nets of every device of a cell, optional ones included
+proc rajex::netlist::terminals {{cell quad_cell}} {
+    return [dict get [known $cell] terminals]
+}
+
+# One dict per device of the cell: kit model, nets and instance parameters.
+# An optional device that the design leaves out, or gives no units, is left
+# out here too.
+proc rajex::netlist::devices {design {cell quad_cell}} {
     variable diffusion
+    set terminals [terminals $cell]
 
     foreach key {kit unit devices} {
         if {![dict exists $design $key]} {
@@ -66,6 +101,10 @@ proc rajex::netlist::devices {design} {
     # Devices
     set result [dict create]
     dict for {name nets} $terminals {
+        if {[dict exists $nets optional]
+                && (![dict exists $sizes $name units] || [dict get $sizes $name units] eq "0")} {
+            continue
+        }
         if {![dict exists $sizes $name]} {
             error "design has no device $name"
         }
@@ -111,43 +150,51 @@ proc rajex::netlist::number {value} {
 }
 
 proc rajex::netlist::quad_cell {design} {
-    variable ports
-    set lines [list ".subckt quad_cell [join $ports]"]
-    dict for {name device} [devices $design] {
-        set line "X$name"
+    return [cell $design quad_cell]
+}
+
+proc rajex::netlist::exp_cell {design} {
+    return [cell $design exp_cell]
+}
+
+# A cell's subcircuit, each device one instance of nf fingers, as the
+# schematic netlists it
+proc rajex::netlist::cell {design name} {
+    set lines [list ".subckt $name [join [ports $name]]"]
+    dict for {device values} [devices $design $name] {
+        set line "X$device"
         foreach pin {drain gate source body} {
-            append line " " [dict get $device $pin]
+            append line " " [dict get $values $pin]
         }
-        append line " " [dict get $device model]
+        append line " " [dict get $values model]
         foreach key {L W nf} {
-            append line " $key=[number [dict get $device $key]]"
+            append line " $key=[number [dict get $values $key]]"
         }
         lappend lines $line
         set line "+"
         foreach key {ad as pd ps nrd nrs} {
-            append line " $key=[number [dict get $device $key]]"
+            append line " $key=[number [dict get $values $key]]"
         }
         append line " sa=0 sb=0 sd=0"
         lappend lines $line
     }
-    lappend lines ".ends quad_cell"
+    lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
 
 # The cell as Magic extracts it, every finger a device of its own. The kit
 # bins its models by the width of each device, and draws mismatch for each,
 # so simulations that must agree with the extracted cell use this form.
-proc rajex::netlist::fingers {design} {
-    variable ports
-    set lines [list ".subckt quad_cell [join $ports]"]
-    dict for {name device} [devices $design] {
-        for {set index 1} {$index <= [dict get $device units]} {incr index} {
-            lappend lines [finger_line X${name}_$index [dict get $device drain] [dict get $device gate] \
-                [dict get $device source] [dict get $device body] [dict get $device model] \
-                [dict get $device w] [dict get $device l]]
+proc rajex::netlist::fingers {design {name quad_cell}} {
+    set lines [list ".subckt $name [join [ports $name]]"]
+    dict for {device values} [devices $design $name] {
+        for {set index 1} {$index <= [dict get $values units]} {incr index} {
+            lappend lines [finger_line X${device}_$index [dict get $values drain] [dict get $values gate] \
+                [dict get $values source] [dict get $values body] [dict get $values model] \
+                [dict get $values w] [dict get $values l]]
         }
     }
-    lappend lines ".ends quad_cell"
+    lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
 

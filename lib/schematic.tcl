@@ -15,9 +15,16 @@ namespace eval rajex::schematic {
     }
 
     # SCHEMATIC PLACES
+    # Pfets on the upper row and nfets below, each copy beside its reference
     variable places {
-        M3 {0 -220}  M1 {360 -220}  M5 {720 -220}
-        M4 {0 0}     M2 {360 0}     M6 {720 0}
+        quad_cell {
+            M3 {0 -220}  M1 {360 -220}  M5 {720 -220}
+            M4 {0 0}     M2 {360 0}     M6 {720 0}
+        }
+        exp_cell {
+            M3 {0 -220}  M8 {360 -220}  M9 {720 -220}  M1 {1080 -220}  M5 {1440 -220}  M11 {1800 -220}  M7 {2160 -220}
+            M4 {0 0}                                   M2 {1080 0}     M6 {1440 0}
+        }
     }
 
     # Terminal offsets of the kit's symbols, the way a stub leaves each and
@@ -29,7 +36,29 @@ namespace eval rajex::schematic {
 
     # Port pins as xschem device symbols
     variable directions {
-        vdd iopin vddb iopin vss iopin x ipin irise opin ifall opin
+        quad_cell {vdd iopin vddb iopin vss iopin x ipin irise opin ifall opin}
+        exp_cell {vdd iopin vddb iopin vss iopin iin ipin iout opin iref opin}
+    }
+
+    # SYMBOL PINS
+    # Supplies on top and bottom, the input on the left, outputs on the right
+    variable outline {
+        quad_cell {
+            vdd   {-20 -80 -20 -60 up}
+            vddb  {20 -80 20 -60 up}
+            vss   {0 80 0 60 down}
+            x     {-120 0 -100 0 left}
+            irise {120 -20 100 -20 right}
+            ifall {120 20 100 20 right}
+        }
+        exp_cell {
+            vdd   {-20 -80 -20 -60 up}
+            vddb  {20 -80 20 -60 up}
+            vss   {0 80 0 60 down}
+            iin   {-120 0 -100 0 left}
+            iout  {120 -20 100 -20 right}
+            iref  {120 20 100 20 right}
+        }
     }
 }
 
@@ -46,12 +75,18 @@ proc rajex::schematic::kit_symbols {kit} {
     return [dict get $symbols $kit]
 }
 
-proc rajex::schematic::write {design folder} {
-    set devices [rajex::netlist::devices $design]
+proc rajex::schematic::write {design folder {cell quad_cell}} {
+    variable places
+    set devices [rajex::netlist::devices $design $cell]
     set library [kit_symbols [dict get $design kit]]
+    if {![dict exists $places $cell]} {
+        error "no schematic places for cell '$cell'"
+    }
+    set schematic [schematic_text $cell $devices $library]
+    set symbol [symbol_text $cell]
     file mkdir $folder
-    save [file join $folder quad_cell.sch] [schematic_text $devices $library]
-    save [file join $folder quad_cell.sym] [symbol_text]
+    save [file join $folder $cell.sch] $schematic
+    save [file join $folder $cell.sym] $symbol
 }
 
 # Writes through a temporary file, so a failed write leaves no partial file
@@ -70,7 +105,7 @@ proc rajex::schematic::header {} {
     return "v {$version\n$generator\n}\nG {}\n"
 }
 
-proc rajex::schematic::schematic_text {devices library} {
+proc rajex::schematic::schematic_text {cell devices library} {
     variable places
     variable pins
     variable directions
@@ -84,7 +119,10 @@ proc rajex::schematic::schematic_text {devices library} {
 
     # Device terminals
     dict for {name device} $devices {
-        lassign [dict get $places $name] x0 y0
+        if {![dict exists $places $cell $name]} {
+            error "cell $cell has no schematic place for device $name"
+        }
+        lassign [dict get $places $cell $name] x0 y0
         set kind [dict get $device kind]
         dict for {pin place} [dict get $pins $kind] {
             lassign $place dx dy way stub
@@ -117,9 +155,9 @@ proc rajex::schematic::schematic_text {devices library} {
     # Port pins
     set y -240
     set index 0
-    foreach port [rajex::netlist::ports] {
+    foreach port [rajex::netlist::ports $cell] {
         incr index
-        set symbol [dict get $directions $port]
+        set symbol [dict get $directions $cell $port]
         set x [expr {$symbol eq "ipin" ? -240 : -280}]
         lappend instances "C {devices/$symbol.sym} $x $y 0 0 {name=p$index lab=$port}"
         incr y 40
@@ -130,17 +168,9 @@ proc rajex::schematic::schematic_text {devices library} {
 }
 
 # SYMBOL
-# Supplies on top and bottom, the input on the left, outputs on the right
-proc rajex::schematic::symbol_text {} {
+proc rajex::schematic::symbol_text {cell} {
     variable directions
-    set places {
-        vdd   {-20 -80 -20 -60 up}
-        vddb  {20 -80 20 -60 up}
-        vss   {0 80 0 60 down}
-        x     {-120 0 -100 0 left}
-        irise {120 -20 100 -20 right}
-        ifall {120 20 100 20 right}
-    }
+    variable outline
     set text [header]
     append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append text "V {}\nS {}\nE {}\n"
@@ -151,9 +181,9 @@ proc rajex::schematic::symbol_text {} {
 
     # Pins
     set number 0
-    foreach port [rajex::netlist::ports] {
-        lassign [dict get $places $port] x1 y1 x2 y2 way
-        set dir [dict get {iopin inout ipin in opin out} [dict get $directions $port]]
+    foreach port [rajex::netlist::ports $cell] {
+        lassign [dict get $outline $cell $port] x1 y1 x2 y2 way
+        set dir [dict get {iopin inout ipin in opin out} [dict get $directions $cell $port]]
         append text "L 4 $x1 $y1 $x2 $y2 {}\n"
         append text "B 5 [expr {$x1 - 2.5}] [expr {$y1 - 2.5}] [expr {$x1 + 2.5}] [expr {$y1 + 2.5}]\
             {name=$port dir=$dir sim_pinnumber=[incr number]}\n"
@@ -170,11 +200,12 @@ proc rajex::schematic::symbol_text {} {
 }
 
 # NETLIST
-proc rajex::schematic::netlist {kit folder} {
+proc rajex::schematic::netlist {kit folder {cell quad_cell}} {
+    set ports [join [rajex::netlist::ports $cell]]
     if {[auto_execok xschem] eq ""} {
         error "xschem is not on PATH"
     }
-    set schematic [file join $folder quad_cell.sch]
+    set schematic [file join $folder $cell.sch]
     if {![file readable $schematic]} {
         error "schematic $schematic is missing"
     }
@@ -189,7 +220,7 @@ proc rajex::schematic::netlist {kit folder} {
     }
     # xschem can exit without a netlist when HOME has no .xschem folder
     file mkdir [file join $::env(HOME) .xschem]
-    set spice [file join $folder quad_cell.spice]
+    set spice [file join $folder $cell.spice]
     file delete $spice
 
     # top_is_subckt makes the netlist a .subckt, whose ports take the order
@@ -199,10 +230,10 @@ proc rajex::schematic::netlist {kit folder} {
     set failed [catch {
         exec xschem -n -s -q -x --rcfile ./xschemrc \
             --tcl {set undo_type memory; set top_is_subckt 1} \
-            -o $folder quad_cell.sch 2>@1
+            -o $folder $cell.sch 2>@1
     } output options]
     cd $here
-    set log [file join $folder xschem.log]
+    set log [file join $folder $cell.xschem.log]
     set out [open $log w]
     puts -nonewline $out $output
     close $out
@@ -217,9 +248,8 @@ proc rajex::schematic::netlist {kit folder} {
     set in [open $spice]
     set text [read $in]
     close $in
-    set ports [join [rajex::netlist::ports]]
-    if {![regexp -nocase -line {^\.subckt\s+quad_cell\s+(.*?)\s*$} $text -> pins]} {
-        error "xschem netlist $spice has no .subckt quad_cell"
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*?)\\s*\$" $text -> pins]} {
+        error "xschem netlist $spice has no .subckt $cell"
     }
     if {[join $pins] ne $ports} {
         error "xschem netlist $spice has ports '$pins', not '$ports'"

@@ -143,9 +143,12 @@ test committed-design {the committed design file holds the drawn ratios} -body {
     set m1 [dict get $devices M1 units]
     list [expr {abs([dict get $devices M3 units] / double($m1) / [dict get $design k] - 1.0) < 1e-5}] \
         [expr {[dict get $devices M4 units] == [dict get $devices M3 units]}] \
-        [expr {[dict get $devices M2 units] == $m1 && [dict get $devices M6 units] == $m1}] \
-        [expr {abs([dict get $devices M5 units] / double($m1) / [dict get $design weights rise] - 1.0) < 0.02}]
-} -result {1 1 1 1}
+        [expr {[dict get $devices M2 units] == $m1}] \
+        [expr {abs([dict get $devices M5 units] / double($m1) / [dict get $design weights rise] - 1.0) < 0.02}] \
+        [expr {abs(double([dict get $devices M6 units] * [dict get $devices M7 units]) \
+            / ($m1 * [dict get $devices M11 units]) / [dict get $design weights fall] - 1.0) < 1e-4}] \
+        [expr {[dict get $devices M8 units] == [dict get $devices M3 units]}]
+} -result {1 1 1 1 1 1}
 
 # WEIGHT SEARCH
 # A made-up curve: the rising copy equals (I0/8) exp(x) for abs(x) up to half,
@@ -203,6 +206,65 @@ test search-none {no ratio in bound at any weight is an error} -body {
     dict set curve rise [lmap value [dict get $curve rise] {expr {$value * 100}}]
     rajex::derive::search_weights [dict create tt [list $curve]] {1.0} $base {1.0 40}
 } -returnCodes error -match glob -result {*no ratio and weights*}
+
+# FALLING WEIGHT AND MONTE CARLO INPUTS
+
+test fall-drawable {every falling weight is drawn from even unit counts, M6 within M2} -body {
+    set bad 0
+    dict for {value units} [rajex::derive::fall_fractions 0.15 14] {
+        lassign $units n6 n7 n11
+        foreach count $units {
+            if {$count % 2 || $count < 2} {
+                incr bad
+            }
+        }
+        if {$n6 > 14 || $n11 > $rajex::derive::mirror_most
+                || abs($value - double($n6 * $n7) / (14 * $n11)) > 1e-6 || $value > 0.15 + 1e-12} {
+            incr bad
+        }
+    }
+    set bad
+} -result 0
+
+# 1/56 is 4/14 x 2/32 or 2/14 x 2/16; 1/14 is 14/14 x 2/28 or 4/14 x 2/8
+test fall-keeps-m6 {of two drawings of one weight the one with more M6 units is kept} -body {
+    set fractions [rajex::derive::fall_fractions 0.15 14]
+    list [dict get $fractions [format %.6f [expr {1.0 / 56}]]] [dict get $fractions [format %.6f [expr {1.0 / 14}]]]
+} -result {{4 2 32} {14 2 28}}
+
+test fall-largest {a weight just over the largest is left out and one at it is kept} -body {
+    set fractions [rajex::derive::fall_fractions [expr {1.0 / 14}] 14]
+    list [dict exists $fractions [format %.6f [expr {1.0 / 14}]]] [dict exists $fractions [format %.6f [expr {1.0 / 12}]]]
+} -result {1 0}
+
+test fall-odd-m2 {an odd or garbled M2 count is an error} -body {
+    list [catch {rajex::derive::fall_fractions 0.15 13} first] [catch {rajex::derive::fall_fractions 0.15 x} second] $first
+} -result {1 1 {fall fractions: M2 must have an even count of at least 2 units, not '13'}}
+
+test least-terms {a fraction is put in least terms} -body {
+    list [rajex::derive::least_terms 8 448] [rajex::derive::least_terms 28 392] [rajex::derive::least_terms 3 7]
+} -result {{1 56} {1 14} {3 7}}
+
+test mc-inputs {the five inputs lie at 10 to 90 percent of the range} -body {
+    lmap value [rajex::derive::mc_inputs {x_lo -1.0 x_hi 1.0}] {format %.3f $value}
+} -result {-0.800 -0.400 0.000 0.400 0.800}
+
+test mc-inputs-empty {an empty or reversed range is an error} -body {
+    list [catch {rajex::derive::mc_inputs {x_lo 1.0 x_hi -1.0}} message] $message
+} -result {1 {mc inputs: the in-bound range from 1.0 to -1.0 is empty}}
+
+test mc-inputs-garbled {a garbled or missing end is an error} -body {
+    list [catch {rajex::derive::mc_inputs {x_lo abc x_hi 1.0}}] [catch {rajex::derive::mc_inputs {x_hi 1.0}}]
+} -result {1 1}
+
+test cell-deck {the exp_cell sweep holds every finger and runs from -4 to 8 I0} -body {
+    package require rajex::design
+    set design [rajex::design::read design/sky130/core.tcl]
+    set deck [rajex::derive::cell_deck [rajex::kit::get sky130] tt $design 1.8 40e-6]
+    list [regexp -line {^x1 vdd vddb 0 iin iout iref exp_cell$} $deck] \
+        [expr {[llength [regexp -all -inline -line {^XM7_\d+ } $deck]] == [dict get $design devices M7 units]}] \
+        [regexp -line {^dc iin -0\.00016 0\.00032 4e-07$} $deck] [regexp -line {^vout iout 0 0\.9$} $deck]
+} -result {1 1 1 1}
 
 # UNITS
 

@@ -367,7 +367,9 @@ proc job {name} {
     set vdd [dict get $design vdd]
     set samples [set rajex::derive::samples]
     set seed [set rajex::derive::seed]
-    set fall [dict get $design weights fall]
+    # The falling weight is on M2's current, and M6 carries n6/n2 of it
+    set fall [expr {[dict get $design weights fall] * [dict get $design devices M2 units] \
+        / double([dict get $design devices M6 units])}]
     set constant [dict get $design weights constant]
     set current [dict get $design corners tt i0c_sim]
     set units [lmap device {M1 M2 M5 M6} {dict get $design devices $device units}]

@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests layout]
+configure -tmpdir [file join $root build tests layout]
 lappend auto_path [file join $root lib]
 package require rajex::design
 package require rajex::layout
@@ -65,6 +67,15 @@ proc rows_of {placements} {
         }}} $entries]
     }
     return $rows
+}
+
+# Devices of each row from left to right, halves marked
+proc row_names {placements} {
+    set result {}
+    dict for {row entries} [rows_of $placements] {
+        lappend result $row [lmap entry $entries {string cat [dict get $entry device] [dict get $entry half]}]
+    }
+    return $result
 }
 
 # One entry of a hand-built placement
@@ -156,6 +167,182 @@ test layout-pattern-1.5 {cells of a row are spaced, not overlapped} -body {
 test layout-pattern-1.6 {the checker finds nothing wrong with the core pattern} -body {
     rajex::layout::pattern_errors [rajex::layout::pattern $core] [pitches $core]
 } -result {}
+
+# EXP CELL PATTERN
+
+set with_m9 [changed $core devices M9 {kind pfet units 2}]
+
+test layout-exp-1.1 {exp_cell has a mirror, a pfet and an nfet array of reversed rows} -body {
+    row_names [rajex::layout::pattern $core exp_cell]
+} -result {A {dummy M11a M7a dummy} B {dummy M7b M11b dummy} C {dummy M8a M1a M5a M3a dummy} D {dummy M3b M5b M1b M8b dummy} E {dummy M4a M2a M6a dummy} F {dummy M6b M2b M4b dummy}}
+
+test layout-exp-1.2 {M9 joins the pfet array beside M5 when the design gives it units} -body {
+    set rows [row_names [rajex::layout::pattern $with_m9 exp_cell]]
+    list [dict get $rows C] [dict get $rows D]
+} -result {{dummy M8a M1a M5a M9a M3a dummy} {dummy M3b M9b M5b M1b M8b dummy}}
+
+test layout-exp-1.3 {M9 of no units is left out} -body {
+    set placements [rajex::layout::pattern [changed $core devices M9 {kind pfet units 0}] exp_cell]
+    lsearch -all -inline [lmap entry $placements {dict get $entry device}] M9
+} -result {}
+
+test layout-exp-1.4 {both halves of each exp_cell device hold half its units} -body {
+    set result {}
+    foreach design [list $core $with_m9] {
+        set placements [rajex::layout::pattern $design exp_cell]
+        foreach device [dict keys [dict get $design devices]] {
+            set halves {}
+            foreach entry $placements {
+                if {[dict get $entry device] eq $device} {
+                    lappend halves [dict get $entry half] [dict get $entry fingers] [dict get $entry width]
+                }
+            }
+            lassign [lsort -stride 3 $halves] half fingers width other more otherwidth
+            if {$half ne "a" || $other ne "b" || $fingers != $more || $width != $otherwidth
+                    || 2 * $fingers != [dict get $design devices $device units]} {
+                lappend result $device
+            }
+        }
+    }
+    set result
+} -result {}
+
+test layout-exp-1.5 {the checker finds nothing wrong with exp_cell, with and without M9} -body {
+    list [rajex::layout::pattern_errors [rajex::layout::pattern $core exp_cell] [rajex::layout::pitches $core exp_cell]] \
+        [rajex::layout::pattern_errors [rajex::layout::pattern $with_m9 exp_cell] [rajex::layout::pitches $with_m9 exp_cell]]
+} -result {{} {}}
+
+test layout-exp-1.6 {each exp_cell device's centroid lies within one finger pitch of its array's centre} -body {
+    set result {}
+    foreach design [list $core $with_m9] {
+        set placements [rajex::layout::pattern $design exp_cell]
+        foreach device [dict keys [dict get $design devices]] {
+            lassign [centroid $placements $device] x y cx cy array
+            set pitch [dict get [rajex::layout::pitches $design exp_cell] $array]
+            if {abs($x - $cx) > $pitch || abs($y - $cy) > $pitch} {
+                lappend result $device
+            }
+        }
+    }
+    set result
+} -result {}
+
+test layout-exp-1.7 {every array has the pitch of its kind} -body {
+    set pitches [rajex::layout::pitches [changed $core unit nfet l 1.2] exp_cell]
+    list [dict keys $pitches] [expr {[dict get $pitches mirror] == [rajex::layout::pitch $core pfet]
+        && [dict get $pitches pfet] == [rajex::layout::pitch $core pfet]
+        && [dict get $pitches nfet] == [rajex::layout::pitch [changed $core unit nfet l 1.2] nfet]
+        && [dict get $pitches nfet] != [dict get $pitches pfet]}]
+} -result {{mirror pfet nfet} 1}
+
+test layout-exp-1.8 {both pfet arrays share the n ring, split by one bar, and the p ring holds all three} -body {
+    set plan [rajex::layout::floorplan $core exp_cell]
+    set rows [dict get $plan rows]
+    lassign [dict get $plan rings n bars] bar
+    lassign [dict get $plan rings p bars] pbar
+    list [llength [dict get $plan rings n bars]] \
+        [expr {[dict get $rows B bottom] > $bar && [dict get $rows C pad] < $bar}] \
+        [expr {[dict get $plan rings n bottom] > $pbar && [dict get $rows E pad] < $pbar}] \
+        [expr {[dict get $plan rings p bottom] < [dict get $rows F bottom]
+            && [dict get $plan rings p top] > [dict get $plan rings n top]
+            && [dict get $plan rings p left] < [dict get $plan rings n left]
+            && [dict get $plan rings p right] > [dict get $plan rings n right]}]
+} -result {1 1 1 1}
+
+test layout-exp-1.9 {the iin line stops below the mirror array} -body {
+    set plan [rajex::layout::floorplan $core exp_cell]
+    lassign [dict get $plan ends iin] bottom top
+    set iin [lmap track [dict get $plan tracks] {expr {[dict get $track net] eq "iin" ? [dict get $track y] : [continue]}}]
+    list [expr {$top < [lindex [dict get $plan rings n bars] 0]}] \
+        [expr {$bottom < [tcl::mathfunc::min {*}$iin] && $top > [tcl::mathfunc::max {*}$iin]}] \
+        [lsort -unique [lmap track [dict get $plan tracks] {
+            expr {[dict get $track net] eq "iin" ? [dict get $track array] : [continue]}
+        }]]
+} -result {1 1 {nfet pfet}}
+
+test layout-exp-1.10 {quad_cell's lines run the cell's full height} -body {
+    set plan [rajex::layout::floorplan $core]
+    lsort -unique [dict values [dict get $plan ends]]
+} -result [list [list 0 [dict get [rajex::layout::floorplan $core] height]]]
+
+test layout-exp-1.11 {no line of either cell lies on a stub column} -body {
+    set result {}
+    foreach cell {quad_cell exp_cell} {
+        set text [rajex::layout::script $core $cell.gds $cell]
+        set columns {}
+        foreach line [lsearch -all -inline -regexp [split $text \n] {^\s*rect via1 }] {
+            lappend columns [expr {([lindex $line 2] + [lindex $line 4]) / 2.0}]
+        }
+        set pitch [rajex::layout::pitch $core pfet]
+        dict for {net x} [dict get [rajex::layout::floorplan $core $cell] lines] {
+            foreach column $columns {
+                if {abs($x - $column) < $pitch / 4.0 - 0.01} {
+                    lappend result "$cell $net"
+                    break
+                }
+            }
+        }
+    }
+    set result
+} -result {}
+
+test layout-exp-1.12 {a line of one via is stretched to the least metal3 length} -body {
+    set plan [rajex::layout::floorplan $core exp_cell]
+    set vss [lmap track [dict get $plan tracks] {expr {[dict get $track net] eq "vss" ? [dict get $track y] : [continue]}}]
+    lassign [dict get $plan ends vss] bottom top
+    list [llength $vss] [format %.3f [expr {[lindex $vss 0] - $bottom}]] [format %.3f [expr {$top - $bottom}]]
+} -result {1 0.170 0.600}
+
+test layout-exp-1.13 {the n ring holds the wider pfet array, whichever of the two it is} -body {
+    set result {}
+    foreach units {2 200} {
+        set design [changed $core devices M11 units $units]
+        set plan [rajex::layout::floorplan $design exp_cell]
+        set widths [dict create]
+        foreach entry [dict get $plan placements] {
+            dict lappend widths [dict get $entry array] [dict get $entry x] [expr {[dict get $entry x] + [dict get $entry width]}]
+        }
+        set low [tcl::mathfunc::min {*}[dict get $widths mirror] {*}[dict get $widths pfet]]
+        set high [tcl::mathfunc::max {*}[dict get $widths mirror] {*}[dict get $widths pfet]]
+        set wider [expr {[tcl::mathfunc::max {*}[dict get $widths mirror]] - [tcl::mathfunc::min {*}[dict get $widths mirror]]
+            > [tcl::mathfunc::max {*}[dict get $widths pfet]] - [tcl::mathfunc::min {*}[dict get $widths pfet]] ? "mirror" : "pfet"}]
+        lappend result $wider [expr {[dict get $plan rings n left] < $low && [dict get $plan rings n right] > $high}]
+    }
+    set result
+} -result {pfet 1 mirror 1}
+
+test layout-exp-2.1 {an exp design without the mirror fails} -body {
+    rajex::layout::pattern [without $core devices M11] exp_cell
+} -returnCodes error -result {design has no device M11}
+
+test layout-exp-2.2 {an odd M9 unit count fails} -body {
+    rajex::layout::pattern [changed $core devices M9 {kind pfet units 3}] exp_cell
+} -returnCodes error -result {device M9 has 3 units; it needs an even count of at least 2, one half on each side}
+
+test layout-exp-2.3 {an unknown cell fails} -body {
+    rajex::layout::pattern $core nocell
+} -returnCodes error -result {no layout for cell 'nocell'; the cells are quad_cell, exp_cell}
+
+test layout-exp-2.4 {a device left out of the arrays, or placed twice, fails} -setup {
+    set saved $rajex::layout::cells
+} -body {
+    dict set rajex::layout::cells exp_cell arrays mirror devices {M11}
+    set left [catch {rajex::layout::pattern $core exp_cell} leftmessage]
+    dict set rajex::layout::cells exp_cell arrays mirror devices {M11 M7 M7}
+    set twice [catch {rajex::layout::pattern $core exp_cell} twicemessage]
+    list $left $leftmessage $twice $twicemessage
+} -cleanup {
+    set rajex::layout::cells $saved
+} -result {1 {device M7 of exp_cell needs exactly one place in the arrays} 1 {device M7 of exp_cell needs exactly one place in the arrays}}
+
+test layout-exp-2.5 {a line of a net with no track fails} -setup {
+    set saved $rajex::layout::cells
+} -body {
+    dict set rajex::layout::cells exp_cell line_order {vdd vddb iref iout iin bias fall vss nowhere}
+    rajex::layout::floorplan $core exp_cell
+} -cleanup {
+    set rajex::layout::cells $saved
+} -returnCodes error -result {net nowhere of exp_cell has a line but no track}
 
 # PATTERN CHECKER
 
@@ -301,6 +488,29 @@ test layout-script-1.3 {the script draws both tap rings and writes the given GDS
         [regexp -line {^\s*gds write build/sky130/layout/quad_cell.gds$} $text]
 } -result {1 1}
 
+test layout-script-1.4 {exp_cell's script labels its six ports in port order} -body {
+    set text [rajex::layout::script $core exp_cell.gds exp_cell]
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^\s*pin }] {lrange $line 1 2}
+} -result {{vdd 1} {vddb 2} {vss 3} {iin 4} {iout 5} {iref 6}}
+
+test layout-script-1.5 {exp_cell's script places every half and dummy, one nwell and both rings} -body {
+    set text [rajex::layout::script $with_m9 exp_cell.gds exp_cell]
+    set placed [lmap line [lsearch -all -inline -regexp [split $text \n] {^\s*device }] {lindex $line 1}]
+    list [llength $placed] [lsort [lsearch -all -inline -glob $placed M9*]] \
+        [llength [regexp -all -line -inline {^\s*rect nwell } $text]] \
+        [regexp -line {^\s*rect nsc } $text] [regexp -line {^\s*rect psc } $text] \
+        [regexp -line {^proc exp_cell \{\} \{$} $text] [regexp -line {^\s*load exp_cell$} $text]
+} -result {32 {M9a M9b} 1 1 1 1 1}
+
+# The checksum was taken from the signed-off generator for one fixed design,
+# so any change to quad_cell's drawing shows here
+test layout-script-1.6 {quad_cell's script is the signed-off one} -body {
+    set design {kit sky130 unit {nfet {w 1.13 l 1.8} pfet {w 5.06 l 1.8}} devices {M1 {kind pfet units 14}
+        M2 {kind nfet units 14} M3 {kind pfet units 32} M4 {kind nfet units 32} M5 {kind pfet units 4} M6 {kind nfet units 2}}}
+    set text [rajex::layout::script $design quad_cell.gds]
+    list [string length $text] [zlib crc32 $text]
+} -result {25379 1889682021}
+
 # DRAWING
 
 test layout-draw-1.0 {magic is on the path} -body {
@@ -308,34 +518,63 @@ test layout-draw-1.0 {magic is on the path} -body {
 } -result 1
 
 test layout-draw-1.1 {draw writes the script and a GDS of the core design} -constraints magic -setup {
-    set folder [exec mktemp -d]
+    set folder [makeDirectory draw]
 } -body {
     set gds [rajex::layout::draw $core $folder]
     list [expr {$gds eq [file join [file normalize $folder] quad_cell.gds]}] [file size $gds] \
         [file exists [file join $folder quad_cell.tcl]]
 } -cleanup {
-    file delete -force $folder
+    removeDirectory draw
 } -match glob -result {1 [1-9]* 1}
 
 # The generator draws gates on a 10 nm grid, so 2.005 um fingers come out
 # longer than planned and the row drifts off its box
 test layout-draw-1.2 {draw fails in one line when a generated cell differs from the plan} -constraints magic -setup {
-    set folder [exec mktemp -d]
+    set folder [makeDirectory draw]
 } -body {
     set status [catch {rajex::layout::draw [changed $core unit pfet l 2.005] $folder} message]
     list $status [llength [split $message \n]] [string match "magic failed on *: quad_cell layout failed: device * came out at *" $message] \
         [file exists [file join $folder quad_cell.gds]]
 } -cleanup {
-    file delete -force $folder
+    removeDirectory draw
+} -result {1 1 1 0}
+
+test layout-draw-2.1 {draw writes the script and a GDS of exp_cell} -constraints magic -setup {
+    set folder [makeDirectory draw]
+} -body {
+    set gds [rajex::layout::draw $core $folder exp_cell]
+    list [expr {$gds eq [file join [file normalize $folder] exp_cell.gds]}] [file size $gds] \
+        [file exists [file join $folder exp_cell.tcl]] [file exists [file join $folder quad_cell.gds]]
+} -cleanup {
+    removeDirectory draw
+} -match glob -result {1 [1-9]* 1 0}
+
+test layout-draw-2.2 {draw of exp_cell with M9 writes a GDS} -constraints magic -setup {
+    set folder [makeDirectory draw]
+} -body {
+    file size [rajex::layout::draw $with_m9 $folder exp_cell]
+} -cleanup {
+    removeDirectory draw
+} -match glob -result {[1-9]*}
+
+test layout-draw-2.3 {draw of exp_cell fails in one line naming exp_cell when a cell differs from the plan} -constraints magic -setup {
+    set folder [makeDirectory draw]
+} -body {
+    set status [catch {rajex::layout::draw [changed $core unit pfet l 2.005] $folder exp_cell} message]
+    list $status [llength [split $message \n]] \
+        [string match "magic failed on *exp_cell.tcl: exp_cell layout failed: device * came out at *" $message] \
+        [file exists [file join $folder exp_cell.gds]]
+} -cleanup {
+    removeDirectory draw
 } -result {1 1 1 0}
 
 test layout-draw-1.3 {draw of an unknown kit fails before magic runs} -setup {
-    set folder [exec mktemp -d]
+    set folder [makeDirectory draw]
 } -body {
     list [catch {rajex::layout::draw [changed $core kit nokit] $folder} message] $message \
         [file exists [file join $folder quad_cell.tcl]]
 } -cleanup {
-    file delete -force $folder
+    removeDirectory draw
 } -match glob -result {1 {unknown kit 'nokit' *} 0}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]

@@ -23,10 +23,10 @@ proc pick {result args} {
 # exactly on lo or hi at +0.5 dB, and every point beyond it is 6 dB out.
 # Points from lo to hi carry 0.47 dB, close enough to the bound that the
 # two crossings hold the smallest and the largest output.
-proc paper_sweep {lo hi offset} {
+proc paper_sweep {lo hi offset {sign 1}} {
     set i0 40e-6
-    set inside 0.47
-    set bound 0.5
+    set inside [expr {$sign * 0.47}]
+    set bound [expr {$sign * 0.5}]
     set xs {}
     set errors {}
     for {set iin [expr {$lo - $offset - 80}]} {$iin <= $hi + 80} {incr iin 4} {
@@ -38,7 +38,7 @@ proc paper_sweep {lo hi offset} {
         } elseif {$iin > $hi && $iin - 4 < $hi} {
             lappend errors [expr {$inside + ($bound - $inside) * 4.0 / ($hi - $iin + 4)}]
         } else {
-            lappend errors 6.0
+            lappend errors [expr {$sign * 6.0}]
         }
     }
     set ik [expr {$i0 / 8}]
@@ -69,6 +69,22 @@ test paper-57 {-63 to 198 uA at I0 = 40 uA measures 56.7 dB} -body {
         {*}[pick $result at_start at_end intervals]
 } -result {56.7 1 1 1 0 0 1}
 
+test paper-13-below {-39 to 21 uA with -0.5 dB at both ends measures 13.03 dB} -body {
+    set result [rajex::measure::range {*}[paper_sweep -390 210 2 -1]]
+    list [format %.2f [dict get $result range_db]] \
+        [near [dict get $result range_db] [expr {20 * log10(exp(1.5))}] 0.01] \
+        [near [dict get $result x_lo] -0.975 1e-9] [near [dict get $result x_hi] 0.525 1e-9] \
+        {*}[pick $result at_start at_end intervals]
+} -result {13.03 1 1 1 0 0 1}
+
+test paper-57-below {-63 to 198 uA with -0.5 dB at both ends measures 56.7 dB} -body {
+    set result [rajex::measure::range {*}[paper_sweep -630 1980 1 -1]]
+    list [format %.1f [dict get $result range_db]] \
+        [near [dict get $result range_db] [expr {20 * log10(exp(6.525))}] 0.01] \
+        [near [dict get $result x_lo] -1.575 1e-9] [near [dict get $result x_hi] 4.95 1e-9] \
+        {*}[pick $result at_start at_end intervals]
+} -result {56.7 1 1 1 0 0 1}
+
 # BOUND
 
 test bound-inside {0.49 dB at one point stays in bound} -body {
@@ -91,6 +107,47 @@ test bound-option {a bound of 0.2 dB puts 0.3 dB out} -body {
     set xs {0.0 0.1 0.2 0.3 0.4}
     dict get [rajex::measure::range $xs [outputs $xs {0.1 0.1 0.3 0.1 0.1} 1.0] 1.0 0.2] intervals
 } -result 2
+
+# One point near an end of the range at 0.49 or 0.51 dB of either sign, on
+# x11 with 0.1 dB inside and 3 dB at both sweep ends. Gives the interval
+# count and whether x_lo and x_hi sit where the crossings put them by hand.
+proc edge_case {side error} {
+    set errors {3 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1 3}
+    set index [expr {$side eq "low" ? 2 : 8}]
+    lset errors $index $error
+    set result [rajex::measure::range $::x11 [outputs $::x11 $errors 1.0] 1.0]
+
+    set outer [expr {0.1 * 0.4 / 2.9}]
+    set x_lo [expr {0.1 - $outer}]
+    set x_hi [expr {0.9 + $outer}]
+    if {abs($error) > 0.5} {
+        set target [expr {$error > 0 ? 0.5 : -0.5}]
+        set inner [expr {0.1 * ($target - 0.1) / ($error - 0.1)}]
+        if {$side eq "low"} {
+            set x_lo [expr {0.3 - $inner}]
+        } else {
+            set x_hi [expr {0.7 + $inner}]
+        }
+    }
+    list [dict get $result intervals] [near [dict get $result x_lo] $x_lo 1e-12] \
+        [near [dict get $result x_hi] $x_hi 1e-12]
+}
+
+test bound-edge-low-above {+0.49 dB near the low end stays in, +0.51 dB splits it off} -body {
+    list [edge_case low 0.49] [edge_case low 0.51]
+} -result {{1 1 1} {2 1 1}}
+
+test bound-edge-low-below {-0.49 dB near the low end stays in, -0.51 dB splits it off} -body {
+    list [edge_case low -0.49] [edge_case low -0.51]
+} -result {{1 1 1} {2 1 1}}
+
+test bound-edge-high-above {+0.49 dB near the high end stays in, +0.51 dB splits it off} -body {
+    list [edge_case high 0.49] [edge_case high 0.51]
+} -result {{1 1 1} {2 1 1}}
+
+test bound-edge-high-below {-0.49 dB near the high end stays in, -0.51 dB splits it off} -body {
+    list [edge_case high -0.49] [edge_case high -0.51]
+} -result {{1 1 1} {2 1 1}}
 
 # CROSSINGS
 
@@ -140,6 +197,22 @@ test error-nonpositive {the error list is empty where the output is at or below 
     }
 } -result {none -0.041 none}
 
+test nonpositive-inside {zero and negative outputs inside the sweep split it and the measurement goes on} -body {
+    set xs {}
+    for {set n 0} {$n <= 20} {incr n} {
+        lappend xs [expr {$n / 10.0}]
+    }
+    set iout [lmap x $xs {expr {exp($x)}}]
+    lset iout 5 0.0
+    lset iout 14 -1e-3
+    set result [rajex::measure::range $xs $iout 1.0]
+    set error [dict get $result error]
+    list {*}[pick $result intervals at_start at_end] [lindex $error 5] [lindex $error 14] \
+        [expr {[dict get $result x_lo] > 0.5 && [dict get $result x_lo] < 0.6}] \
+        [expr {[dict get $result x_hi] > 1.3 && [dict get $result x_hi] < 1.4}] \
+        [expr {[dict get $result range_db] > 20 * log10(exp(0.7))}]
+} -result {3 0 0 {} {} 1 1 1}
+
 # INTERVALS
 
 test longest-first {the longer of two intervals wins when it comes first} -body {
@@ -151,6 +224,18 @@ test longest-second {the longer of two intervals wins when it comes second} -bod
     set result [rajex::measure::range $x11 [outputs $x11 {3 3 3 0 0 3 0 0 0 0 0} 1.0] 1.0]
     list {*}[pick $result intervals at_end] [expr {[dict get $result x_lo] > 0.5}]
 } -result {2 1 1}
+
+test longest-inside {of two inner intervals of unequal length the longer wins, in both orders} -body {
+    set first [rajex::measure::range $x11 [outputs $x11 {3 0 0 0 0 3 0 0 3 3 3} 1.0] 1.0]
+    set second [rajex::measure::range $x11 [outputs $x11 {3 3 3 0 0 3 0 0 0 0 3} 1.0] 1.0]
+    set outer [expr {0.1 * 0.5 / 3}]
+    list {*}[pick $first intervals at_start at_end] \
+        [near [dict get $first x_lo] [expr {0.1 - $outer}] 1e-12] \
+        [near [dict get $first x_hi] [expr {0.4 + $outer}] 1e-12] \
+        {*}[pick $second intervals at_start at_end] \
+        [near [dict get $second x_lo] [expr {0.6 - $outer}] 1e-12] \
+        [near [dict get $second x_hi] [expr {0.9 + $outer}] 1e-12]
+} -result {2 0 0 1 1 2 0 0 1 1}
 
 test tie-lower {of two equal intervals the one at lower x wins} -body {
     set result [rajex::measure::range $x11 [outputs $x11 {3 0 0 0 3 3 3 0 0 0 3} 1.0] 1.0]
@@ -181,11 +266,39 @@ test touch-neither {an interval inside the sweep is flagged at neither end} -bod
     pick [rajex::measure::range $x11 [outputs $x11 {3 3 0 0 0 0 0 0 0 3 3} 1.0] 1.0] at_start at_end
 } -result {0 0}
 
+test touch-both {a sweep in bound from end to end is flagged at both ends} -body {
+    pick [rajex::measure::range $x11 [outputs $x11 [lrepeat 11 0.2] 1.0] 1.0] at_start at_end x_lo x_hi intervals
+} -result {1 1 0.0 1.0 1}
+
 # REFUSED INPUT
 
 test refuse-length {x and outputs of different length fail} -body {
     rajex::measure::range {0.0 0.1 0.2} {1.0 1.1} 1.0
 } -returnCodes error -match glob -result {range: x has 3 points*}
+
+test refuse-length-swapped {more outputs than x fail} -body {
+    rajex::measure::range {0.0 0.1} {1.0 1.1 1.2} 1.0
+} -returnCodes error -match glob -result {range: x has 2 points and the output 3}
+
+test refuse-missing {a sweep with no outputs given fails} -body {
+    rajex::measure::range {0.0 0.1}
+} -returnCodes error -match glob -result {wrong # args*}
+
+test refuse-empty-output {x with an empty output list fails} -body {
+    rajex::measure::range {0.0 0.1} {} 1.0
+} -returnCodes error -match glob -result {range: x has 2 points and the output 0}
+
+test refuse-one-line {every refusal is one line} -body {
+    set lines {}
+    foreach call {
+        {{0.0 0.1 0.2} {1.0 1.1} 1.0} {{} {} 1.0} {{0.0 0.1} {1.2.3 1.1} 1.0}
+        {{0.0 0.1} {1.0 nan} 1.0} {{0.0 0.1} {1.0 1.1} 0} {{0.0 0.1} {-1 -1} 1.0}
+    } {
+        catch {rajex::measure::range {*}$call} message
+        lappend lines [llength [split $message \n]]
+    }
+    return $lines
+} -result {1 1 1 1 1 1}
 
 test refuse-short {a single point fails} -body {
     rajex::measure::range {0.0} {1.0} 1.0
@@ -255,5 +368,183 @@ test gain-error-value {gain_error gives 20 log10 of the ratio, and nothing at ze
 test gain-error-garbled {gain_error refuses a garbled output} -body {
     rajex::measure::gain_error 0.0 abc 5e-6
 } -returnCodes error -match glob -result {*output is not a number*}
+
+# CROSS-CHECK
+
+proc write_file {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# dc.txt as wrdata writes it, for a sweep given in x with its outputs
+proc dc_table {xs iout i0} {
+    set lines [list [format "%-16s%-16s%-16s%-16s%-16s%-16s" i-sweep iin i0 iout supply vin]]
+    foreach x $xs out $iout {
+        set iin [expr {$x * $i0}]
+        lappend lines [format "% .8e % .8e % .8e % .8e % .8e % .8e " \
+            $iin $iin $i0 $out [expr {$out + 2 * $i0}] 0.9]
+    }
+    return "[join $lines \n]\n"
+}
+
+# A run folder holding dc.txt and dc_range.txt; "-" leaves a file out
+proc dc_folder {name table range_text} {
+    set folder [makeDirectory $name]
+    if {$table ne "-"} {
+        write_file [file join $folder dc.txt] $table
+    }
+    if {$range_text ne "-"} {
+        write_file [file join $folder dc_range.txt] $range_text
+    }
+    return $folder
+}
+
+# The 13.03 dB sweep of paper-13 as dc.txt
+proc paper_table {} {
+    lassign [paper_sweep -390 210 2] xs iout ik
+    dc_table $xs $iout [expr {8 * $ik}]
+}
+
+set paper_13 [expr {20 * log10(exp(1.5))}]
+
+test crosscheck-agree {the deck's 13.03 dB and Rajex's range agree} -body {
+    set folder [dc_folder agree [paper_table] "range_db = [format %.4f $paper_13]\n"]
+    set result [rajex::measure::crosscheck $folder]
+    list [lsort [dict keys $result]] [near [dict get $result range_tcl_db] $paper_13 0.01] \
+        [near [dict get $result range_deck_db] $paper_13 1e-4] [expr {[dict get $result range_diff_db] < 0.01}]
+} -cleanup {
+    removeDirectory agree
+} -result {{range_deck_db range_diff_db range_tcl_db} 1 1 1}
+
+test crosscheck-print-format {a range line in ngspice's print format is read} -body {
+    set folder [dc_folder print [paper_table] "range_db = [format %e $paper_13]\n"]
+    near [dict get [rajex::measure::crosscheck $folder] range_deck_db] $paper_13 1e-5
+} -cleanup {
+    removeDirectory print
+} -result 1
+
+test crosscheck-disagree {a deck 0.3 dB above or below is reported as 0.3 dB apart} -body {
+    set above [dc_folder above [paper_table] "range_db = [expr {$paper_13 + 0.3}]\n"]
+    set below [dc_folder below [paper_table] "range_db = [expr {$paper_13 - 0.3}]\n"]
+    list [near [dict get [rajex::measure::crosscheck $above] range_diff_db] 0.3 0.01] \
+        [near [dict get [rajex::measure::crosscheck $below] range_diff_db] 0.3 0.01]
+} -cleanup {
+    removeDirectory above
+    removeDirectory below
+} -result {1 1}
+
+test crosscheck-no-table {a missing dc.txt fails} -body {
+    rajex::measure::crosscheck [dc_folder no_table - "range_db = 13.03\n"]
+} -cleanup {
+    removeDirectory no_table
+} -returnCodes error -match glob -result {crosscheck: ngspice table */dc.txt is missing}
+
+test crosscheck-no-range-file {a missing dc_range.txt fails} -body {
+    rajex::measure::crosscheck [dc_folder no_range [paper_table] -]
+} -cleanup {
+    removeDirectory no_range
+} -returnCodes error -match glob -result {crosscheck: */dc_range.txt is missing}
+
+test crosscheck-no-folder {a folder that does not exist fails} -body {
+    rajex::measure::crosscheck [file join [temporaryDirectory] nowhere]
+} -returnCodes error -match glob -result {crosscheck: *nowhere/dc.txt is missing}
+
+test crosscheck-no-column {dc.txt without iin, i0 or iout fails for each} -body {
+    set messages {}
+    foreach name {iin i0 iout} {
+        set table [regsub "\\m$name\\M" [paper_table] other]
+        set folder [dc_folder no_$name $table "range_db = 13.03\n"]
+        catch {rajex::measure::crosscheck $folder} message
+        lappend messages [string match "*has no column '$name'" $message]
+        removeDirectory no_$name
+    }
+    return $messages
+} -result {1 1 1}
+
+test crosscheck-empty-table {an empty dc.txt and one with only its header fail} -body {
+    set empty [dc_folder empty "" "range_db = 13.03\n"]
+    set header [dc_folder header [lindex [split [paper_table] \n] 0]\n "range_db = 13.03\n"]
+    list [catch {rajex::measure::crosscheck $empty} message] [string match *no\ rows* $message] \
+        [catch {rajex::measure::crosscheck $header} message] [string match *no\ rows* $message]
+} -cleanup {
+    removeDirectory empty
+    removeDirectory header
+} -result {1 1 1 1}
+
+test crosscheck-garbled-row {a row holding text fails} -body {
+    set lines [split [paper_table] \n]
+    lset lines 10 [lreplace [lindex $lines 10] 1 1 garbled]
+    rajex::measure::crosscheck [dc_folder garbled [join $lines \n] "range_db = 13.03\n"]
+} -cleanup {
+    removeDirectory garbled
+} -returnCodes error -match glob -result {crosscheck: ngspice table *row 11 holds 'garbled', not a number}
+
+test crosscheck-short-row {a row with a field missing fails} -body {
+    set lines [split [paper_table] \n]
+    lset lines 10 [lrange [lindex $lines 10] 0 end-1]
+    rajex::measure::crosscheck [dc_folder short [join $lines \n] "range_db = 13.03\n"]
+} -cleanup {
+    removeDirectory short
+} -returnCodes error -match glob -result {crosscheck: ngspice table *row 11 has 5 fields, not 6}
+
+test crosscheck-nan {a nan output fails} -body {
+    set lines [split [paper_table] \n]
+    lset lines 10 [lreplace [lindex $lines 10] 3 3 nan]
+    rajex::measure::crosscheck [dc_folder nan [join $lines \n] "range_db = 13.03\n"]
+} -cleanup {
+    removeDirectory nan
+} -returnCodes error -match glob -result {crosscheck: *range: output at point 9 is not a finite number*}
+
+test crosscheck-no-range-line {dc_range.txt without a range_db line fails} -body {
+    rajex::measure::crosscheck [dc_folder no_line [paper_table] "x_lo = -0.975\n"]
+} -cleanup {
+    removeDirectory no_line
+} -returnCodes error -match glob -result {crosscheck: */dc_range.txt has no range_db line}
+
+test crosscheck-empty-range-file {an empty dc_range.txt fails} -body {
+    rajex::measure::crosscheck [dc_folder empty_range [paper_table] ""]
+} -cleanup {
+    removeDirectory empty_range
+} -returnCodes error -match glob -result {crosscheck: */dc_range.txt has no range_db line}
+
+test crosscheck-garbled-range {a range_db that is not a number fails, as does an empty one} -body {
+    set garbled [dc_folder garbled_range [paper_table] "range_db = 13.0.3\n"]
+    set blank [dc_folder blank_range [paper_table] "range_db = \n"]
+    list [catch {rajex::measure::crosscheck $garbled} message] [string match {*range_db in * is not a number*} $message] \
+        [catch {rajex::measure::crosscheck $blank} message] [string match {*range_db in * is not a number*} $message]
+} -cleanup {
+    removeDirectory garbled_range
+    removeDirectory blank_range
+} -result {1 1 1 1}
+
+test crosscheck-two-range-lines {two range_db lines fail} -body {
+    rajex::measure::crosscheck [dc_folder two_lines [paper_table] "range_db = 13.03\nrange_db = 12.0\n"]
+} -cleanup {
+    removeDirectory two_lines
+} -returnCodes error -match glob -result {crosscheck: */dc_range.txt has 2 range_db lines}
+
+test crosscheck-i0-varies {an i0 column that is not constant fails} -body {
+    set lines [split [paper_table] \n]
+    lset lines 10 [lreplace [lindex $lines 10] 2 2 4.1e-05]
+    rajex::measure::crosscheck [dc_folder varies [join $lines \n] "range_db = 13.03\n"]
+} -cleanup {
+    removeDirectory varies
+} -returnCodes error -match glob -result {crosscheck: i0 in * is not constant (row 11 holds 4.1e-05*}
+
+test crosscheck-i0-zero {an i0 of zero fails} -body {
+    set folder [dc_folder zero [dc_table {0.0 0.1} {1e-6 2e-6} 0.0] "range_db = 13.03\n"]
+    rajex::measure::crosscheck $folder
+} -cleanup {
+    removeDirectory zero
+} -returnCodes error -match glob -result {crosscheck: i0 in * must be above zero*}
+
+test crosscheck-all-out {a sweep with no point in bound fails} -body {
+    set xs {0.0 0.1 0.2}
+    set folder [dc_folder all_out [dc_table $xs [outputs $xs {3 3 3} 5e-6] 40e-6] "range_db = 13.03\n"]
+    rajex::measure::crosscheck $folder
+} -cleanup {
+    removeDirectory all_out
+} -returnCodes error -match glob -result {crosscheck: *no point within the bound*}
 
 cleanupTests

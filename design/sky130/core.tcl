@@ -4,17 +4,19 @@ set vdd 1.8
 set i0 4e-05
 set core positive
 set length 1.8
-set unit {nfet {w 1.06 l 1.8} pfet {w 4.75 l 1.8}}
-set devices {M1 {kind pfet units 14} M2 {kind nfet units 14} M3 {kind pfet units 34} M4 {kind nfet units 34} M5 {kind pfet units 4} M6 {kind nfet units 14}}
-set corners {tt {vtn 0.520322 vtp 0.929542 kn 0.00136137 kp 0.00125139 v0 0.175068 i0_sim 3.99835e-05 i0c_sim 1.64638e-05} ss {vtn 0.540534 vtp 0.941127 kn 0.00131554 kp 0.00124384 v0 0.159169 i0_sim 3.13512e-05 i0c_sim 1.29093e-05} ff {vtn 0.500189 vtp 0.917953 kn 0.00140552 kp 0.00125882 v0 0.190929 i0_sim 5.03253e-05 i0c_sim 2.07222e-05}}
+set unit {nfet {w 1.13 l 1.8} pfet {w 5.06 l 1.8}}
+set devices {M1 {kind pfet units 14} M2 {kind nfet units 14} M3 {kind pfet units 32} M4 {kind nfet units 32} M5 {kind pfet units 4} M6 {kind nfet units 2} M11 {kind pfet units 26} M7 {kind pfet units 2} M8 {kind pfet units 32}}
+set corners {tt {vtn 0.52019 vtp 0.931026 kn 0.00137816 kp 0.00125484 v0 0.174392 i0_sim 3.99667e-05 i0c_sim 1.74854e-05} ss {vtn 0.540017 vtp 0.942617 kn 0.00133492 kp 0.00124823 v0 0.158683 i0_sim 3.14508e-05 i0c_sim 1.37597e-05} ff {vtn 0.500424 vtp 0.919434 kn 0.00141984 kp 0.00126136 v0 0.190071 i0_sim 5.01409e-05 i0c_sim 2.19366e-05}}
 set worst_corner ss
 set k_ideal 2.82843
-set k 2.42857
+set k 2.28571
 set kp_kn 0.8
-set weights {rise 0.285714 fall 0.017544 fall_ratio {1 57} constant 0 constant_units 0}
+set weights {rise 0.285714 fall 0.010989 fall_ratio {1 91} constant 0 constant_units 0}
 set paper {rise 2 fall 1 direct_rise 11/8 direct_fall 11/8 sink 7/8}
 set x_pole_min 5e+07
 set x_pole_guard 1.05
 set lengths {{length 1.2 pole 93958956.48807293 fingers {nfet 0.6200 pfet 3.1100} sigma 2.030172609526521 state kept} {length 1.5 pole 72293945.41296506 fingers {nfet 0.6400 pfet 3.5600} sigma 1.3063611571106482 state kept} {length 1.8 pole 55927945.24139912 fingers {nfet 0.8000 pfet 4.4900} sigma 1.0624259107198255 state chosen} {length 2.2 pole 39866931.62041771 fingers {nfet 0.6200 pfet 3.7200} state slow} {length 2.6 pole 30453516.576785393 fingers {nfet 0.5700 pfet 3.2900} state slow} {length 3.0 pole 23653033.099205695 fingers {nfet 0.6900 pfet 3.9400} state slow} {length 3.5 pole 17611051.76719064 fingers {nfet 0.8300 pfet 4.9400} state slow} {length 4.5 pole 11394396.823637957 fingers {nfet 0.6800 pfet 3.7400} state slow} {length 6.0 pole 6386797.989370797 fingers {nfet 0.9400 pfet 5.5100} state slow}}
-set ratios {{ratio 0.8 pole 59006224.50913109 range_db 15.446707568238205 state chosen} {ratio 1.0 pole 55977090.17328386 range_db 15.23655936024441 state kept} {ratio 1.25 pole 52259758.84145447 state slow} {ratio 1.6 pole 48150059.845772676 state slow} {ratio 2.0 pole 44023107.04441145 state slow}}
-set predicted {tt {x_pole_mhz 71.8093 x_cap_ff 986.231 range_db 15.9448 x_lo -1.01517 x_hi 0.935676 sigma_copy_rise_pct 1.6337 sigma_copy_fall_pct 1.59127 sigma_replica_pct 0.752011 sigma_output_pct 1.64443} ss {x_pole_mhz 60.325 x_cap_ff 975.052 range_db 15.3978 x_lo -0.936221 x_hi 0.95165 sigma_copy_rise_pct 1.7242 sigma_copy_fall_pct 1.69348 sigma_replica_pct 0.797118 sigma_output_pct 1.73624} ff {x_pole_mhz 84.2491 x_cap_ff 996.361 range_db 16.4377 x_lo -1.08884 x_hi 0.918749 sigma_copy_rise_pct 1.54226 sigma_copy_fall_pct 1.49312 sigma_replica_pct 0.707621 sigma_output_pct 1.55196}}
+set ratios {{ratio 0.8 pole 59006224.50913109 range_db 17.29251683791845 state chosen} {ratio 1.0 pole 55977090.17328386 range_db 16.54129927684599 state kept} {ratio 1.25 pole 52259758.84145447 state slow} {ratio 1.6 pole 48150059.845772676 state slow} {ratio 2.0 pole 44023107.04441145 state slow}}
+set predicted {tt {x_pole_mhz 82.8226 x_cap_ff 911.223 range_db 18.0474 x_lo -1.2031 x_hi 0.989809 sigma_copy_rise_pct 1.42791 sigma_copy_fall_pct 2.9916 sigma_replica_pct 0.748778 sigma_output_pct 1.48079} ss {x_pole_mhz 69.7941 x_cap_ff 901.101 range_db 17.0228 x_lo -1.07237 x_hi 1.00258 sigma_copy_rise_pct 1.50617 sigma_copy_fall_pct 3.1875 sigma_replica_pct 0.793325 sigma_output_pct 1.5625} ff {x_pole_mhz 96.9103 x_cap_ff 920.377 range_db 18.9352 x_lo -1.31876 x_hi 0.976372 sigma_copy_rise_pct 1.34897 sigma_copy_fall_pct 2.8042 sigma_replica_pct 0.704956 sigma_output_pct 1.39859}}
+set schematic {tt {range_db 18.1303 x_lo -1.21261 x_hi 0.98985 i0 4.00132e-05 at_start 0 at_end 0} ss {range_db 17.1045 x_lo -1.08173 x_hi 1.00263 i0 3.14914e-05 at_start 0 at_end 0} ff {range_db 19.0177 x_lo -1.32821 x_hi 0.976411 i0 5.01933e-05 at_start 0 at_end 0}}
+set mc_inputs {-0.992361 -0.551869 -0.111378 0.329113 0.769604}

@@ -32,7 +32,7 @@ N 740 0 840 0 {lab=vss}
 N 740 30 740 50 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -220 0 0 {name=M1
 L=1.8
-W=66.5
+W=70.84
 nf=14
 mult=1
 model=pfet_01v8
@@ -40,7 +40,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2
 L=1.8
-W=14.84
+W=15.82
 nf=14
 mult=1
 model=nfet_01v8
@@ -48,23 +48,23 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=M3
 L=1.8
-W=161.5
-nf=34
+W=161.92
+nf=32
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4
 L=1.8
-W=36.04
-nf=34
+W=36.16
+nf=32
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 720 -220 0 0 {name=M5
 L=1.8
-W=19
+W=20.24
 nf=4
 mult=1
 model=pfet_01v8
@@ -72,8 +72,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M6
 L=1.8
-W=14.84
-nf=14
+W=2.26
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -2,7 +2,7 @@
 
 Rajex sizes, draws and signs off a range-segmented current-mode exponential cell on an open PDK. The cell follows "Design of a range-segmented CMOS current-mode exponential circuit" (Cheng, Lin and Chen, Sections 2 to 4), with a Taylor core whose branch weights are all positive. The first kit is SKY130 (sky130_fd_pr__nfet_01v8 and pfet_01v8 at 1.8 V). SG13G2 comes next.
 
-The first drawn cell is quad_cell, the quadratic cell with its bias branch and the two copies that feed the output. It is measured after extraction by its own bench at tt, ss and ff (`doc/quad_cell.md`). exp_cell, its benches and the segments are not built yet (see `signoff/pending`).
+Two cells are drawn. quad_cell is the quadratic cell with its bias branch and the two copies that feed the output, measured after extraction by its own bench at tt, ss and ff (`doc/quad_cell.md`). exp_cell is the positive Taylor core with its output, the falling-term mirror and the iref pin, measured after extraction by its dc, dc_iref, ac and mc benches (`doc/exp_cell.md`). The segments are not built yet, so the range row is open (see `signoff/pending`).
 
 ## Set-up on a fresh machine
 
@@ -23,13 +23,14 @@ The test runner ends with a line `N passed, N failed`. A test listed in `tests/k
 | Command | Does |
 |---|---|
 | `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, 2 by default). It took 7 minutes with two ngspice runs at a time. |
-| `tclsh rajex.tcl draw -kit sky130` | writes quad_cell's xschem schematic and symbol, the xschem netlist, Rajex's own netlist, the quad_cell bench, and the Magic script and GDS, all under build/sky130/ (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
+| `tclsh rajex.tcl draw -kit sky130` | writes the xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS of quad_cell and exp_cell, and the benches quad_cell, dc, dc_iref, ac and mc, all under build/sky130/ (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
+| `tclsh rajex.tcl crosscheck ?FOLDER?` | measures the range of a dc bench run's sweep (FOLDER/dc.txt, default $SIGNOFF_DIR) with Rajex's own measurement and prints it and its difference from the deck's range; signoff runs it after every dc run |
 | `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
 
 `make design` renews the committed design file and views. `signoff run` compares them with what CI rebuilds.
 
-`make crossings` runs the quad_cell bench at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it.
+`make plots` makes the figures of `doc/exp_cell.md` (the schematic with xschem, and the gain error with gnuplot from the Debian package gnuplot-nox, which CI does not install because it does not run this). `make crossings` runs the quad_cell bench and exp_cell's dc, ac and mc benches at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it.
 
 ## Specification
 
-The specification is the locked limits file `signoff/exp_sky130.limits.toml`, a copy of the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`). `signoff/exp_sky130.toml` includes it and adds the project's own rows: `range_db_iref`, and the quad_cell rows that hold the copies' drain-voltage error, the X pole and the mismatch budgets of the core. Rows not met yet, and parts not built yet, are listed in `signoff/pending`.
+The specification is the locked limits file `signoff/exp_sky130.limits.toml`, a copy of the shared lock (`rsync -rl --exclude pending ../shared/lock/ .`). `signoff/exp_sky130.toml` includes it and adds the project's own rows: `range_db_iref`, `mc_relerr_worst_pct`, `crosscheck_range_db`, and the quad_cell rows that hold the copies' drain-voltage error, the X pole and the mismatch budgets of the core. Rows not met yet, and parts not built yet, are listed in `signoff/pending`.
