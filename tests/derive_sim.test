@@ -539,7 +539,8 @@ proc range_check {corner} {
             set i0 $bias
         }
     }
-    set fall [dict get $design weights fall]
+    set fall [expr {[dict get $design weights fall] * [dict get $design devices M2 units] \
+        / double([dict get $design devices M6 units])}]
     set constant [dict get $design weights constant]
     set x [lmap value $iin {expr {$value / $i0}}]
     set iout [lmap rise [dict get $table rise] falling [dict get $table fall] {
