@@ -93,5 +93,5 @@ The plot is made by `make plots` (`doc/plots/exp_cell_dc.gp`, gnuplot) from the 
 - The ac bandwidth is not the pole of node X. A fresh review's schematic runs found that the drain share of M5's channel charge couples X into iout like 56 fF, which puts a zero near 175 MHz at tt, and the response levels off about 4 dB down above 1 GHz. The X pole itself was 104 MHz on the schematic at tt, and 79 MHz at ss on the extracted quad_cell.
 - The 100 fF load sits across the ideal source that holds iout, so it does not change the figure.
 - The M11/M7 mirror runs in weak inversion, and the review's runs put the pole of node fall at 9 to 19 MHz at ss over the range. That path carries 4 to 14% of the small-signal gain and shows as the peaking above.
-- Both range measurements take the interval of the largest output range in dB. The plan says the longest interval, and the two can differ when two intervals are within about 0.115 in x of each other. No such case arose here.
+- Both range measurements take the interval of the largest output range in dB. The range row's own description names the longest interval, and the two can differ when two intervals are within about 0.115 in x of each other. No such case arose here.
 - The mc rows judge the sigma about the mean. The row mc_relerr_worst_pct makes every sample's error count too.
