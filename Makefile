@@ -3,19 +3,34 @@ VDD ?= 1.8
 I0  ?= 40u
 TCLSH ?= tclsh
 
-.PHONY: all derive draw design test signoff crossings plots clean
+.PHONY: all derive segment segment-check segment-benchmark draw design test signoff crossings crossings-segments plots clean
 
 all: derive draw signoff
 
 derive:
 	$(TCLSH) rajex.tcl derive -kit $(KIT) -vdd $(VDD) -i0 $(I0)
 
+# ngspice sessions at once
+JOBS ?= 2
+
+segment:
+	$(TCLSH) rajex.tcl segment -kit $(KIT) -err 0.5 -maxseg 5 -jobs $(JOBS)
+
+# Sweeps the committed segments again; CI runs this
+segment-check:
+	$(TCLSH) rajex.tcl segment -check -kit $(KIT) -jobs $(JOBS)
+
+# The loop against a plain grid search, for doc/segment.md; not run by CI
+segment-benchmark:
+	$(TCLSH) rajex.tcl segment -kit $(KIT) -err 0.5 -maxseg 5 -variant mixed -benchmark 1 -jobs $(JOBS)
+
 draw:
 	$(TCLSH) rajex.tcl draw -kit $(KIT)
 
-# Renews the committed design file and views
+# Renews the committed design files and views
 design:
 	$(TCLSH) rajex.tcl derive -kit $(KIT) -vdd $(VDD) -i0 $(I0) -o design
+	$(TCLSH) rajex.tcl segment -kit $(KIT) -err 0.5 -maxseg 5 -jobs $(JOBS) -o design
 	$(TCLSH) rajex.tcl draw -kit $(KIT) -o design
 
 test:
@@ -41,7 +56,13 @@ crossings:
 		--out build/signoff/crossings_sky130.mc.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	signoff sim signoff/crossings_sky130.toml mc -j 2 --corner ss_rc_low --samples 30 \
 		--out build/signoff/crossings_sky130.mc_ref.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	$(MAKE) crossings-segments || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	exit $$status
+
+# exp_seg has no layout yet, so its benches run on the schematic
+crossings-segments:
+	signoff sim signoff/crossings_sky130.toml seg_dc seg_ac -j 2 --corner $(CROSSINGS) --samples 0 --schematic \
+		--out build/signoff/crossings_sky130.sim.seg
 
 # Figures of doc/exp_cell.md: the schematic as xschem draws it, and the dc
 # bench on the extracted cell at tt. Needs gnuplot-nox; CI does not run it.
@@ -55,6 +76,8 @@ plots:
 	-signoff sim signoff/exp_$(KIT).toml dc --corner tt --out build/signoff/plots.dc
 	test -s build/signoff/plots.dc/spec/dc/tt/dc.txt
 	gnuplot -e "sweep='build/signoff/plots.dc/spec/dc/tt/dc.txt'; out='doc/exp_cell_dc_tt.png'" doc/plots/exp_cell_dc.gp
+	$(TCLSH) rajex.tcl segment -check -kit $(KIT) -jobs $(JOBS)
+	gnuplot -e "folder='build/$(KIT)/segment_check/mixed/rajex'; out='doc/segment_error.png'" doc/plots/segment_error.gp
 
 clean:
 	rm -rf build runs

@@ -5,8 +5,14 @@ set usage {usage: tclsh rajex.tcl COMMAND [options]
 
   derive  -kit K -vdd V -i0 I [-core positive] [-length L] [-o build|design]
           fits Vt and K of the kit's devices and sizes the quadratic cell
+  segment -kit K [-err DB] [-maxseg N] [-variant all|mixed|linear|quadratic] [-jobs N] [-o build|design]
+          extends the core's range with plug-in segments, scored at tt, ss and ff
+  segment -check -kit K [-jobs N] [-from design|build]
+          sweeps the segment files again and holds Rajex's ranges to the recorded
+          ones and to the dc bench's
   draw    -kit K [-o build|design]
-          writes quad_cell's schematic, symbol, netlists and layout
+          writes the schematics, symbols, netlists, layouts and benches of
+          quad_cell and exp_cell, and exp_seg's views when a segments file exists
   signoff -kit K
           runs `signoff run signoff/exp_K.toml` and passes its output through
   crosscheck [FOLDER]
@@ -28,6 +34,18 @@ switch -- $command {
         package require rajex::derive
         if {[catch {rajex::derive::run $options} message]} {
             fail $message
+        }
+    }
+    segment {
+        package require rajex::segment
+        set index [lsearch -exact $options -check]
+        if {$index >= 0} {
+            set action [list rajex::segment::check [lreplace $options $index $index]]
+        } else {
+            set action [list rajex::segment::run $options]
+        }
+        if {[catch $action message]} {
+            fail [lindex [split $message \n] 0]
         }
     }
     draw {

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
-2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement (this part)
-3. ``segment`` with both plug-in types, corner scoring and the supply ceiling
+2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
+3. ``segment`` with both plug-in types, corner scoring and the supply ceiling (this part)
 4. the full cell layout, the three faults and the binding rows at every corner
 5. the ``mc`` study, the datasheet, the crossing study and SG13G2 sizing
 6. the SG13G2 layout and the VGA
@@ -30,7 +30,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - A range tuned at tt splits at ss or ff (ss out of bound from x = 0.33 to 1.06 in the subtractive core).
      - high
      - ``segment`` scores each candidate by its smallest contiguous range over tt, ss and ff against the bound less a 0.1 dB guard band.
-     - A tcltest case where the corner ranking changes the pick, and range_db at three corners in ``signoff run`` (part 3, *not built yet*).
+     - The tests score-* and ranked-worst-corner in ``tests/segment.test`` (built). In the ``segment`` run of ``doc/segment.md`` ss was the worst corner at every step, and the all-quadratic variant held 37.9 dB at tt against 25.3 dB at ss from its third step. range_db on the segmented layout (part 4, *not built yet*).
    * - R3
      - A core-to-replica difference d appears as 8 d on the output of the subtractive forms (sigma of d 1.81%).
      - high
@@ -50,12 +50,12 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - Supply and output swing at the top of the range at ff (1.03 mA at x = 4.95).
      - high
      - The load holds iout at VDD/2. ``segment`` rejects a candidate whose supply at ff passes 0.9 mA in its range.
-     - supply_ma at ff in ``signoff run``, and a tcltest case of the rejection rule (part 3, *not built yet*).
+     - The supply tests in ``tests/segment.test`` (0.8999 and 0.9001 mA, built). In the ``segment`` run 62 candidates of step 4 were refused on supply, so the range ends at x = 3.58 at ff, where the schematic draws 0.882 mA (``doc/segment.md``). supply_ma on the segmented layout (part 4, *not built yet*).
    * - R7
      - The X pole at ss falls below 20 MHz with 9.5 pF on X, and per-segment input pairs nearly double the gate on X.
      - medium
-     - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X. ``derive`` budgets X from the simulated conductance: the core may take half of X's capacitance, so its own pole at ss must reach 50 MHz with a 200 fF wiring allowance, and it asks 5% more.
-     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 78.8 MHz at ss). bandwidth_mhz on the extracted exp_cell (built, 142.5 MHz at ss; E2 says what it measures). With the segments (parts 3 and 4, *not built yet*).
+     - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X. ``derive`` budgets X from the simulated conductance: the core may take half of X's capacitance, so its own pole at ss must reach 50 MHz with a 200 fF wiring allowance, and it asks 5% more. ``segment`` refuses a pair that loads X beyond the other half.
+     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 78.8 MHz at ss). bandwidth_mhz on the extracted exp_cell (built, 142.5 MHz at ss; E2 says what it measures). The shared pair of 8 units loads X with 416 fF at ss against a share of 1,258 fF, and the test x-load-hand holds that load to a hand figure (built). With the segments after extraction (part 4, *not built yet*).
    * - R8
      - Matching scaled from one coefficient, and the nfet bin with L from 4 to 8 um at W of 7 um or more matches worse.
      - medium
@@ -64,8 +64,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - R9
      - ``segment`` needed a netlist that only ``draw`` writes, and CI's ``derive`` overwrote the committed design file.
      - medium
-     - Every command writes to build/ unless given ``-o design``, ``segment`` will write its own netlists, and ``[[rebuilt]]`` compares the committed design file and xschem views with CI's rebuild.
-     - ``[[rebuilt]]`` in ``signoff run`` for ``design/sky130/core.tcl`` and the xschem views, and the netgen comparison of the xschem and Rajex netlists in ``tests/schematic.test`` (built).
+     - Every command writes to build/ unless given ``-o design``, ``segment`` writes its own netlists, and ``[[rebuilt]]`` compares the committed design file and xschem views with CI's rebuild. A full ``segment`` run takes 26.5 minutes on 2 cores, so CI sweeps the committed segment files again with ``segment -check`` instead of ``[[rebuilt]]``.
+     - ``[[rebuilt]]`` in ``signoff run`` for ``design/sky130/core.tcl`` and the xschem views, the netgen comparison of the xschem and Rajex netlists in ``tests/schematic.test`` and ``tests/segment_schematic.test``, and ``segment -check`` in CI (built).
    * - P1
      - The positive core at balanced K stays in bound over 10.3 dB, not the 12.9 dB first quoted.
      - medium
@@ -74,8 +74,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - P2
      - A rectifier just above its threshold at mid-range has a slow pole and pulls the bandwidth under 20 MHz.
      - medium
-     - ``segment`` runs the ac bench at ss on every kept candidate and rejects it under 25 MHz. A rectifier diode may carry a standing current.
-     - bandwidth_mhz at ss, and a segment test of the rejection rule (part 3, *not built yet*).
+     - ``segment`` runs the ac bench at ss on the best candidates in turn and keeps the first at 25 MHz or more. No standing current is drawn for a linear segment's diode, because in this topology it only moves the threshold. The quadratic type carries I0a in both diodes at its threshold.
+     - The bandwidth tests in ``tests/segment.test`` (24.99 and 25.01 MHz, built). In the ``segment`` run the all-linear variant stopped because its five best candidates gave 19.5 to 21.1 MHz, and the mixed design gives 27.2 MHz on the schematic. S2 and S4 give its margins. bandwidth_mhz on the segmented layout (part 4, *not built yet*).
    * - P3
      - M1/M5 and M2/M6 cannot be one-to-one quads at the positive core's ratios.
      - medium
@@ -149,8 +149,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - D5
      - The segments' path has no pole budget. With the segments carrying 55% of the gain, a 15 MHz rectifier pole gives 15 MHz overall (reviewer's hand calculation).
      - medium
-     - ``segment`` is to give each segment path a pole of at least 40 MHz at ss at mid-range, besides P2's rejection under 25 MHz.
-     - bandwidth_mhz at ss and a segment test of the rule (part 3, *not built yet*).
+     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The review of the segments found z1 to set the bandwidth (S2).
+     - Listed here. A per-path pole check is not built.
    * - D6
      - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.
      - low
@@ -245,4 +245,44 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The mc inputs are fixed parts of the tt range, so at ss and -40 C the first two lie below x_lo (mean error 23.5% at the first).
      - low
      - None yet. Only stretch conditions reach -40 C.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - S1
+     - The Monte Carlo sigma at the 90% input (x = 3.19) is near its 4% row: 4.11%, 3.35% and 3.01% at ss for three seeds of 30 samples (about 3.5% pooled), from the shared pair's nfet diode MDR (1.63%), MSP (1.42%), the bias branch and the segment copies MR1 to MR3 (review's runs on the finger form).
+     - high
+     - None yet. MDR and MR1 to MR3 are small nfets off X, so the review suggests about four times their units. The mc rows of the segmented layout and the ``mc`` study belong to parts 4 and 5.
+     - Listed here. mc_sigma_pct_5 on the segmented layout (part 4, *not built yet*).
+   * - S2
+     - The mid-range bandwidth at ss (27.3 MHz on the schematic, x = 1.33) is set by node z1 of segment 1, which carries MT1's 17 pfet drains. 50 fF on every inner node gave 24.6 MHz and 100 fF 22.4 MHz, and with mid-range at x = 1.2 and 100 fF it was 19.4 MHz (review's runs).
+     - medium
+     - None yet. ``segment`` judges the schematic. Less drain on z1, a standing current taken back out at iout, or a wiring allowance in the loop's ac check are the fixes proposed.
+     - Listed here. bandwidth_mhz on the segmented layout (part 4, *not built yet*).
+   * - S3
+     - The 0.1 dB guard band leaves 0.12 to 0.15 dB inside the interval (+0.37 dB at x = 0.24, -0.34 dB at segment 1's kink, -0.385 dB at x = -0.82 at ff). In mismatch sweeps the range split under 30 dB in 7 of 30 samples at tt, 2 of 15 at ss and 3 of 15 at ff (review's runs).
+     - medium
+     - None yet. No binding row takes the range under mismatch. A wider guard band or scoring on a few mismatch samples are the fixes proposed, and the segment files record the guard band they were chosen with.
+     - Listed here.
+   * - S4
+     - Below its threshold z1 sits at 1.78 V, so a step across it settles in 77 ns against 34 ns within the segment's on region (review's transient at ss).
+     - low
+     - None yet. No row covers settling. It concerns the VGA of part 6.
+     - Listed here.
+   * - S5
+     - At 1.71 V and ss the range splits to 19.5 dB, and at 1.89 V and tt the supply within the range is 1.147 mA (review's runs on the schematic).
+     - low
+     - None yet. range_db_supply is a stretch row, and the binding supply row is at 1.8 V.
+     - range_db_supply on the segmented layout (part 4, *not built yet*).
+   * - S6
+     - The pair's load on X and the 25 MHz floor are judged on the schematic only, so a design can pass ``segment`` and miss after extraction.
+     - low
+     - ``segment`` prints its refusals and writes the load and the share in the segment file. The extracted check is the next part's.
+     - ``doc/segment.md``. bandwidth_mhz on the segmented layout (part 4, *not built yet*).
+   * - C6
+     - At -40 C the segmented schematic keeps 7.4 dB (ss, 1.8 V) and 5.6 dB (ss, 1.71 V), with bandwidths of 10.9 and 4.8 MHz, for the reason of C1.
+     - low
+     - None yet, as for C1. Only the stretch rows reach -40 C.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C7
+     - At ff, 125 C and 1.71 V the segmented schematic keeps 26.2 dB, draws 0.945 mA, and its mid-range falls at x = 0.94, on segment 1's threshold, where the bandwidth is 8.7 MHz.
+     - low
+     - None yet. The crossing lies outside the binding and stretch rows, and its bandwidth is S2's threshold case.
      - ``make crossings`` (``doc/crossings.md``, run outside CI).

@@ -12,11 +12,13 @@ namespace eval rajex::draw {
 
     variable cells {quad_cell exp_cell}
     variable benches {quad_cell dc dc_iref ac mc}
+    variable segment_benches {dc ac} ;# written for exp_seg as seg_dc and seg_ac
 }
 
 proc rajex::draw::run {argv} {
     variable cells
     variable benches
+    variable segment_benches
     set options [rajex::options::parse draw $argv [dict create kit "" o build] "-kit K \[-o build|design\]"]
     if {[dict get $options o] ni {build design}} {
         error "draw: -o takes build or design"
@@ -31,21 +33,38 @@ proc rajex::draw::run {argv} {
     }
     set build [file join build $name]
 
+    # Segments, when the kit has them
+    set schematic_cells $cells
+    set segmented $design
+    set segments [file join design $name segments.tcl]
+    if {[file exists $segments]} {
+        set segmented [segmented $design $segments]
+        lappend schematic_cells exp_seg
+    }
+
     # SCHEMATICS AND NETLISTS
     set views [file join $build xschem]
     set netlists [file join $build netlist]
     file mkdir $views $netlists
-    foreach cell $cells {
-        rajex::schematic::write $design $views $cell
+    foreach cell $schematic_cells {
+        set sized [expr {$cell eq "exp_seg" ? $segmented : $design}]
+        rajex::schematic::write $sized $views $cell
         rajex::schematic::netlist $name $views $cell
-        save [file join $netlists $cell.spice] [rajex::netlist::cell $design $cell]
+        save [file join $netlists $cell.spice] [rajex::netlist::cell $sized $cell]
     }
 
     # BENCHES
     set decks [file join $build benches]
     file mkdir $decks
+    set written_benches $benches
     foreach bench $benches {
         save [file join $decks $bench.sp] [rajex::bench::$bench $design]
+    }
+    if {"exp_seg" in $schematic_cells} {
+        foreach bench $segment_benches {
+            save [file join $decks seg_$bench.sp] [rajex::bench::$bench [dict merge $segmented {cell exp_seg}]]
+            lappend written_benches seg_$bench
+        }
     }
 
     # LAYOUTS
@@ -57,7 +76,7 @@ proc rajex::draw::run {argv} {
     if {[dict get $options o] eq "design"} {
         set committed [file join xschem $name]
         file mkdir $committed
-        foreach cell $cells {
+        foreach cell $schematic_cells {
             foreach view [list $cell.sch $cell.sym] {
                 file copy -force [file join $views $view] [file join $committed $view]
             }
@@ -65,12 +84,25 @@ proc rajex::draw::run {argv} {
         puts "wrote the schematics and symbols in $committed"
         set committed [file join benches $name]
         file mkdir $committed
-        foreach bench $benches {
+        foreach bench $written_benches {
             file copy -force [file join $decks $bench.sp] [file join $committed $bench.sp]
         }
         puts "wrote the benches in $committed"
     }
     puts "wrote the views in $views, the netlists in $netlists, the benches in $decks and [join $written {, }]"
+}
+
+# The core design with the segments file's pair and segments, checked
+# whole before anything is written
+proc rajex::draw::segmented {design path} {
+    set segments [rajex::design::read $path]
+    rajex::design::require $segments $path {pair segments}
+    dict set design pair [dict get $segments pair]
+    dict set design segments [dict get $segments segments]
+    if {[catch {rajex::netlist::devices $design exp_seg} message]} {
+        error "design file $path is garbled: [lindex [split $message \n] 0]"
+    }
+    return $design
 }
 
 # Writes through a temporary file, so a failed write leaves no partial file

@@ -2,7 +2,7 @@ package provide rajex::netlist 0.1
 package require rajex::kit
 
 namespace eval rajex::netlist {
-    namespace export quad_cell exp_cell cell cells fingers finger_line devices compare ports terminals
+    namespace export quad_cell exp_cell cell cells fingers finger_line multiples devices compare ports terminals
 
     # CELLS
     # Ports in the order of the symbol, and each device's kind and nets. A
@@ -34,6 +34,10 @@ namespace eval rajex::netlist {
                 M9  {kind pfet drain iout gate bias source vdd  body vdd optional 1}
             }
         }
+        exp_seg {
+            ports {vdd vddb vss iin iout iref}
+            base exp_cell
+        }
     }
 
     variable diffusion 0.29 ;# drain or source length beside a finger, as the kit's xschem symbols take it (um)
@@ -56,9 +60,110 @@ proc rajex::netlist::ports {{cell quad_cell}} {
     return [dict get [known $cell] ports]
 }
 
-# Kinds and nets of every device of a cell, optional ones included
-proc rajex::netlist::terminals {{cell quad_cell}} {
-    return [dict get [known $cell] terminals]
+# Kinds and nets of every device of a cell, optional ones included. A cell
+# with a base takes the base's devices and the segments of the design.
+proc rajex::netlist::terminals {{cell quad_cell} {design {}}} {
+    set entry [known $cell]
+    if {![dict exists $entry base]} {
+        return [dict get $entry terminals]
+    }
+    foreach key {pair segments} {
+        if {![dict exists $design $key]} {
+            error "design has no $key; $cell takes the segments file"
+        }
+    }
+    set terminals [terminals [dict get $entry base]]
+    dict for {name nets} [segment_terminals [dict get $design pair] [dict get $design segments]] {
+        dict set terminals $name $nets
+    }
+    return $terminals
+}
+
+# SEGMENTS
+# The shared pair on X copies the rising and falling currents into the diodes
+# MDR and MDF. Segment i copies both into its node z<i>, where they meet the
+# threshold from the bias branch, so that I_seg - s Iin flows into z<i>. A
+# linear segment has one diode there (MA<i>, a pfet, on the upper side; MB<i>,
+# an nfet, on the lower side); a quadratic one has both. MO<i> copies the
+# side's diode into the output, or through the turning mirror MD<i> and ME<i>
+# where the direction needs the other kind.
+proc rajex::netlist::segment_terminals {pair segments} {
+    foreach key {units diode} {
+        if {![dict exists $pair $key]} {
+            error "the segments' pair has no $key"
+        }
+    }
+    set terminals [dict create \
+        MSP [list kind pfet drain sr gate iin source vdd body vdd units [dict get $pair units]] \
+        MSN [list kind nfet drain sf gate iin source vss body vss units [dict get $pair units]] \
+        MDR [list kind nfet drain sr gate sr source vss body vss units [dict get $pair diode]] \
+        MDF [list kind pfet drain sf gate sf source vdd body vdd units [dict get $pair diode]]]
+    set rails {pfet vdd nfet vss}
+    set index 0
+    foreach segment $segments {
+        incr index
+        if {[catch {dict size $segment}]} {
+            error "segment $index is garbled: not a dict"
+        }
+        foreach key {type side direction i_seg units} {
+            if {![dict exists $segment $key]} {
+                error "segment $index has no $key"
+            }
+        }
+        set type [dict get $segment type]
+        set side [dict get $segment side]
+        set direction [dict get $segment direction]
+        set units [dict get $segment units]
+        if {$type ni {linear quadratic}} {
+            error "segment $index: type '$type' is neither linear nor quadratic"
+        }
+        if {$side ni {upper lower}} {
+            error "segment $index: side '$side' is neither upper nor lower"
+        }
+        if {$direction ni {in out}} {
+            error "segment $index: direction '$direction' is neither in nor out"
+        }
+        set diodes [dict get {linear,upper {ma} linear,lower {mb} quadratic,upper {ma mb} quadratic,lower {ma mb}} $type,$side]
+        set needed [list copy threshold out {*}$diodes]
+        set turned [expr {($side eq "upper") != ($direction eq "in")}]
+        if {$turned} {
+            lappend needed turn
+        }
+        foreach key $needed {
+            if {[catch {dict exists $units $key} known] || !$known} {
+                error "segment $index has no $key unit count"
+            }
+        }
+        set i_seg [dict get $segment i_seg]
+        if {![string is double -strict $i_seg] || $i_seg == 0} {
+            error "segment $index: I_seg/I0 '$i_seg' must be a number other than zero"
+        }
+
+        set z z$index
+        set threshold [expr {$i_seg > 0 ? "pfet" : "nfet"}]
+        dict set terminals MR$index [list kind nfet drain $z gate sr source vss body vss units [dict get $units copy]]
+        dict set terminals MF$index [list kind pfet drain $z gate sf source vdd body vdd units [dict get $units copy]]
+        dict set terminals MT$index [list kind $threshold drain $z gate bias source [dict get $rails $threshold] \
+            body [dict get $rails $threshold] units [dict get $units threshold]]
+        if {"ma" in $diodes} {
+            dict set terminals MA$index [list kind pfet drain $z gate $z source vdd body vdd units [dict get $units ma]]
+        }
+        if {"mb" in $diodes} {
+            dict set terminals MB$index [list kind nfet drain $z gate $z source vss body vss units [dict get $units mb]]
+        }
+        set kind [expr {$side eq "upper" ? "pfet" : "nfet"}]
+        set other [expr {$kind eq "pfet" ? "nfet" : "pfet"}]
+        set drain [expr {$turned ? "t$index" : "iout"}]
+        dict set terminals MO$index [list kind $kind drain $drain gate $z source [dict get $rails $kind] \
+            body [dict get $rails $kind] units [dict get $units out]]
+        if {$turned} {
+            dict set terminals MD$index [list kind $other drain t$index gate t$index source [dict get $rails $other] \
+                body [dict get $rails $other] units [dict get $units turn]]
+            dict set terminals ME$index [list kind $other drain iout gate t$index source [dict get $rails $other] \
+                body [dict get $rails $other] units [dict get $units turn]]
+        }
+    }
+    return $terminals
 }
 
 # One dict per device of the cell: kit model, nets and instance parameters.
@@ -66,7 +171,7 @@ proc rajex::netlist::terminals {{cell quad_cell}} {
 # out here too.
 proc rajex::netlist::devices {design {cell quad_cell}} {
     variable diffusion
-    set terminals [terminals $cell]
+    set terminals [terminals $cell $design]
 
     foreach key {kit unit devices} {
         if {![dict exists $design $key]} {
@@ -101,23 +206,31 @@ proc rajex::netlist::devices {design {cell quad_cell}} {
     # Devices
     set result [dict create]
     dict for {name nets} $terminals {
-        if {[dict exists $nets optional]
-                && (![dict exists $sizes $name units] || [dict get $sizes $name units] eq "0")} {
-            continue
-        }
-        if {![dict exists $sizes $name]} {
-            error "design has no device $name"
-        }
         set kind [dict get $nets kind]
-        if {![dict exists $sizes $name kind] || [dict get $sizes $name kind] ne $kind} {
-            error "device $name must be a $kind"
-        }
-        if {![dict exists $sizes $name units]} {
-            error "device $name has no unit count"
-        }
-        set units [dict get $sizes $name units]
-        if {![regexp {^[1-9][0-9]*$} $units] || $units % 2 != 0} {
-            error "device $name has $units units; it needs an even count of at least 2, one half on each side"
+        if {[dict exists $nets units]} {
+            # A segment device: any whole count, as it is not laid out in halves yet
+            set units [dict get $nets units]
+            if {![regexp {^[1-9][0-9]*$} $units]} {
+                error "device $name has '$units' units; it needs a whole count of at least 1"
+            }
+        } else {
+            if {[dict exists $nets optional]
+                    && (![dict exists $sizes $name units] || [dict get $sizes $name units] eq "0")} {
+                continue
+            }
+            if {![dict exists $sizes $name]} {
+                error "design has no device $name"
+            }
+            if {![dict exists $sizes $name kind] || [dict get $sizes $name kind] ne $kind} {
+                error "device $name must be a $kind"
+            }
+            if {![dict exists $sizes $name units]} {
+                error "device $name has no unit count"
+            }
+            set units [dict get $sizes $name units]
+            if {![regexp {^[1-9][0-9]*$} $units] || $units % 2 != 0} {
+                error "device $name has $units units; it needs an even count of at least 2, one half on each side"
+            }
         }
 
         set w [dict get $finger $kind w]
@@ -193,6 +306,25 @@ proc rajex::netlist::fingers {design {name quad_cell}} {
                 [dict get $values source] [dict get $values body] [dict get $values model] \
                 [dict get $values w] [dict get $values l]]
         }
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+# Every device one finger with m set to its unit count, or to a parameter
+# where $parameters maps the device to one. Without mismatch this simulates
+# as the finger form does, and segment changes its candidates' counts with
+# alterparam. Only kit devices carry m.
+proc rajex::netlist::multiples {design {name quad_cell} {parameters {}}} {
+    set lines [list ".subckt $name [join [ports $name]]"]
+    dict for {device values} [devices $design $name] {
+        set count [dict get $values units]
+        if {[dict exists $parameters $device]} {
+            set count "{[dict get $parameters $device]}"
+        }
+        lappend lines "[finger_line X$device [dict get $values drain] [dict get $values gate] \
+            [dict get $values source] [dict get $values body] [dict get $values model] \
+            [dict get $values w] [dict get $values l]] m=$count"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

@@ -182,3 +182,177 @@ proc rajex::ngspice::table {path {expect {}}} {
     }
     return $columns
 }
+
+# SESSIONS
+# One ngspice process in pipe mode, kept open while many candidates are sent
+# to it. Each job is a block of control lines, closed by an echo of a marker;
+# the text up to the marker is the job's output. Jobs go out in the order
+# given, so a session's results never depend on timing.
+
+proc rajex::ngspice::session_open {folder deck {spiceinit ""}} {
+    variable sessions
+    variable session_count
+    if {![info exists session_count]} {
+        set session_count 0
+    }
+    prepare $folder $deck $spiceinit
+    set id session[incr session_count]
+    set command [list | sh -c {cd "$1" && exec ngspice -p deck.sp 2>&1} sh $folder]
+    if {[catch {open $command r+} channel]} {
+        error "ngspice failed to start in $folder: $channel"
+    }
+    fconfigure $channel -blocking 0 -buffering line
+    set sessions($id) [dict create channel $channel folder $folder text "" log "" jobs {} \
+        results {} state idle marker "" count 0]
+    fileevent $channel readable [list [namespace current]::session_read $id]
+    return $id
+}
+
+# Queues jobs; each is a list of control lines
+proc rajex::ngspice::session_queue {id jobs} {
+    variable sessions
+    dict lappend sessions($id) jobs {*}$jobs
+}
+
+proc rajex::ngspice::session_next {id} {
+    variable sessions
+    set jobs [dict get $sessions($id) jobs]
+    if {[llength $jobs] == 0} {
+        dict set sessions($id) state done
+        return
+    }
+    set job [lindex $jobs 0]
+    dict set sessions($id) jobs [lrange $jobs 1 end]
+    set count [dict get $sessions($id) count]
+    set marker "rajex_job_end_$count"
+    dict set sessions($id) marker $marker
+    dict set sessions($id) state busy
+    dict set sessions($id) text ""
+    set channel [dict get $sessions($id) channel]
+    if {[catch {
+        foreach line $job {
+            puts $channel $line
+        }
+        puts $channel "echo $marker"
+        flush $channel
+    } message]} {
+        dict set sessions($id) state failed
+        dict set sessions($id) failure "ngspice in [dict get $sessions($id) folder] stopped: $message"
+    }
+}
+
+proc rajex::ngspice::session_read {id} {
+    variable sessions
+    variable session_events
+    set channel [dict get $sessions($id) channel]
+    if {[catch {gets $channel line} length]} {
+        set length -1
+    }
+    if {$length < 0} {
+        if {[eof $channel]} {
+            fileevent $channel readable {}
+            if {[dict get $sessions($id) state] ne "done"} {
+                dict set sessions($id) state failed
+                dict set sessions($id) failure "ngspice in [dict get $sessions($id) folder] ended before its jobs did:\
+                    [first_error [dict get $sessions($id) text]]"
+            }
+            incr session_events
+        }
+        return
+    }
+    dict append sessions($id) log $line\n
+    if {[dict get $sessions($id) state] ne "busy"} {
+        return
+    }
+    if {[string trim $line] eq [dict get $sessions($id) marker]} {
+        dict lappend sessions($id) results [dict get $sessions($id) text]
+        dict incr sessions($id) count
+        session_next $id
+        incr session_events
+        return
+    }
+    dict append sessions($id) text $line\n
+}
+
+# Runs sessions, at most $lanes at once. Each spec is a dict of folder, deck
+# and jobs (a list of control-line lists). Returns, in the order of the
+# specs, the list of job outputs of each. Every session runs to its end even
+# when another fails; then the first failure is raised.
+proc rajex::ngspice::sessions {specs {lanes 2} {spiceinit ""}} {
+    variable sessions
+    variable session_events
+    if {$lanes < 1} {
+        error "ngspice: at least one session must run at a time"
+    }
+    set session_events 0
+    set count [llength $specs]
+    set next 0
+    set running {}
+    set outputs [lrepeat $count {}]
+    set failures {}
+    while {$next < $count || [llength $running]} {
+        while {$next < $count && [llength $running] < $lanes} {
+            set spec [lindex $specs $next]
+            if {[catch {session_open [dict get $spec folder] [dict get $spec deck] $spiceinit} id]} {
+                lappend failures [list $next $id]
+            } else {
+                session_queue $id [dict get $spec jobs]
+                session_next $id
+                lappend running [list $next $id]
+            }
+            incr next
+        }
+        set still {}
+        foreach entry $running {
+            lassign $entry index id
+            if {[dict get $sessions($id) state] eq "busy"} {
+                lappend still $entry
+                continue
+            }
+            set result [session_close $id]
+            lset outputs $index [dict get $result results]
+            if {[dict exists $result failure]} {
+                lappend failures [list $index [dict get $result failure]]
+            }
+        }
+        set running $still
+        if {[llength $running] && !($next < $count && [llength $running] < $lanes)} {
+            vwait [namespace current]::session_events
+        }
+    }
+    # The failure of the first session in the given order, whatever the timing
+    if {[llength $failures]} {
+        error [lindex [lsort -integer -index 0 $failures] 0 1]
+    }
+    return $outputs
+}
+
+proc rajex::ngspice::session_close {id} {
+    variable sessions
+    set channel [dict get $sessions($id) channel]
+    fileevent $channel readable {}
+    catch {
+        fconfigure $channel -blocking 1
+        puts $channel quit
+        flush $channel
+        dict append sessions($id) log [read $channel]
+    }
+    catch {close $channel}
+    set out [open [file join [dict get $sessions($id) folder] ngspice.log] w]
+    puts -nonewline $out [dict get $sessions($id) log]
+    close $out
+    set result [dict create results [dict get $sessions($id) results]]
+    if {[dict get $sessions($id) state] eq "failed"} {
+        # ngspice's own error line, where its log has one, says more than
+        # the broken pipe that the session saw
+        set reason [first_error [dict get $sessions($id) log]]
+        if {$reason eq "exit status non-zero"} {
+            set reason [dict get $sessions($id) failure]
+        } else {
+            set reason "ngspice in [dict get $sessions($id) folder] failed: $reason"
+        }
+        dict set result failure $reason
+    }
+    unset sessions($id)
+    return $result
+}

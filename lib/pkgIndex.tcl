@@ -10,6 +10,7 @@ foreach {name file} {
     rajex::layout    layout.tcl
     rajex::draw      draw.tcl
     rajex::measure   measure.tcl
+    rajex::segment   segment.tcl
     rajex::bench     bench.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]

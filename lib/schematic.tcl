@@ -27,6 +27,15 @@ namespace eval rajex::schematic {
         }
     }
 
+    # Rows of the devices a segmented cell adds to its base. The shared pair
+    # takes the first column right of the base and segment i the column after
+    # it, each row holding one role, so that any mix of segments lines up.
+    variable rows {
+        MSP 0  MSN 1  MDF 2  MDR 3
+        MF 0   MR 1   MA 2   MB 3   MT 4   MO 5   MD 6   ME 7
+    }
+    variable pitch {360 220} ;# column and row spacing of the added devices
+
     # Terminal offsets of the kit's symbols, the way a stub leaves each and
     # its length. Body stubs run past the size text beside the symbol.
     variable pins {
@@ -38,6 +47,7 @@ namespace eval rajex::schematic {
     variable directions {
         quad_cell {vdd iopin vddb iopin vss iopin x ipin irise opin ifall opin}
         exp_cell {vdd iopin vddb iopin vss iopin iin ipin iout opin iref opin}
+        exp_seg {vdd iopin vddb iopin vss iopin iin ipin iout opin iref opin}
     }
 
     # SYMBOL PINS
@@ -52,6 +62,14 @@ namespace eval rajex::schematic {
             ifall {120 20 100 20 right}
         }
         exp_cell {
+            vdd   {-20 -80 -20 -60 up}
+            vddb  {20 -80 20 -60 up}
+            vss   {0 80 0 60 down}
+            iin   {-120 0 -100 0 left}
+            iout  {120 -20 100 -20 right}
+            iref  {120 20 100 20 right}
+        }
+        exp_seg {
             vdd   {-20 -80 -20 -60 up}
             vddb  {20 -80 20 -60 up}
             vss   {0 80 0 60 down}
@@ -76,13 +94,10 @@ proc rajex::schematic::kit_symbols {kit} {
 }
 
 proc rajex::schematic::write {design folder {cell quad_cell}} {
-    variable places
     set devices [rajex::netlist::devices $design $cell]
     set library [kit_symbols [dict get $design kit]]
-    if {![dict exists $places $cell]} {
-        error "no schematic places for cell '$cell'"
-    }
-    set schematic [schematic_text $cell $devices $library]
+    set at [arrangement $cell $devices]
+    set schematic [schematic_text $cell $devices $library $at]
     set symbol [symbol_text $cell]
     file mkdir $folder
     save [file join $folder $cell.sch] $schematic
@@ -105,8 +120,50 @@ proc rajex::schematic::header {} {
     return "v {$version\n$generator\n}\nG {}\n"
 }
 
-proc rajex::schematic::schematic_text {cell devices library} {
+# Device places of a cell: its own table, or its base's table with the
+# added devices placed by role
+proc rajex::schematic::arrangement {cell devices} {
     variable places
+    if {[dict exists $places $cell]} {
+        return [dict get $places $cell]
+    }
+    set entry [rajex::netlist::known $cell]
+    if {![dict exists $entry base] || ![dict exists $places [dict get $entry base]]} {
+        error "no schematic places for cell '$cell'"
+    }
+    set base [dict get $places [dict get $entry base]]
+    return [dict merge $base [added_places $base $devices]]
+}
+
+# The shared pair and the segments, in columns right of the base's devices.
+# A name that fits no role gets no place and fails in the schematic writer.
+proc rajex::schematic::added_places {base devices} {
+    variable rows
+    variable pitch
+    lassign $pitch across down
+    set xs [lmap {name place} $base {lindex $place 0}]
+    set ys [lmap {name place} $base {lindex $place 1}]
+    set right [tcl::mathfunc::max {*}$xs]
+    set top [tcl::mathfunc::min {*}$ys]
+
+    set result [dict create]
+    foreach name [dict keys $devices] {
+        if {[dict exists $base $name]} {
+            continue
+        }
+        if {[regexp {^(MS[PN]|MD[RF])$} $name]} {
+            set role $name
+            set column 0
+        } elseif {![regexp {^(M[RFTABODE])([1-9][0-9]*)$} $name -> role column]} {
+            continue
+        }
+        dict set result $name [list [expr {$right + ($column + 1) * $across}] \
+            [expr {$top + [dict get $rows $role] * $down}]]
+    }
+    return $result
+}
+
+proc rajex::schematic::schematic_text {cell devices library at} {
     variable pins
     variable directions
 
@@ -119,10 +176,10 @@ proc rajex::schematic::schematic_text {cell devices library} {
 
     # Device terminals
     dict for {name device} $devices {
-        if {![dict exists $places $cell $name]} {
+        if {![dict exists $at $name]} {
             error "cell $cell has no schematic place for device $name"
         }
-        lassign [dict get $places $cell $name] x0 y0
+        lassign [dict get $at $name] x0 y0
         set kind [dict get $device kind]
         dict for {pin place} [dict get $pins $kind] {
             lassign $place dx dy way stub

@@ -433,7 +433,7 @@ test schematic-5.18 {an unknown cell fails in both commands} -body {
     list [catch {rajex::schematic::write [exp_design] [file join $scratch other] other_cell} message] $message \
         [catch {rajex::schematic::netlist sky130 $exp_views other_cell} message] $message \
         [file exists [file join $scratch other]]
-} -result {1 {no cell 'other_cell'; the cells are quad_cell, exp_cell} 1 {no cell 'other_cell'; the cells are quad_cell, exp_cell} 0}
+} -result {1 {no cell 'other_cell'; the cells are quad_cell, exp_cell, exp_seg} 1 {no cell 'other_cell'; the cells are quad_cell, exp_cell, exp_seg} 0}
 
 test schematic-5.19 {a device without a schematic place fails} -setup {
     set saved $rajex::schematic::places

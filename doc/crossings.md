@@ -1,4 +1,4 @@
-# Crossing study of quad_cell and exp_cell
+# Crossing study of quad_cell, exp_cell and the segmented cell
 
 quad_cell stacks a pfet diode (M1) on an nfet diode (M2) across the supply, so its current, its X pole and its copies (M5, M6) follow the overdrive V0 = (VDD - |Vtp| - Vtn)/2. exp_cell is built on the same core and adds the falling mirror (M11, M7) and the iref copy (M8). The binding rows hold both cells at tt, ss and ff at 27 C and 1.8 V. The specification's stretch rows allow -40 to 125 C and 1.71 to 1.89 V, and the kit's corners allow res and cap each low or high. Before the corners count as closed we ran the quad bench and exp_cell's dc, ac and mc benches at the crossings of these ranges, with every row judged.
 
@@ -107,6 +107,24 @@ exp_cell's range misses 30 dB at every crossing, because the core alone holds ab
 The mismatch rows of exp_cell hold at ss_cold (at most 3.17%), and the sigmas there are 1.49 to 1.72 times those at ss_rc_low, close to the gm/Id ratios of 1.51 and 1.59. The mean error at the first input is 23.5% at ss_cold, because x = -0.992 lies below the cold crossing's x_lo of -0.53. It is the dc sweep's +1.82 dB at x = -1, and it counts against the range, not against these rows.
 
 M6's own drain error at x = 0 (drain_fall_pct, no row) grows from 1.75% at ss, 27 C to 3.55% at ss_cold and 4.46% at ss_cold_low, with M2's gm/Id. The falling branch carries about 0.04 of the output, so its row still holds (0.62%).
+
+## The segmented cell
+
+The segmented design (exp_seg, `doc/segment.md`) has no layout yet, so its benches seg_dc and seg_ac ran on its schematic netlist. `make crossings-segments` ran this command on 2026-12-23 on 2 cores, with the segment files of `doc/segment.md`, and exited non-zero because rows miss. Its output is in build/signoff/crossings_sky130.sim.seg.
+
+    signoff sim signoff/crossings_sky130.toml seg_dc seg_ac -j 2 --corner tt,ss_cold,ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --schematic
+
+| Figure | Limit | tt (ref) | ss_cold | ss_cold_low | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| range_db (dB) | at least 30 | 41.50 | 7.44 miss | 5.56 miss | 26.24 miss | 41.31 | 41.45 |
+| x_lo | | -1.216 | 1.601 | 1.743 | -0.573 | -1.135 | -1.291 |
+| x_hi | | 3.677 | 2.458 | 2.384 | 2.447 | 3.736 | 3.596 |
+| bandwidth_mhz (MHz) | at least 20 | 28.90 | 10.87 miss | 4.76 miss | 8.75 miss | 27.00 | 29.47 |
+| x_mid | | 1.231 | 2.030 | 2.063 | 0.937 | 1.301 | 1.152 |
+| supply_ma (mA) | at most 1 | 0.735 | 0.095 | 0.033 | 0.945 | 0.613 | 0.865 |
+| I0 (uA) | | 39.96 | 7.98 | 2.83 | 82.35 | 32.40 | 48.81 |
+
+The schematic has no wiring, so ss_rc_low and ff_rc_high are the ss and ff corners of `doc/segment.md` with the kit's ss and ff models (41.31 and 41.45 dB against the 40.93 and 41.63 dB that segment recorded; the two runs differ in the kit's device-width corner offsets, because the schematic netlist gives each device as one nf= instance, see E8). At -40 C the core runs in weak inversion as above, and the segments, whose thresholds and I0a follow I0, cannot restore the core's shape there. The longest interval left lies between x = 1.6 and 2.5. At ff_hot_low the range ends at x = 2.45, where the output's error falls through the bound, and the supply reaches 0.945 mA inside it. Its mid-range falls at x = 0.94, on segment 1's threshold (x = 0.93), where segment 1's diode carries almost nothing and the bandwidth drops to 8.7 MHz. These misses are C6 and C7 in `doc/design_review.rst`.
 
 ## Passives against transistors
 
