@@ -47,7 +47,6 @@ namespace eval rajex::schematic {
     variable directions {
         quad_cell {vdd iopin vddb iopin vss iopin x ipin irise opin ifall opin}
         exp_cell {vdd iopin vddb iopin vss iopin iin ipin iout opin iref opin}
-        exp_seg {vdd iopin vddb iopin vss iopin iin ipin iout opin iref opin}
     }
 
     # SYMBOL PINS
@@ -69,15 +68,11 @@ namespace eval rajex::schematic {
             iout  {120 -20 100 -20 right}
             iref  {120 20 100 20 right}
         }
-        exp_seg {
-            vdd   {-20 -80 -20 -60 up}
-            vddb  {20 -80 20 -60 up}
-            vss   {0 80 0 60 down}
-            iin   {-120 0 -100 0 left}
-            iout  {120 -20 100 -20 right}
-            iref  {120 20 100 20 right}
-        }
     }
+
+    # The segmented cell has exp_cell's pins
+    dict set directions exp_seg [dict get $directions exp_cell]
+    dict set outline exp_seg [dict get $outline exp_cell]
 }
 
 # lab_pin rotation and flip that keep the label text outside the stub
