@@ -1019,14 +1019,26 @@ proc rajex::segment::check {argv} {
     file delete -force $folder
     set failures 0
     set rows {}
+    # Every file is read before the first run
+    set files [dict create]
     foreach variant [dict keys $variants] {
         set path [file join [dict get $options from] $name [file_name $variant]]
         set segments [rajex::design::read $path]
-        rajex::design::require $segments $path {pair segments ranges}
+        rajex::design::require $segments $path {pair segments ranges err}
         set design [dict merge $core [dict create pair [dict get $segments pair] segments [dict get $segments segments]]]
         if {[catch {rajex::netlist::devices $design exp_seg} message]} {
             error "design file $path is garbled: $message"
         }
+        foreach corner [dict get $kit corners] {
+            if {![dict exists $segments ranges $corner range_db]} {
+                error "design file $path is garbled: no range at $corner"
+            }
+        }
+        dict set files $variant [list $path $segments $design]
+    }
+
+    dict for {variant entry} $files {
+        lassign $entry path segments design
         set context [dict create kit $kit vdd [dict get $core vdd] lanes $lanes bound [dict get $segments err]]
         set figures [figures $context $design [file join $folder $variant rajex]]
 
@@ -1041,9 +1053,6 @@ proc rajex::segment::check {argv} {
         }
         set decks [rajex::ngspice::run_many $runs $lanes]
         foreach corner [dict get $kit corners] values $decks {
-            if {![dict exists $segments ranges $corner range_db]} {
-                error "design file $path is garbled: no range at $corner"
-            }
             lassign [compare_row [dict get $segments ranges $corner range_db] \
                 [dict get $figures ranges $corner range_db] [dict get $values range_db] $repeat $agree] \
                 recorded simulated deck drift gap verdict

@@ -748,5 +748,34 @@ test x-load-hand {the pair's X load at ss is near the hand figure, and the share
     file delete -force [file join $scratch x_load]
 } -result {1 1}
 
+# The check reads every segments file before its first run, so these fail
+# with the fake ngspice before any simulation
+test check-cli-missing-file {segment -check with a segments file missing is a one-line error} -body {
+    set root [project check_missing]
+    foreach name {segments segments_quadratic} {
+        file copy design/sky130/$name.tcl [file join $root design sky130 $name.tcl]
+    }
+    segment_failure $root fail {rajex: design file design/sky130/segments_linear.tcl is missing} -check -kit sky130
+} -cleanup {
+    removeDirectory check_missing
+} -result {1 1 matches {design/sky130/segments.tcl design/sky130/segments_quadratic.tcl}}
+
+test check-cli-no-range {segment -check with a file that records no range at ss is a one-line error} -body {
+    set root [project check_garbled]
+    foreach name {segments segments_linear segments_quadratic} {
+        file copy design/sky130/$name.tcl [file join $root design sky130 $name.tcl]
+    }
+    set path [file join $root design sky130 segments_quadratic.tcl]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set out [open $path w]
+    puts -nonewline $out [regsub -line {^    ss \{range_db [^\n]*\n} $text ""]
+    close $out
+    segment_failure $root fail {rajex: design file design/sky130/segments_quadratic.tcl is garbled: no range at ss} -check -kit sky130
+} -cleanup {
+    removeDirectory check_garbled
+} -result {1 1 matches {design/sky130/segments.tcl design/sky130/segments_linear.tcl design/sky130/segments_quadratic.tcl}}
+
 cleanupTests
 file delete -force $scratch
