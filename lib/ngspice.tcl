@@ -1,7 +1,9 @@
 package provide rajex::ngspice 0.1
 
 namespace eval rajex::ngspice {
-    namespace export run run_many table
+    namespace export run run_many table trouble
+
+    variable failures {{*rror:*} {*could not find*} {*singular matrix*} {*Timestep too small*}} ;# text of a failed run
 }
 
 # Runs one deck in batch mode in its own folder and returns a dict of the
@@ -110,10 +112,8 @@ proc rajex::ngspice::finish {folder text failed expect} {
     if {$failed && ![string match "*Simulation executed*" $text]} {
         error "ngspice failed in $folder: [first_error $text]"
     }
-    foreach pattern {{*rror:*} {*could not find*} {*singular matrix*} {*Timestep too small*}} {
-        if {[string match -nocase $pattern $text]} {
-            error "ngspice failed in $folder: [first_error $text]"
-        }
+    if {[trouble $text]} {
+        error "ngspice failed in $folder: [first_error $text]"
     }
     set values [parse $text]
     foreach name $expect {
@@ -122,6 +122,18 @@ proc rajex::ngspice::finish {folder text failed expect} {
         }
     }
     return $values
+}
+
+# Whether a run's text shows a failure, by the patterns every run shares and
+# any more that the caller gives
+proc rajex::ngspice::trouble {text {more {}}} {
+    variable failures
+    foreach pattern [concat $failures $more] {
+        if {[string match -nocase $pattern $text]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc rajex::ngspice::first_error {text} {

@@ -6,6 +6,7 @@ package require rajex::netlist
 package require rajex::ngspice
 package require rajex::measure
 package require rajex::bench
+package require rajex::derive
 
 namespace eval rajex::segment {
     namespace export run score direction fractions coarse_indices thresholds supply_ok bandwidth_ok load_ok
@@ -13,8 +14,6 @@ namespace eval rajex::segment {
     variable guard        0.1      ;# guard band under the bound while scoring, dB
     variable supply_most  0.9e-3   ;# largest supply current at ff within a candidate's range, A
     variable bandwidth_least 25e6  ;# least mid-range bandwidth at ss, Hz
-    variable x_budget     25e6     ;# X pole at ss that derive budgets with the segments on X, Hz
-    variable core_share   0.5      ;# part of X's capacitance that derive leaves to the core
     variable pair         {units 8 diode 8} ;# shared pair on X and the diodes it feeds, units
     variable copy         8        ;# units of each segment's copies of the pair's diodes
     variable turn         4        ;# units of a turning mirror's diode and copy
@@ -29,8 +28,8 @@ namespace eval rajex::segment {
     variable rounds       4        ;# refinement rounds at the most
     variable least_gain   0.01     ;# extension that counts, dB
     variable tries        5        ;# best candidates tried in turn against the bandwidth floor
-    variable iref_hold    0.75     ;# iref in the middle of its window, V
     variable variants     {mixed {linear quadratic} linear {linear} quadratic {quadratic}}
+    variable non_convergence {{*rror*} {*iteration limit*} {*no convergence*} {*not converge*}} ;# besides the failures of every run
 }
 
 # RULES
@@ -300,18 +299,18 @@ proc rajex::segment::neighbours {candidate} {
 
 # SIMULATION
 
-proc rajex::segment::sweep_count {sweep} {
-    lassign $sweep first last step
-    expr {round(($last - $first) / $step) + 1}
-}
-
 # The bench elements around the cell: supplies, iout held at VDD/2, iref in
 # its window and the input source
 proc rajex::segment::bench_lines {vdd} {
-    variable iref_hold
     list "x1 vdd vddb 0 iin iout iref exp_seg" "vdd vdd 0 $vdd" "vddb vddb 0 $vdd" \
         "vout iout 0 [rajex::netlist::number [expr {$vdd / 2.0}]]" \
-        "viref iref 0 [rajex::netlist::number $iref_hold]" "iin iin 0 dc 0"
+        "viref iref 0 [rajex::netlist::number [set rajex::bench::viref]]" "iin iin 0 dc 0"
+}
+
+# Models, supply and netlist in front of a bench deck of exp_seg
+proc rajex::segment::prelude {kit corner vdd design form} {
+    list [rajex::kit::lib_lines $kit $corner] ".param vdd=[rajex::netlist::number $vdd]" \
+        [string trimright [rajex::netlist::$form $design exp_seg]]
 }
 
 # A deck whose last segment takes its threshold, diode and output counts
@@ -350,18 +349,17 @@ proc rajex::segment::job_lines {candidate file sweep} {
 
 # A job's sweep as x (against I0 at Iin = 0), output and supply
 proc rajex::segment::read_job {text path sweep {keep 0}} {
+    variable non_convergence
     set values [rajex::ngspice::parse $text]
-    foreach pattern {{*rror*} {*singular matrix*} {*Timestep too small*} {*iteration limit*} {*no convergence*} {*not converge*}} {
-        if {[string match -nocase $pattern $text]} {
-            error "ngspice failed or did not converge in [file dirname $path]: [rajex::ngspice::first_error $text]"
-        }
+    if {[rajex::ngspice::trouble $text $non_convergence]} {
+        error "ngspice failed or did not converge in [file dirname $path]: [rajex::ngspice::first_error $text]"
     }
     if {![dict exists $values i0]} {
         error "ngspice printed no I0 in [file dirname $path]"
     }
     set i0 [rajex::measure::positive [dict get $values i0] "segment: I0"]
     set table [rajex::ngspice::table $path {i-sweep output supply}]
-    set count [sweep_count $sweep]
+    set count [rajex::bench::sweep_count $sweep]
     if {[llength [dict get $table output]] != $count} {
         error "ngspice did not converge in [file dirname $path]: the sweep has\
             [llength [dict get $table output]] of $count points"
@@ -483,9 +481,8 @@ proc rajex::segment::evaluate {context design candidates} {
 proc rajex::segment::bandwidth {context design folder {form multiples}} {
     variable simulations
     set kit [dict get $context kit]
-    set prelude [list [rajex::kit::lib_lines $kit ss] ".param vdd=[rajex::netlist::number [dict get $context vdd]]" \
-        [string trimright [rajex::netlist::$form $design exp_seg]]]
-    set deck [rajex::bench::ac [dict merge $design {cell exp_seg}] $prelude]
+    set deck [rajex::bench::ac [dict merge $design {cell exp_seg}] \
+        [prelude $kit ss [dict get $context vdd] $design $form]]
     set values [rajex::ngspice::run $folder $deck {bandwidth_mhz} [dict get $kit spiceinit]]
     incr simulations
     expr {[dict get $values bandwidth_mhz] * 1e6}
@@ -495,8 +492,8 @@ proc rajex::segment::bandwidth {context design folder {form multiples}} {
 # capacitance that derive left to the segments: half of what holds X's pole
 # at 25 MHz, from derive's predicted pole and capacitance at ss
 proc rajex::segment::x_load {context design folder} {
-    variable core_share
-    variable x_budget
+    set core_share [set rajex::derive::core_share]
+    set x_budget [set rajex::derive::x_budget]
     set kit [dict get $context kit]
     set predicted [dict get $design predicted ss]
     set pole [expr {[dict get $predicted x_pole_mhz] * 1e6}]
@@ -748,10 +745,12 @@ proc rajex::segment::figures {context design folder} {
             deck [figures_deck $kit $corner $design [dict get $context vdd] $final_sweep] \
             expect i0 spiceinit [dict get $kit spiceinit]]
     }
-    set outputs [rajex::ngspice::run_many $runs [dict get $context lanes]]
+    rajex::ngspice::run_many $runs [dict get $context lanes]
     incr simulations [llength $runs]
     set ranges [dict create]
     foreach corner [dict get $kit corners] {
+        # The log is read again for the checks of non-convergence, which
+        # run_many does not make
         set path [file join $folder $corner sweep.txt]
         set in [open [file join $folder $corner ngspice.log]]
         set text [read $in]
@@ -1045,10 +1044,9 @@ proc rajex::segment::check {argv} {
         # The dc bench on the same netlist
         set runs {}
         foreach corner [dict get $kit corners] {
-            set prelude [list [rajex::kit::lib_lines $kit $corner] ".param vdd=[rajex::netlist::number [dict get $core vdd]]" \
-                [string trimright [rajex::netlist::fingers $design exp_seg]]]
             lappend runs [dict create folder [file join $folder $variant dc $corner] \
-                deck [rajex::bench::dc [dict merge $design {cell exp_seg}] $prelude] \
+                deck [rajex::bench::dc [dict merge $design {cell exp_seg}] \
+                    [prelude $kit $corner [dict get $core vdd] $design fingers]] \
                 expect range_db spiceinit [dict get $kit spiceinit]]
         }
         set decks [rajex::ngspice::run_many $runs $lanes]

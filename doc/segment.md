@@ -101,7 +101,7 @@ The benchmark compares the loop with a plain grid search over the same drawable 
 | plain grid | 38,335 | 1,675 | 40.46 dB | 3 |
 | ratio, loop over grid | 0.083 | 0.167 | | |
 
-The two searches kept the same three segments. The loop needed a twelfth of the grid's simulations. Its share of the time is larger, because each session loads the models once (about 4 s) whether it then runs 20 candidates or 300, and because the ac runs at ss are the same for both.
+The two searches kept the same three segments. The loop needed a twelfth of the grid's simulations. Its share of the time is larger, because each session loads the models once (about 4 s for one session's deck, timed by hand while the loop was built) whether it then runs 20 candidates or 300, and because the ac runs at ss are the same for both.
 
 ## Check in CI
 
