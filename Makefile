@@ -3,7 +3,7 @@ VDD ?= 1.8
 I0  ?= 40u
 TCLSH ?= tclsh
 
-.PHONY: all derive segment segment-check segment-benchmark draw design test signoff crossings crossings-segments plots clean
+.PHONY: all derive segment segment-check segment-benchmark draw design test signoff crossings plots clean
 
 all: derive draw signoff
 
@@ -56,26 +56,23 @@ crossings:
 		--out build/signoff/crossings_sky130.mc.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	signoff sim signoff/crossings_sky130.toml mc -j 2 --corner ss_rc_low --samples 30 \
 		--out build/signoff/crossings_sky130.mc_ref.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
-	$(MAKE) crossings-segments || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	exit $$status
 
-# exp_seg has no layout yet, so its benches run on the schematic
-crossings-segments:
-	signoff sim signoff/crossings_sky130.toml seg_dc seg_ac -j 2 --corner $(CROSSINGS) --samples 0 --schematic \
-		--out build/signoff/crossings_sky130.sim.seg
-
-# Figures of doc/exp_cell.md: the schematic as xschem draws it, and the dc
-# bench on the extracted cell at tt. Needs gnuplot-nox; CI does not run it.
+# Figures of doc/exp_cell.md and doc/segment.md: the schematic as xschem
+# draws it, the dc bench on the extracted cell at tt, the layout and the
+# segments' gain error. Needs gnuplot-nox and the klayout module of
+# PYTHON_EXE; CI does not run it.
 plots:
 	mkdir -p build/plots
 	cp xschem/$(KIT)/exp_cell.sch xschem/$(KIT)/exp_cell.sym build/$(KIT)/xschem/xschemrc build/plots/
 	cd build/plots && xschem -x -q --rcfile ./xschemrc --tcl 'set dark_colorscheme 0' \
 		--svg --plotfile $(CURDIR)/doc/exp_cell_schematic.svg exp_cell.sch
 	rm -rf build/signoff/plots.dc
-	# The sim exits 1 while range_db misses its limit; the sweep file decides
+	# The sim exits 1 when a row misses its limit; the sweep file decides
 	-signoff sim signoff/exp_$(KIT).toml dc --corner tt --out build/signoff/plots.dc
 	test -s build/signoff/plots.dc/spec/dc/tt/dc.txt
 	gnuplot -e "sweep='build/signoff/plots.dc/spec/dc/tt/dc.txt'; out='doc/exp_cell_dc_tt.png'" doc/plots/exp_cell_dc.gp
+	$(PYTHON_EXE) doc/plots/layout.py build/$(KIT)/layout/exp_cell.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/exp_cell_layout.png
 	$(TCLSH) rajex.tcl segment -check -kit $(KIT) -jobs $(JOBS)
 	gnuplot -e "folder='build/$(KIT)/segment_check/mixed/rajex'; out='doc/segment_error.png'" doc/plots/segment_error.gp
 

@@ -10,9 +10,12 @@ set usage {usage: tclsh rajex.tcl COMMAND [options]
   segment -check -kit K [-jobs N] [-from design|build]
           sweeps the segment files again and holds Rajex's ranges to the recorded
           ones and to the dc bench's
+  segment -mismatch -kit K [-samples N] [-corner C] [-seed S] [-jobs N] [-segments FILE]
+          runs the mc bench on the segmented cell's finger form, one sample a
+          seed, and prints the mean and sigma of each figure
   draw    -kit K [-o build|design]
           writes the schematics, symbols, netlists, layouts and benches of
-          quad_cell and exp_cell, and exp_seg's views when a segments file exists
+          quad_cell and exp_cell (the core with the segments file's segments)
   signoff -kit K
           runs `signoff run signoff/exp_K.toml` and passes its output through
   crosscheck [FOLDER]
@@ -38,11 +41,13 @@ switch -- $command {
     }
     segment {
         package require rajex::segment
-        set index [lsearch -exact $options -check]
-        if {$index >= 0} {
-            set action [list rajex::segment::check [lreplace $options $index $index]]
-        } else {
-            set action [list rajex::segment::run $options]
+        set action [list rajex::segment::run $options]
+        foreach mode {check mismatch} {
+            set index [lsearch -exact $options -$mode]
+            if {$index >= 0} {
+                set action [list rajex::segment::$mode [lreplace $options $index $index]]
+                break
+            }
         }
         if {[catch $action message]} {
             fail [lindex [split $message \n] 0]

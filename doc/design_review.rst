@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L5. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 onwards. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
-3. ``segment`` with both plug-in types, corner scoring and the supply ceiling (this part)
-4. the full cell layout, the three faults and the binding rows at every corner
+3. ``segment`` with both plug-in types, corner scoring and the supply ceiling
+4. the full cell layout, the three faults and the binding rows at every corner (this part)
 5. the ``mc`` study, the datasheet, the crossing study and SG13G2 sizing
 6. the SG13G2 layout and the VGA
 
@@ -30,32 +30,32 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - A range tuned at tt splits at ss or ff (ss out of bound from x = 0.33 to 1.06 in the subtractive core).
      - high
      - ``segment`` scores each candidate by its smallest contiguous range over tt, ss and ff against the bound less a 0.1 dB guard band.
-     - The tests score-* and ranked-worst-corner in ``tests/segment.test`` (built). In the ``segment`` run of ``doc/segment.md`` ss was the worst corner at every step, and the all-quadratic variant held 37.9 dB at tt against 25.3 dB at ss from its third step. range_db on the segmented layout (part 4, *not built yet*).
+     - The tests score-* and ranked-worst-corner in ``tests/segment.test`` (built). In the ``segment`` run of ``doc/segment.md`` ss was the worst corner at every step, and the all-quadratic variant held 37.9 dB at tt against 25.3 dB at ss from its third step. range_db on the extracted exp_cell (built, 33.56 dB at ss and 34.26 and 34.61 dB at tt and ff).
    * - R3
      - A core-to-replica difference d appears as 8 d on the output of the subtractive forms (sigma of d 1.81%).
      - high
      - The positive core has no replica term with weight 8. M3 and M4 are drawn from the unit devices of M1 and M2, with their halves on both sides of the quads so that all three devices of an array share one centroid.
-     - The common-centroid pattern test in ``tests/layout.test`` (built). The row quad_sigma_replica_pct, 100 samples at tt, ss and ff on the extracted cell (built, 0.75% at ss against derive's 0.79%). The mc rows on the extracted exp_cell, 30 samples at tt, ss and ff (built, 1.77% at ss at the input x = -0.11).
+     - The common-centroid pattern test in ``tests/layout.test`` (built). The row quad_sigma_replica_pct, 100 samples at tt, ss and ff on the extracted cell (built, 0.75% at ss against derive's 0.79%). The mc rows on the extracted exp_cell, 30 samples at tt, ss and ff (built, 1.20% at ss at the input x = 0.81).
    * - R4
      - An output at or below zero aborts ngspice's log10 and Tcl's log10, so a fault becomes a crash.
      - high
      - Such points are out of bound before the logarithm, in the deck and in the Tcl measurement.
-     - The tests nonpositive-inside in ``tests/measure.test``, dc-nonpositive-away and dc-nonpositive-beside in ``tests/bench_dc.test`` (the dc deck's control script on made-up cells), and bench-exp-made-3.2 (the mc deck refuses a cell with no output) (built). The M5 fault (part 4, *not built yet*).
+     - The tests nonpositive-inside in ``tests/measure.test``, dc-nonpositive-away and dc-nonpositive-beside in ``tests/bench_dc.test`` (the dc deck's control script on made-up cells), and bench-exp-made-3.2 (the mc deck refuses a cell with no output) (built). The faults m5_oversize and segment_flipped, which must fail spec:range_db on the rebuilt cell (built).
    * - R5
      - The Monte Carlo and bandwidth rows cannot both be met with the subtractive forms at 40 uA.
      - high
      - The positive core is drawn, and the merged form is kept for comparison. Attempts at a missed row are recorded in doc/attempts.md, and a row is declared out of reach only after analysis and three attempts.
-     - The rows mc_sigma_pct_1 to _5 on the extracted exp_cell (built, at most 1.99% at ss against 4%, ``doc/exp_cell.md``). The ``mc`` study (part 5, *not built yet*).
+     - The rows mc_sigma_pct_1 to _5 on the extracted segmented exp_cell (built, at most 1.74% at ss against 4%, ``doc/exp_cell.md``). The ``mc`` study (part 5, *not built yet*).
    * - R6
      - Supply and output swing at the top of the range at ff (1.03 mA at x = 4.95).
      - high
      - The load holds iout at VDD/2. ``segment`` rejects a candidate whose supply at ff passes 0.9 mA in its range.
-     - The supply tests in ``tests/segment.test`` (0.8999 and 0.9001 mA, built). In the ``segment`` run 62 candidates of step 4 were refused on supply, so the range ends at x = 3.58 at ff, where the schematic draws 0.882 mA (``doc/segment.md``). supply_ma on the segmented layout (part 4, *not built yet*).
+     - The supply tests in ``tests/segment.test`` (0.8999 and 0.9001 mA, built). The three-segment design of the earlier ``segment`` run reached 0.882 mA at ff on the schematic. supply_ma on the extracted exp_cell (built, 0.557 mA at ff).
    * - R7
      - The X pole at ss falls below 20 MHz with 9.5 pF on X, and per-segment input pairs nearly double the gate on X.
      - medium
      - X is sized for 20 MHz at ss after extraction, with one shared segment pair on X. ``derive`` budgets X from the simulated conductance: the core may take half of X's capacitance, so its own pole at ss must reach 50 MHz with a 200 fF wiring allowance, and it asks 5% more. ``segment`` refuses a pair that loads X beyond the other half.
-     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 78.8 MHz at ss). bandwidth_mhz on the extracted exp_cell (built, 142.5 MHz at ss; E2 says what it measures). The shared pair of 8 units loads X with 416 fF at ss against a share of 1,258 fF, and the test x-load-hand holds that load to a hand figure (built). With the segments after extraction (part 4, *not built yet*).
+     - The test x-pole-ac in ``tests/derive_sim.test`` (derive's predicted pole against an AC run, built), and the row quad_x_pole_mhz on the extracted cell (built, 78.8 MHz at ss). bandwidth_mhz on the extracted core-only cell before the segments (142.5 MHz at ss; E2 says what it measures). The shared pair of 8 units loads X with 416 fF at ss against a share of 1,258 fF, and the test x-load-hand holds that load to a hand figure (built). bandwidth_mhz on the extracted segmented exp_cell (built, 46.8 MHz at ss).
    * - R8
      - Matching scaled from one coefficient, and the nfet bin with L from 4 to 8 um at W of 7 um or more matches worse.
      - medium
@@ -74,8 +74,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - P2
      - A rectifier just above its threshold at mid-range has a slow pole and pulls the bandwidth under 20 MHz.
      - medium
-     - ``segment`` runs the ac bench at ss on the best candidates in turn and keeps the first at 25 MHz or more. No standing current is drawn for a linear segment's diode, because in this topology it only moves the threshold. The quadratic type carries I0a in both diodes at its threshold.
-     - The bandwidth tests in ``tests/segment.test`` (24.99 and 25.01 MHz, built). In the ``segment`` run the all-linear variant stopped because its five best candidates gave 19.5 to 21.1 MHz, and the mixed design gives 27.2 MHz on the schematic. S2 and S4 give its margins. bandwidth_mhz on the segmented layout (part 4, *not built yet*).
+     - ``segment`` runs the ac bench at ss, with a wiring allowance taken from the extracted cell, on the best candidates in turn and keeps the first at 22 MHz or more. No standing current is drawn for a linear segment's diode, because in this topology it only moves the threshold. The quadratic type carries I0a in both diodes at its threshold.
+     - The bandwidth tests in ``tests/segment.test`` (21.99 and 22.01 MHz, built). bandwidth_mhz on the extracted exp_cell (built): 46.8 MHz at ss, with mid-range below segment 1's threshold (``doc/exp_cell.md``).
    * - P3
      - M1/M5 and M2/M6 cannot be one-to-one quads at the positive core's ratios.
      - medium
@@ -149,7 +149,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - D5
      - The segments' path has no pole budget. With the segments carrying 55% of the gain, a 15 MHz rectifier pole gives 15 MHz overall (reviewer's hand calculation).
      - medium
-     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The review of the segments found z1 to set the bandwidth (S2).
+     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The ac_inputs bench prints the extracted bandwidth at each mc input, where the segments carry the gain (``doc/exp_cell.md``), and gates nothing.
      - Listed here. A per-path pole check is not built.
    * - D6
      - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.
@@ -249,13 +249,13 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - S1
      - The Monte Carlo sigma at the 90% input (x = 3.19) is near its 4% row: 4.11%, 3.35% and 3.01% at ss for three seeds of 30 samples (about 3.5% pooled), from the shared pair's nfet diode MDR (1.63%), MSP (1.42%), the bias branch and the segment copies MR1 to MR3 (review's runs on the finger form).
      - high
-     - None yet. MDR and MR1 to MR3 are small nfets off X, so the review suggests about four times their units. The mc rows of the segmented layout and the ``mc`` study belong to parts 4 and 5.
-     - Listed here. mc_sigma_pct_5 on the segmented layout (part 4, *not built yet*).
+     - Raising the units of MDR, MDF and the copies to 16, 24 and 32 left the sigma at 3.23, 3.30 and 3.14% (100 samples at ss), because at a fixed current a copy's error does not fall with its width. On the extracted three-segment cell the 30-sample rows read 4.16, 4.68 and 3.66% at tt, ss and ff, over the 4% row. MDR and every MR now have a 3.89 um channel, and the design keeps two segments, because with the slower node sr a third one failed the bandwidth floor. The issue's aim of 3.0% on 100 schematic samples of the three-segment design was not reached. ``doc/attempts.md`` records the attempts.
+     - mc_sigma_pct_1 to _5 on the extracted exp_cell (built): 1.65% at the 90% input at ss, and 1.74% at worst over the five inputs and three corners. ``tclsh rajex.tcl segment -mismatch`` on the finger form (``doc/attempts.md``).
    * - S2
      - The mid-range bandwidth at ss (27.3 MHz on the schematic, x = 1.33) is set by node z1 of segment 1, which carries MT1's 17 pfet drains. 50 fF on every inner node gave 24.6 MHz and 100 fF 22.4 MHz, and with mid-range at x = 1.2 and 100 fF it was 19.4 MHz (review's runs).
      - medium
-     - None yet. ``segment`` judges the schematic. Less drain on z1, a standing current taken back out at iout, or a wiring allowance in the loop's ac check are the fixes proposed.
-     - Listed here. bandwidth_mhz on the segmented layout (part 4, *not built yet*).
+     - The layout keeps each segment's pfets in an array of its own next to the well edge. The first extraction of the three-segment cell gave 21.9 MHz at ss, with 60, 102 and 124 fF of wiring on z1, z2 and z3. ``segment`` now adds 1.2 times the extracted wiring to its ac check, with a 22 MHz floor. The two-segment design's mid-range lies below segment 1's threshold.
+     - bandwidth_mhz on the extracted exp_cell (built): 57.4, 46.8 and 68.5 MHz at tt, ss and ff. The loop's figure at ss with the allowance is 49.3 MHz.
    * - S3
      - The 0.1 dB guard band leaves 0.12 to 0.15 dB inside the interval (+0.37 dB at x = 0.24, -0.34 dB at segment 1's kink, -0.385 dB at x = -0.82 at ff). In mismatch sweeps the range split under 30 dB in 7 of 30 samples at tt, 2 of 15 at ss and 3 of 15 at ff (review's runs).
      - medium
@@ -270,12 +270,12 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - At 1.71 V and ss the range splits to 19.5 dB, and at 1.89 V and tt the supply within the range is 1.147 mA (review's runs on the schematic).
      - low
      - None yet. range_db_supply is a stretch row, and the binding supply row is at 1.8 V.
-     - range_db_supply on the segmented layout (part 4, *not built yet*).
+     - range_db_supply on the extracted exp_cell (built, stretch): 16.28 dB at ss and 1.71 V, 27.61 dB at tt and 1.89 V, with 0.732 mA within the range.
    * - S6
      - The pair's load on X and the 25 MHz floor are judged on the schematic only, so a design can pass ``segment`` and miss after extraction.
      - low
-     - ``segment`` prints its refusals and writes the load and the share in the segment file. The extracted check is the next part's.
-     - ``doc/segment.md``. bandwidth_mhz on the segmented layout (part 4, *not built yet*).
+     - The floor is now judged with a wiring allowance from the extracted cell (S2), and the exp_cell that ``signoff run`` extracts is the segmented design.
+     - bandwidth_mhz, range_db and supply_ma on the extracted exp_cell (built). The X load is still the gate capacitance at the schematic's operating point (416 fF), and the quad_cell row quad_x_pole_mhz holds the core's share on the extracted quad_cell.
    * - C6
      - At -40 C the segmented schematic keeps 7.4 dB (ss, 1.8 V) and 5.6 dB (ss, 1.71 V), with bandwidths of 10.9 and 4.8 MHz, for the reason of C1.
      - low
@@ -286,3 +286,33 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - low
      - None yet. The crossing lies outside the binding and stretch rows, and its bandwidth is S2's threshold case.
      - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - L1
+     - The first extraction of the three-segment cell held 33.37 dB at tt against 41.48 dB on the schematic. With the wiring resistance of vdd and vss shorted it gave 41.48 dB again. At x = 3, vdd fell by up to 3.4 mV and vss rose by up to 2.9 mV inside the cell, which moves each copy against its diode (M3 sits on vddb, its threshold copies on vdd).
+     - high
+     - vdd and vss have metal3 straps about 8 um apart across the cell, tied to every rail track, and a metal4 plane over each well region tied to the straps and the line. The next extraction gave 42.10 dB at tt.
+     - range_db on the extracted exp_cell (built). The straps and planes are drawn by ``lib/layout.tcl`` and checked by drc and lvs (built).
+   * - L2
+     - The extracted netlist spreads more under mismatch than the finger form that Rajex simulates. On the two-segment design at ss, with ngbehavior=hsa as ``signoff run`` sets it, the output at x = 2.45 had a sigma of 3.44% over 100 samples of the extracted netlist and 2.76% of the finger form (one-off runs). ``segment -mismatch`` also runs ngspice in its default mode.
+     - medium
+     - None. The cause was not found. The long rising copies (S1) leave the extracted rows at 1.74% at worst, so the gap does not decide a row.
+     - Listed here. ``doc/attempts.md`` gives the runs.
+   * - L3
+     - With the long rising copies the loop keeps two segments, so the range is 33.56 dB at ss after extraction, against 40.9 dB for the three-segment schematic. The stretch row range_db_40 misses.
+     - low
+     - None. Every third segment tried fell to 13.5 to 15.2 MHz at ss with the wiring allowance, and the three-segment design with unit-length copies missed the Monte Carlo rows after extraction (S1). A longer channel on fewer fingers, or a lower-side segment, are the next things to try.
+     - range_db on the extracted exp_cell (built, 3.56 dB of margin). range_db_40 (stretch, printed).
+   * - L4
+     - An odd unit count splits into halves a finger apart, so a small odd device away from the middle of its row lies off its array's centre: a 3-unit output copy in a made-up design came out 3.8 um off, past the one-pitch rule.
+     - low
+     - The layout puts odd counts next to the middle of the row, and ``draw`` refuses a layout that the pattern check faults. The committed design's odd counts (MT1, MT2, MA1) pass.
+     - layout-exp-1.21 (a listed miss in ``tests/known_misses.txt``) and layout-draw-2.4 in ``tests/layout.test`` (built).
+   * - L5
+     - At the first mc input (x = -0.81) the output's response levels off about 2 dB down at high frequency and never falls 3 dB by 10 GHz, because feedthrough from X to iout matches the small gain there (schematic finger form at ss).
+     - low
+     - None. Only mid-range is a row. The ac_inputs bench prints the least response at each input, and the bandwidth only where the response crosses -3 dB.
+     - The ac_inputs bench (``doc/exp_cell.md``, run outside CI) and bench-exp-made-4.1 in ``tests/bench.test`` (built).
+   * - L6
+     - Above segment 2's knee the extracted bandwidth falls under 20 MHz: 18.8 MHz at the 70% input (x = 1.62) and 17.4 MHz at the 90% input (x = 2.43) at ss, and 21.5 and 20.0 MHz at tt.
+     - medium
+     - None yet. Only mid-range is a row, and it is met with 46.8 MHz at ss. A VGA that works near the top of the range must allow for the slower segments, which the long rising copies (S1) slow further.
+     - The ac_inputs bench on the extracted cell (``doc/exp_cell.md``, run outside CI).

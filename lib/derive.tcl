@@ -29,7 +29,7 @@ namespace eval rajex::derive {
     variable sweep      {-2.0 2.5 0.01} ;# core sweep in Iin/I0 at the nominal I0
     variable jobs       2      ;# ngspice runs at once
     variable mirror_most 32    ;# greatest unit count of M11, the diode of the falling term's mirror
-    variable cell_sweep {-4 8 0.01} ;# exp_cell sweep in Iin/I0 at the nominal I0, as the dc bench sweeps
+    variable cell_sweep {-4 8 0.01} ;# taylor_core sweep in Iin/I0 at the nominal I0, as the dc bench sweeps
     variable iref_hold  0.75   ;# iref held in the middle of its 0.6 to 0.9 V window, V
     variable mc_points  {0.1 0.3 0.5 0.7 0.9} ;# Monte Carlo inputs as parts of the in-bound range at tt
 }
@@ -719,7 +719,7 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     set constant [dict get $trim constant]
     set fall [dict get $trim fall]
 
-    # exp_cell's devices: the falling term's split, the iref copy M8 of M3
+    # The core's output devices: the falling term's split, the iref copy M8 of M3
     # and the constant's copy M9 of bias units where the trim asks for one
     lassign [dict get $trim fall_units] n6 n7 n11
     set n2 [dict get $design devices M2 units]
@@ -1176,19 +1176,19 @@ proc rajex::derive::predict {kit vdd i0 design fall constant folder} {
     return $predicted
 }
 
-# EXP_CELL ON THE SCHEMATIC
+# TAYLOR CORE ON THE SCHEMATIC
 
-# A dc sweep of exp_cell as draw writes it, every finger its own device, with
-# iout held at VDD/2 and iref in the middle of its window. Writes cell.txt
+# A dc sweep of the Taylor core alone (taylor_core), every finger its own
+# device, with iout held at VDD/2 and iref in the middle of its window. Writes cell.txt
 # with the input, the bias branch's current (I0) and the output.
 proc rajex::derive::cell_deck {kit corner design vdd i0} {
     variable cell_sweep
     variable iref_hold
     lassign $cell_sweep from to step
     set half [expr {$vdd / 2.0}]
-    set lines [list "* derive exp_cell sweep, $corner" [rajex::kit::lib_lines $kit $corner] \
-        [string trimright [rajex::netlist::fingers $design exp_cell]] \
-        "x1 vdd vddb 0 iin iout iref exp_cell" \
+    set lines [list "* derive taylor_core sweep, $corner" [rajex::kit::lib_lines $kit $corner] \
+        [string trimright [rajex::netlist::fingers $design taylor_core]] \
+        "x1 vdd vddb 0 iin iout iref taylor_core" \
         "vdd vdd 0 $vdd" "vddb vddb 0 $vdd" "vout iout 0 $half" "viref iref 0 $iref_hold" \
         "iin iin 0 dc 0" \
         .control \
@@ -1199,7 +1199,7 @@ proc rajex::derive::cell_deck {kit corner design vdd i0} {
     return "[join $lines \n]\n"
 }
 
-# Rajex's range of exp_cell at every corner, each as range_db, x_lo, x_hi,
+# Rajex's range of taylor_core at every corner, each as range_db, x_lo, x_hi,
 # i0 and which ends of the sweep the interval touches
 proc rajex::derive::cell_ranges {kit vdd i0 design folder} {
     variable bound
@@ -1215,7 +1215,7 @@ proc rajex::derive::cell_ranges {kit vdd i0 design folder} {
         set table [rajex::ngspice::table $folder/$corner/cell.txt]
         foreach name {i-sweep bias output} {
             if {![dict exists $table $name]} {
-                error "exp_cell sweep at $corner has no column $name"
+                error "taylor_core sweep at $corner has no column $name"
             }
         }
         set curve [curves [dict create iin_1 [dict get $table i-sweep] bias_1 [dict get $table bias] \

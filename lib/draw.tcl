@@ -6,19 +6,18 @@ package require rajex::netlist
 package require rajex::schematic
 package require rajex::layout
 package require rajex::bench
+package require rajex::derive
 
 namespace eval rajex::draw {
     namespace export run
 
     variable cells {quad_cell exp_cell}
-    variable benches {quad_cell dc dc_iref ac mc}
-    variable segment_benches {dc ac} ;# written for exp_seg as seg_dc and seg_ac
+    variable benches {quad_cell dc dc_iref ac ac_inputs mc}
 }
 
 proc rajex::draw::run {argv} {
     variable cells
     variable benches
-    variable segment_benches
     set options [rajex::options::parse draw $argv [dict create kit "" o build] "-kit K \[-o build|design\]"]
     if {[dict get $options o] ni {build design}} {
         error "draw: -o takes build or design"
@@ -31,23 +30,15 @@ proc rajex::draw::run {argv} {
     if {[dict get $design kit] ne $name} {
         error "draw: $source is for kit [dict get $design kit], not $name"
     }
+    set segmented [segmented $design [file join design $name segments.tcl]]
     set build [file join build $name]
-
-    # Segments, when the kit has them
-    set schematic_cells $cells
-    set segmented $design
-    set segments [file join design $name segments.tcl]
-    if {[file exists $segments]} {
-        set segmented [segmented $design $segments]
-        lappend schematic_cells exp_seg
-    }
 
     # SCHEMATICS AND NETLISTS
     set views [file join $build xschem]
     set netlists [file join $build netlist]
     file mkdir $views $netlists
-    foreach cell $schematic_cells {
-        set sized [expr {$cell eq "exp_seg" ? $segmented : $design}]
+    foreach cell $cells {
+        set sized [expr {$cell eq "exp_cell" ? $segmented : $design}]
         rajex::schematic::write $sized $views $cell
         rajex::schematic::netlist $name $views $cell
         save [file join $netlists $cell.spice] [rajex::netlist::cell $sized $cell]
@@ -56,27 +47,22 @@ proc rajex::draw::run {argv} {
     # BENCHES
     set decks [file join $build benches]
     file mkdir $decks
-    set written_benches $benches
     foreach bench $benches {
-        save [file join $decks $bench.sp] [rajex::bench::$bench $design]
-    }
-    if {"exp_seg" in $schematic_cells} {
-        foreach bench $segment_benches {
-            save [file join $decks seg_$bench.sp] [rajex::bench::$bench [dict merge $segmented {cell exp_seg}]]
-            lappend written_benches seg_$bench
-        }
+        set sized [expr {$bench eq "quad_cell" ? $design : $segmented}]
+        save [file join $decks $bench.sp] [rajex::bench::$bench $sized]
     }
 
     # LAYOUTS
     set written {}
     foreach cell $cells {
-        lappend written [rajex::layout::draw $design [file join $build layout] $cell]
+        set sized [expr {$cell eq "exp_cell" ? $segmented : $design}]
+        lappend written [rajex::layout::draw $sized [file join $build layout] $cell]
     }
 
     if {[dict get $options o] eq "design"} {
         set committed [file join xschem $name]
         file mkdir $committed
-        foreach cell $schematic_cells {
+        foreach cell $cells {
             foreach view [list $cell.sch $cell.sym] {
                 file copy -force [file join $views $view] [file join $committed $view]
             }
@@ -84,7 +70,7 @@ proc rajex::draw::run {argv} {
         puts "wrote the schematics and symbols in $committed"
         set committed [file join benches $name]
         file mkdir $committed
-        foreach bench $written_benches {
+        foreach bench $benches {
             file copy -force [file join $decks $bench.sp] [file join $committed $bench.sp]
         }
         puts "wrote the benches in $committed"
@@ -93,15 +79,24 @@ proc rajex::draw::run {argv} {
 }
 
 # The core design with the segments file's pair and segments, checked
-# whole before anything is written
+# whole before anything is written. The Monte Carlo inputs lie at fixed
+# parts of the segmented range at tt, as derive places the core's.
 proc rajex::draw::segmented {design path} {
+    if {![file exists $path]} {
+        error "exp_cell needs the segments file $path; run segment -o design first"
+    }
     set segments [rajex::design::read $path]
-    rajex::design::require $segments $path {pair segments}
+    rajex::design::require $segments $path {pair segments ranges}
     dict set design pair [dict get $segments pair]
     dict set design segments [dict get $segments segments]
-    if {[catch {rajex::netlist::devices $design exp_seg} message]} {
+    if {[catch {rajex::netlist::devices $design exp_cell} message]} {
         error "design file $path is garbled: [lindex [split $message \n] 0]"
     }
+    if {[catch {dict get $segments ranges tt} range]
+            || [catch {rajex::derive::mc_inputs $range} inputs]} {
+        error "design file $path is garbled: it has no in-bound range at tt"
+    }
+    dict set design mc_inputs $inputs
     return $design
 }
 

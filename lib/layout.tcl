@@ -14,8 +14,11 @@ namespace eval rajex::layout {
     # devices in reverse order, rotated by 180 degrees. A device that the
     # design leaves out is skipped. Lines run the cell's full height, or only
     # between their own tracks. exp_cell keeps M1 and M5 mid-row and the
-    # mirror array above the iin line's end, so iin, its slowest node, has
-    # little metal.
+    # mirror array above the iin line's end, so iin has little metal. Its
+    # segments are added from the design: each segment's pfets in an array
+    # of their own, the first segment's next to the well edge, and every
+    # segment's nfets in one array with the pair's diode at the row ends and
+    # the first segment mid-row, so that each z node stays short.
     variable cells {
         quad_cell {
             arrays {
@@ -29,12 +32,14 @@ namespace eval rajex::layout {
         exp_cell {
             arrays {
                 mirror {kind pfet rows {A B} devices {M11 M7}}
-                pfet   {kind pfet rows {C D} devices {M8 M1 M5 M9 M3}}
-                nfet   {kind nfet rows {E F} devices {M4 M2 M6}}
+                pfet   {kind pfet rows {C D} devices {M8 M1 M5 MSP MDF M9 M3}}
+                nfet   {kind nfet rows {E F} devices {M4 M2 MSN M6}}
             }
-            net_order  {vdd vddb vss iin bias iout fall iref}
-            line_order {vdd vddb iref iout iin bias fall vss}
+            net_order  {vdd vddb vss iin bias iout fall iref sr sf}
+            line_order {vdd vddb iref iout iin bias fall sr sf vss}
             lines      own
+            segments   {after pfet before nfet}
+            straps     {vdd n vss p}
         }
     }
 
@@ -80,39 +85,167 @@ namespace eval rajex::layout {
     dict set rules line_least     0.6    ;# shortest line, for the metal3 area rule
     dict set rules pin_length     0.4    ;# pin label at the top of a line
     dict set rules tolerance      0.011  ;# generated cell against its planned box
+    dict set rules strap_spacing  8.0    ;# rail straps across an array, centre to centre
+    dict set rules strap_clear    2      ;# line pitches between the lines and the nearest strap
+    dict set rules via3           0.32
+    dict set rules plane_margin   1.0    ;# metal4 plane past the outer rail tracks
 }
 
 # DESIGN CHECKS
 
-# The layout entry of a cell
-proc rajex::layout::layout_of {cell} {
+# The layout entry of a cell for a design, with the nets of every device
+proc rajex::layout::layout_of {cell design} {
     variable cells
     if {![dict exists $cells $cell]} {
         error "no layout for cell '$cell'; the cells are [join [dict keys $cells] {, }]"
     }
-    return [dict get $cells $cell]
+    set entry [dict get $cells $cell]
+    set terminals [rajex::netlist::terminals $cell $design]
+    dict set entry terminals $terminals
+    if {[dict exists $entry segments]} {
+        set entry [with_segments $entry [llength [dict get $design segments]]]
+    }
+    return $entry
 }
 
-# Fingers a half, unit geometry and nets of every device, or a one-line error
+# A segmented cell's entry with an array of pfets for each segment, last
+# segment first, after the array the table names, then before the one it
+# names an array of the rising side's nfets (MDR and every MR, which may have
+# a channel of their own) and one of every segment's other nfets. The rising
+# array holds MDR at the row ends and the first segment's copy mid-row, the
+# other nfet array the first segment's nfets mid-row, and every array keeps
+# its odd counts near the middle, where the extra finger of a half moves the
+# centroid least. Each segment adds its nodes (z, and t
+# where it turns) to the track and line orders.
+proc rajex::layout::with_segments {entry count} {
+    set terminals [dict get $entry terminals]
+    set pfet_after [dict get $entry segments after]
+    set nfet_before [dict get $entry segments before]
+    set nodes {}
+    set pfet_arrays [dict create]
+    set outer {}
+    set middle {}
+    set rise_outer {}
+    set rise_middle {}
+    for {set i $count} {$i >= 1} {incr i -1} {
+        set own {}
+        set nfets {}
+        foreach role {MT MF MA MO MD ME MR MB} {
+            set name $role$i
+            if {![dict exists $terminals $name]} {
+                continue
+            }
+            if {[dict get $terminals $name kind] eq "pfet"} {
+                lappend own $name
+            } else {
+                lappend nfets $name
+            }
+        }
+        if {[llength $own]} {
+            dict set pfet_arrays segment$i [dict create kind pfet rows [list S${i}A S${i}B] \
+                devices [odd_inside $terminals {} $own {}]]
+        }
+        set rising [lsearch -all -inline -exact $nfets MR$i]
+        set nfets [lsearch -all -inline -exact -not $nfets MR$i]
+        if {$i == 1} {
+            set middle $nfets
+            set rise_middle $rising
+        } else {
+            lappend outer {*}$nfets
+            lappend rise_outer {*}$rising
+        }
+        lappend nodes z$i
+        if {[dict exists $terminals MD$i]} {
+            lappend nodes t$i
+        }
+    }
+    set half [expr {[llength $rise_outer] / 2}]
+    set rise_devices [list MDR {*}[odd_inside $terminals [lrange $rise_outer 0 $half-1] $rise_middle \
+        [lrange $rise_outer $half end]]]
+    set half [expr {[llength $outer] / 2}]
+    set nfet_devices [odd_inside $terminals [lrange $outer 0 $half-1] $middle [lrange $outer $half end]]
+
+    set arrays [dict create]
+    dict for {array info} [dict get $entry arrays] {
+        if {$array eq $nfet_before} {
+            dict set arrays rising [dict create kind nfet rows {RA RB} devices $rise_devices]
+            if {[llength $nfet_devices]} {
+                dict set arrays segments [dict create kind nfet rows {SA SB} devices $nfet_devices]
+            }
+        }
+        dict set arrays $array $info
+        if {$array eq $pfet_after} {
+            set arrays [dict merge $arrays $pfet_arrays]
+        }
+    }
+    dict set entry arrays $arrays
+    set nodes [lsort -dictionary $nodes]
+    dict set entry net_order [concat [dict get $entry net_order] $nodes]
+    set lines [dict get $entry line_order]
+    dict set entry line_order [linsert $lines end-1 {*}$nodes]
+    return $entry
+}
+
+# Devices before, in and after the middle of a row, with the odd counts of
+# the outer groups moved next to the middle and those of the middle group
+# to its centre
+proc rajex::layout::odd_inside {terminals before middle after} {
+    set odd {{names} {
+        upvar terminals terminals
+        lmap name $names {expr {[dict get $terminals $name units] % 2 ? $name : [continue]}}
+    }}
+    set even {{names} {
+        upvar terminals terminals
+        lmap name $names {expr {[dict get $terminals $name units] % 2 ? [continue] : $name}}
+    }}
+    set centre_even [apply $even $middle]
+    set split [expr {[llength $centre_even] / 2}]
+    concat [apply $even $before] [apply $odd $before] \
+        [lrange $centre_even 0 $split-1] [apply $odd $middle] [lrange $centre_even $split end] \
+        [apply $odd $after] [apply $even $after]
+}
+
+# Fingers of each half, unit geometry and nets of every device, or a
+# one-line error. A device of an odd count has one finger more in one half:
+# in half a for the first, third and every other odd device of its array, in
+# half b for the rest, so that the two rows stay about equally long.
 proc rajex::layout::devices {design {cell quad_cell}} {
     variable generators
-    set arrays [dict get [layout_of $cell] arrays]
+    set layout [layout_of $cell $design]
+    set arrays [dict get $layout arrays]
     set netlist [rajex::netlist::devices $design $cell]
     set kit [dict get $design kit]
     if {![dict exists $generators $kit]} {
         error "kit $kit has no Magic device generator here"
     }
     set placed {}
+    set extra [dict create]
     dict for {array info} $arrays {
-        lappend placed {*}[dict get $info devices]
+        set odd 0
+        foreach name [dict get $info devices] {
+            lappend placed $name
+            if {[dict exists $netlist $name] && [dict get $netlist $name units] % 2} {
+                dict set extra $name [expr {$odd % 2 ? "b" : "a"}]
+                incr odd
+            }
+        }
     }
     set result [dict create]
     dict for {name device} $netlist {
         if {[llength [lsearch -all -exact $placed $name]] != 1} {
             error "device $name of $cell needs exactly one place in the arrays"
         }
+        set units [dict get $device units]
+        if {$units < 2} {
+            error "device $name of $cell has $units unit; it needs at least 2, one in each half"
+        }
+        set half [expr {$units / 2}]
+        set fingers [dict create a $half b $half]
+        if {[dict exists $extra $name]} {
+            dict incr fingers [dict get $extra $name]
+        }
         dict set result $name [dict create kind [dict get $device kind] \
-            fingers [expr {[dict get $device units] / 2}] w [dict get $device w] l [dict get $device l]]
+            fingers $fingers w [dict get $device w] l [dict get $device l]]
     }
     return $result
 }
@@ -133,11 +266,31 @@ proc rajex::layout::pitch {design kind {cell quad_cell}} {
     return [expr {[dict get $design unit $kind l] + [dict get $kit finger_extra]}]
 }
 
+# Channel length of an array's devices, the unit's where none is placed;
+# every device of an array must have the same length
+proc rajex::layout::array_length {design devices layout array} {
+    set info [array_of $layout $array]
+    set lengths [lsort -unique -real [lmap name [dict get $info devices] {
+        expr {[dict exists $devices $name] ? [dict get $devices $name l] : [continue]}
+    }]]
+    if {[llength $lengths] > 1} {
+        error "array $array mixes channel lengths [join $lengths {, }]"
+    }
+    if {[llength $lengths] == 0} {
+        return [dict get $design unit [dict get $info kind] l]
+    }
+    return [lindex $lengths 0]
+}
+
 # Finger pitch of every array of a cell
 proc rajex::layout::pitches {design {cell quad_cell}} {
+    variable generators
+    set kit [dict get $generators [dict get $design kit]]
+    set devices [devices $design $cell]
+    set layout [layout_of $cell $design]
     set result [dict create]
-    dict for {array info} [dict get [layout_of $cell] arrays] {
-        dict set result $array [pitch $design [dict get $info kind] $cell]
+    dict for {array info} [dict get $layout arrays] {
+        dict set result $array [expr {[array_length $design $devices $layout $array] + [dict get $kit finger_extra]}]
     }
     return $result
 }
@@ -154,13 +307,13 @@ proc rajex::layout::cell_size {kit kind w l nf} {
 }
 
 # An array's entry: kind, rows and devices
-proc rajex::layout::array_of {cell array} {
-    return [dict get [layout_of $cell] arrays $array]
+proc rajex::layout::array_of {layout array} {
+    return [dict get $layout arrays $array]
 }
 
 # Row contents from left to right, each {device half fingers}
-proc rajex::layout::row_contents {cell array devices second} {
-    set order [dict get [array_of $cell $array] devices]
+proc rajex::layout::row_contents {layout array devices second} {
+    set order [dict get [array_of $layout $array] devices]
     set half a
     if {$second} {
         set order [lreverse $order]
@@ -169,7 +322,7 @@ proc rajex::layout::row_contents {cell array devices second} {
     set contents [list {dummy "" 1}]
     foreach name $order {
         if {[dict exists $devices $name]} {
-            lappend contents [list $name $half [dict get $devices $name fingers]]
+            lappend contents [list $name $half [dict get $devices $name fingers $half]]
         }
     }
     lappend contents {dummy "" 1}
@@ -178,12 +331,12 @@ proc rajex::layout::row_contents {cell array devices second} {
 
 # Cells of both rows of an array, each {device half fingers left width}, left
 # measured from the first contact of the upper row
-proc rajex::layout::row_spans {design kit devices cell array} {
+proc rajex::layout::row_spans {design kit devices layout array} {
     variable rules
-    set info [array_of $cell $array]
+    set info [array_of $layout $array]
     set kind [dict get $info kind]
     set w [dict get $design unit $kind w]
-    set l [dict get $design unit $kind l]
+    set l [array_length $design $devices $layout $array]
     set pitch [expr {$l + [dict get $kit finger_extra]}]
     set well [dict get $kit $kind well]
     set inset [dict get $kit contact_inset]
@@ -200,7 +353,7 @@ proc rajex::layout::row_spans {design kit devices cell array} {
     foreach row [dict get $info rows] second {0 1} {
         set contact 0.0
         set cells {}
-        foreach item [row_contents $cell $array $devices $second] {
+        foreach item [row_contents $layout $array $devices $second] {
             lassign $item name half fingers
             lassign [cell_size $kit $kind $w $l $fingers] width
             set left [expr {$contact - $inset - $well + ($second ? $shift : 0)}]
@@ -227,11 +380,11 @@ proc rajex::layout::extent {spans} {
 }
 
 # Rows and tracks of one array from its lower ring up; returns the upper ring centre
-proc rajex::layout::stack {design kit devices cell array y rowsName tracksName} {
+proc rajex::layout::stack {design kit devices layout array y rowsName tracksName} {
     variable rules
     upvar 1 $rowsName rows $tracksName tracks
     dict with rules {}
-    set info [array_of $cell $array]
+    set info [array_of $layout $array]
     set kind [dict get $info kind]
     set w [dict get $design unit $kind w]
     set pad [dict get $kit $kind pad]
@@ -241,7 +394,7 @@ proc rajex::layout::stack {design kit devices cell array y rowsName tracksName} 
 
     # Lower row, gates facing down
     set y [expr {$y + $ring_to_track}]
-    foreach net [gate_nets $cell $array $devices] {
+    foreach net [gate_nets $layout $array $devices] {
         lappend tracks [dict create net $net y [snap $y] array $array row $lower]
         set y [expr {$y + $track_pitch}]
     }
@@ -251,7 +404,7 @@ proc rajex::layout::stack {design kit devices cell array y rowsName tracksName} 
     set y [expr {$y + $pad + $w + $diff_to_track}]
 
     # Channel between the rows
-    foreach net [channel_nets $cell $array $devices] {
+    foreach net [channel_nets $layout $array $devices] {
         lappend tracks [dict create net $net y [snap $y] array $array row ""]
         set y [expr {$y + $track_pitch}]
     }
@@ -261,7 +414,7 @@ proc rajex::layout::stack {design kit devices cell array y rowsName tracksName} 
     dict set rows $upper [dict create array $array kind $kind rotated 0 pad [snap [expr {$y + $w + $pad}]] \
         y [expr {$y + $w / 2.0}] bottom [snap [expr {$y - [dict get $kit poly_end] - $well}]]]
     set y [expr {$y + $w + $pad + $pad_to_track}]
-    foreach net [gate_nets $cell $array $devices] {
+    foreach net [gate_nets $layout $array $devices] {
         lappend tracks [dict create net $net y [snap $y] array $array row $upper]
         set y [expr {$y + $track_pitch}]
     }
@@ -273,16 +426,25 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
     variable generators
     variable rules
     set devices [devices $design $cell]
-    set layout [layout_of $cell]
+    set layout [layout_of $cell $design]
     set kit [dict get $generators [dict get $design kit]]
     dict with rules {}
 
-    # One centre line for every array
+    # One centre line for every array. An array of a length other than its
+    # unit's keeps its stubs off the lines only when its pitch is a whole
+    # number of line pitches.
     set halfwidth [dict create pfet 0.0 nfet 0.0]
     set stacks [dict create pfet {} nfet {}]
+    set grid [expr {[dict get $design unit pfet l] + [dict get $kit finger_extra]}]
     dict for {array info} [dict get $layout arrays] {
         set kind [dict get $info kind]
-        set spans($array) [row_spans $design $kit $devices $cell $array]
+        set length [array_length $design $devices $layout $array]
+        set step [expr {$length + [dict get $kit finger_extra]}]
+        if {$length != [dict get $design unit $kind l] && abs($step / $grid - round($step / $grid)) > 1e-6} {
+            error [format "array %s has a finger pitch of %.3f um, not a whole number of the %.3f um line pitch" \
+                $array $step $grid]
+        }
+        set spans($array) [row_spans $design $kit $devices $layout $array]
         lassign [extent $spans($array)] low high
         dict set halfwidth $kind [expr {max([dict get $halfwidth $kind], ($high - $low) / 2.0)}]
         dict set stacks $kind [linsert [dict get $stacks $kind] 0 $array]
@@ -300,7 +462,7 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
         if {$array ne [lindex [dict get $stacks nfet] 0]} {
             lappend pbars $y
         }
-        set y [stack $design $kit $devices $cell $array $y rows tracks]
+        set y [stack $design $kit $devices $layout $array $y rows tracks]
     }
     lappend pbars $y
     set nbottom [snap [expr {$y + $ring_gap}]]
@@ -310,7 +472,7 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
         if {$array ne [lindex [dict get $stacks pfet] 0]} {
             lappend nbars $y
         }
-        set y [stack $design $kit $devices $cell $array $y rows tracks]
+        set y [stack $design $kit $devices $layout $array $y rows tracks]
     }
     set ntop $y
     set ptop [snap [expr {$ntop + $ring_gap}]]
@@ -322,11 +484,15 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
             right [snap [expr {2 * $centre - $cell_margin}]] bars $pbars]]
     set height [snap [expr {$ptop + $cell_margin}]]
 
-    # Placements, top row first, left to right
+    # Placements, top row first, left to right. An array whose rows differ
+    # in length is moved by up to a quarter pitch, so that its stub columns
+    # stay a quarter pitch off the lines.
     set placements {}
+    set quarter [expr {([dict get $design unit pfet l] + [dict get $kit finger_extra]) / 4.0}]
     foreach array [dict keys [dict get $layout arrays]] {
         lassign [extent $spans($array)] low high
-        set offset [snap [expr {$centre - ($high + $low) / 2.0}]]
+        set offset [expr {$centre - ($high + $low) / 2.0}]
+        set offset [snap [expr {$centre - $quarter + 2 * $quarter * round(($offset - $centre + $quarter) / (2 * $quarter))}]]
         dict for {row cells} $spans($array) {
             foreach entry $cells {
                 lassign $entry name half fingers left width
@@ -364,34 +530,62 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
         dict set ends $net [list $bottom $top]
     }
 
+    # Rail straps and planes
+    set straps [dict create]
+    set planes [dict create]
+    if {[dict exists $layout straps]} {
+        set step [expr {max(1, round($strap_spacing / ($pitch / 2.0)))}]
+        set first [expr {$count - $count / 2 + $strap_clear - 1}]
+        dict for {net ring} [dict get $layout straps] {
+            set levels [lsort -real [lmap track $tracks {
+                expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
+            }]]
+            if {[llength $levels] < 2} {
+                error "net $net of $cell needs rail tracks in two arrays for its straps"
+            }
+            set left [expr {[dict get $rings $ring left] + $ring_to_cell}]
+            set right [expr {[dict get $rings $ring right] - $ring_to_cell}]
+            set xs {}
+            for {set j $first} {$centre + $j * $pitch / 2.0 < $right} {incr j $step} {
+                lappend xs [snap [expr {$centre + $j * $pitch / 2.0}]]
+            }
+            for {set j [expr {-$count / 2 - $strap_clear}]} {$centre + $j * $pitch / 2.0 > $left} {incr j -$step} {
+                lappend xs [snap [expr {$centre + $j * $pitch / 2.0}]]
+            }
+            dict set straps $net [lsort -real $xs]
+            dict set planes $net [list [dict get $rings $ring left] [snap [expr {[lindex $levels 0] - $plane_margin}]] \
+                [dict get $rings $ring right] [snap [expr {[lindex $levels end] + $plane_margin}]]]
+        }
+    }
+
     return [dict create placements $placements rows $rows tracks $tracks lines $lines ends $ends \
-        rings $rings height $height kit $kit]
+        straps $straps planes $planes rings $rings height $height kit $kit]
 }
 
 # Nets on the given pins of an array's devices, in the cell's track order
-proc rajex::layout::array_nets {cell array devices pins {extra {}}} {
-    set terminals [rajex::netlist::terminals $cell]
+proc rajex::layout::array_nets {layout array devices pins {extra {}}} {
+    set terminals [dict get $layout terminals]
     set nets $extra
-    foreach name [dict get [array_of $cell $array] devices] {
+    foreach name [dict get [array_of $layout $array] devices] {
         if {[dict exists $devices $name]} {
             foreach pin $pins {
                 lappend nets [dict get $terminals $name $pin]
             }
         }
     }
-    return [lmap net [dict get [layout_of $cell] net_order] {expr {$net in $nets ? $net : [continue]}}]
+    return [lmap net [dict get $layout net_order] {expr {$net in $nets ? $net : [continue]}}]
 }
 
 # Nets on the gate tracks of either row of an array
-proc rajex::layout::gate_nets {cell array devices} {
-    return [array_nets $cell $array $devices gate]
+proc rajex::layout::gate_nets {layout array devices} {
+    return [array_nets $layout $array $devices gate]
 }
 
 # Nets on the channel tracks of an array
-proc rajex::layout::channel_nets {cell array devices} {
+proc rajex::layout::channel_nets {layout array devices} {
     variable rails
-    set rail [dict get $rails [dict get [array_of $cell $array] kind]]
-    return [array_nets $cell $array $devices {drain source} $rail]
+    set rail [dict get $rails [dict get [array_of $layout $array] kind]]
+    return [array_nets $layout $array $devices {drain source} $rail]
 }
 
 # The placement list, one entry per device half or dummy
@@ -466,8 +660,8 @@ proc rajex::layout::pattern_errors {placements pitches} {
                 continue
             }
             lassign $members first second
-            if {[dict get $first fingers] != [dict get $second fingers]} {
-                lappend problems [format "device %s has unequal halves of %s and %s fingers" \
+            if {abs([dict get $first fingers] - [dict get $second fingers]) > 1} {
+                lappend problems [format "device %s has halves of %s and %s fingers, more than one apart" \
                     $device [dict get $first fingers] [dict get $second fingers]]
             }
             set weight 0.0
@@ -585,9 +779,11 @@ proc rajex::layout::script {design gdspath {cell quad_cell}} {
     set ports [rajex::netlist::ports $cell]
     variable rails
     variable taps
-    set terminals [rajex::netlist::terminals $cell]
-    set arrays [dict get [layout_of $cell] arrays]
+    set layout [layout_of $cell $design]
+    set terminals [dict get $layout terminals]
+    set arrays [dict get $layout arrays]
     set plan [floorplan $design $cell]
+    set devices [devices $design $cell]
     set kitinfo [rajex::kit::get [dict get $design kit]]
     set kit [dict get $plan kit]
     dict with rules {}
@@ -609,18 +805,26 @@ proc rajex::layout::script {design gdspath {cell quad_cell}} {
         set rotated [dict get $info rotated]
         set pad [dict get $info pad]
         set w [dict get $design unit $kind w]
-        set l [dict get $design unit $kind l]
+        set l [array_length $design $devices $layout $array]
         set pitch [expr {$l + [dict get $kit finger_extra]}]
         set first [expr {[dict get $entry x] + [dict get $kit $kind well] + [dict get $kit contact_inset]}]
+        set bottom [dict get $info bottom]
         if {$device eq "dummy"} {
             dict incr dummies $row
             set name dummy$row[dict get $dummies $row]
         } else {
             set name $device[dict get $entry half]
+
+            # A wider finger keeps the gate contact row and reaches further into the channel
+            set own [dict get $devices $device w]
+            if {!$rotated} {
+                set bottom [expr {$bottom - ($own - $w)}]
+            }
+            set w $own
         }
         lassign [cell_size $kit $kind $w $l $fingers] width height
         lappend body [list device $name [dict get $kit library] [dict get $kitinfo $kind] \
-            [um [dict get $entry x]] [um [dict get $info bottom]] $rotated [list w $w l $l nf $fingers] \
+            [um [dict get $entry x]] [um $bottom] $rotated [list w $w l $l nf $fingers] \
             [um $width] [um $height]]
 
         # Source and drain stubs to the channel
@@ -682,6 +886,38 @@ proc rajex::layout::script {design gdspath {cell quad_cell}} {
                 dict lappend connections [list [dict get $track array] $net $ty] $lx
             }
         }
+    }
+
+    # STRAPS AND PLANES
+    # Each rail's straps join its tracks between the lines, and via3 ties
+    # straps and line to a metal4 plane between every two tracks, so that
+    # every source of a mirror sees the same rail voltage.
+    if {[dict size [dict get $plan straps]]} {
+        lappend body "" "# STRAPS AND PLANES"
+    }
+    dict for {net xs} [dict get $plan straps] {
+        set levels [lsort -real [lmap track [dict get $plan tracks] {
+            expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
+        }]]
+        set bottom [expr {[lindex $levels 0] - $via2 / 2.0 - $line_overhang}]
+        set top [expr {[lindex $levels end] + $via2 / 2.0 + $line_overhang}]
+        foreach x $xs {
+            lappend body [rect m3 [expr {$x - $hl}] $bottom [expr {$x + $hl}] $top]
+            foreach track [dict get $plan tracks] {
+                if {[dict get $track net] eq $net} {
+                    set ty [dict get $track y]
+                    lappend body [cut via2 $via2 $x $ty]
+                    dict lappend connections [list [dict get $track array] $net $ty] $x
+                }
+            }
+        }
+        foreach x [list [dict get $plan lines $net] {*}$xs] {
+            foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+                lappend body [cut via3 $via3 $x [expr {($low + $high) / 2.0}]]
+            }
+        }
+        lassign [dict get $plan planes $net] x1 y1 x2 y2
+        lappend body [rect m4 $x1 $y1 $x2 $y2]
     }
 
     # TRACKS
@@ -762,7 +998,10 @@ quit -noprompt
 # RUN
 
 proc rajex::layout::draw {design folder {cell quad_cell}} {
-    devices $design $cell
+    set problems [pattern_errors [pattern $design $cell] [pitches $design $cell]]
+    if {[llength $problems]} {
+        error "$cell is not drawn: [lindex $problems 0]"
+    }
     set kitinfo [rajex::kit::get [dict get $design kit]]
     file mkdir $folder
     set folder [file normalize $folder]

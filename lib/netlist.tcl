@@ -19,7 +19,7 @@ namespace eval rajex::netlist {
                 M6 {kind nfet drain ifall gate x    source vss  body vss}
             }
         }
-        exp_cell {
+        taylor_core {
             ports {vdd vddb vss iin iout iref}
             terminals {
                 M1  {kind pfet drain iin  gate iin  source vdd  body vdd}
@@ -34,9 +34,9 @@ namespace eval rajex::netlist {
                 M9  {kind pfet drain iout gate bias source vdd  body vdd optional 1}
             }
         }
-        exp_seg {
+        exp_cell {
             ports {vdd vddb vss iin iout iref}
-            base exp_cell
+            base taylor_core
         }
     }
 
@@ -81,7 +81,10 @@ proc rajex::netlist::terminals {{cell quad_cell} {design {}}} {
 
 # SEGMENTS
 # The shared pair on X copies the rising and falling currents into the diodes
-# MDR and MDF. Segment i copies both into its node z<i>, where they meet the
+# MDR and MDF. The rising side's nfets (MDR and every MR) may have counts of
+# their own (diode_rise, copy_rise) and a longer channel (length_rise),
+# because their small unit sets most of the mismatch at the top of the
+# range. Segment i copies both into its node z<i>, where they meet the
 # threshold from the bias branch, so that I_seg - s Iin flows into z<i>. A
 # linear segment has one diode there (MA<i>, a pfet, on the upper side; MB<i>,
 # an nfet, on the lower side); a quadratic one has both. MO<i> copies the
@@ -96,7 +99,7 @@ proc rajex::netlist::segment_terminals {pair segments} {
     set terminals [dict create \
         MSP [list kind pfet drain sr gate iin source vdd body vdd units [dict get $pair units]] \
         MSN [list kind nfet drain sf gate iin source vss body vss units [dict get $pair units]] \
-        MDR [list kind nfet drain sr gate sr source vss body vss units [dict get $pair diode]] \
+        MDR [list kind nfet drain sr gate sr source vss body vss units [rising $pair diode] {*}[rise_length $pair]] \
         MDF [list kind pfet drain sf gate sf source vdd body vdd units [dict get $pair diode]]]
     set rails {pfet vdd nfet vss}
     set index 0
@@ -141,7 +144,8 @@ proc rajex::netlist::segment_terminals {pair segments} {
 
         set z z$index
         set threshold [expr {$i_seg > 0 ? "pfet" : "nfet"}]
-        dict set terminals MR$index [list kind nfet drain $z gate sr source vss body vss units [dict get $units copy]]
+        dict set terminals MR$index [list kind nfet drain $z gate sr source vss body vss units [rising $units copy] \
+            {*}[rise_length $pair]]
         dict set terminals MF$index [list kind pfet drain $z gate sf source vdd body vdd units [dict get $units copy]]
         dict set terminals MT$index [list kind $threshold drain $z gate bias source [dict get $rails $threshold] \
             body [dict get $rails $threshold] units [dict get $units threshold]]
@@ -164,6 +168,22 @@ proc rajex::netlist::segment_terminals {pair segments} {
         }
     }
     return $terminals
+}
+
+# The rising side's count of a diode or copy, where it has one of its own
+proc rajex::netlist::rising {counts key} {
+    if {[dict exists $counts ${key}_rise]} {
+        return [dict get $counts ${key}_rise]
+    }
+    dict get $counts $key
+}
+
+# The rising side's channel length as a terminal entry, where the pair gives one
+proc rajex::netlist::rise_length {pair} {
+    if {[dict exists $pair length_rise]} {
+        return [list l [dict get $pair length_rise]]
+    }
+    return {}
 }
 
 # One dict per device of the cell: kit model, nets and instance parameters.
@@ -208,7 +228,8 @@ proc rajex::netlist::devices {design {cell quad_cell}} {
     dict for {name nets} $terminals {
         set kind [dict get $nets kind]
         if {[dict exists $nets units]} {
-            # A segment device: any whole count, as it is not laid out in halves yet
+            # A segment device: any whole count, as the layout splits an odd one
+            # into halves a finger apart
             set units [dict get $nets units]
             if {![regexp {^[1-9][0-9]*$} $units]} {
                 error "device $name has '$units' units; it needs a whole count of at least 1"
@@ -233,8 +254,26 @@ proc rajex::netlist::devices {design {cell quad_cell}} {
             }
         }
 
+        # A core device may have fingers wider than the unit's, drawn from the
+        # same gate contact row; the diffusion grows toward the channel.
         set w [dict get $finger $kind w]
+        if {![dict exists $nets units] && [dict exists $sizes $name w]} {
+            set own [dict get $sizes $name w]
+            if {![string is double -strict $own] || $own != $own || $own == Inf || $own < $w
+                    || abs($own / 0.005 - round($own / 0.005)) > 1e-6} {
+                error "device $name has finger width '$own'; it needs a number of at least the $kind unit's $w, on the 0.005 um grid"
+            }
+            set w $own
+        }
         set l [dict get $finger $kind l]
+        if {[dict exists $nets units] && [dict exists $nets l]} {
+            set own [dict get $nets l]
+            if {![string is double -strict $own] || $own != $own || $own == Inf || $own < $l
+                    || abs($own / 0.005 - round($own / 0.005)) > 1e-6} {
+                error "device $name has length '$own'; it needs a number of at least the $kind unit's $l, on the 0.005 um grid"
+            }
+            set l $own
+        }
         set total [expr {$units * $w}]
         set drains [expr {($units + 1) / 2}]
         set sources [expr {($units + 2) / 2}]

@@ -21,7 +21,7 @@ namespace eval rajex::schematic {
             M3 {0 -220}  M1 {360 -220}  M5 {720 -220}
             M4 {0 0}     M2 {360 0}     M6 {720 0}
         }
-        exp_cell {
+        taylor_core {
             M3 {0 -220}  M8 {360 -220}  M9 {720 -220}  M1 {1080 -220}  M5 {1440 -220}  M11 {1800 -220}  M7 {2160 -220}
             M4 {0 0}                                   M2 {1080 0}     M6 {1440 0}
         }
@@ -70,9 +70,9 @@ namespace eval rajex::schematic {
         }
     }
 
-    # The segmented cell has exp_cell's pins
-    dict set directions exp_seg [dict get $directions exp_cell]
-    dict set outline exp_seg [dict get $outline exp_cell]
+    # The Taylor core alone has the segmented cell's pins
+    dict set directions taylor_core [dict get $directions exp_cell]
+    dict set outline taylor_core [dict get $outline exp_cell]
 }
 
 # lab_pin rotation and flip that keep the label text outside the stub

@@ -13,9 +13,11 @@ namespace eval rajex::segment {
 
     variable guard        0.1      ;# guard band under the bound while scoring, dB
     variable supply_most  0.9e-3   ;# largest supply current at ff within a candidate's range, A
-    variable bandwidth_least 25e6  ;# least mid-range bandwidth at ss, Hz
+    variable bandwidth_least 22e6  ;# least mid-range bandwidth at ss with the wiring allowance, Hz
     variable pair         {units 8 diode 8} ;# shared pair on X and the diodes it feeds, units
     variable copy         8        ;# units of each segment's copies of the pair's diodes
+    variable rise         8        ;# units of the rising side's nfet diode MDR and of each copy MR of it
+    variable rise_length  3.89     ;# channel of MDR and every MR, um; twice the unit's finger pitch less the gap, so that their stubs keep to the line grid
     variable turn         4        ;# units of a turning mirror's diode and copy
     variable search_sweep {-3.5 5 0.02} ;# candidates' sweep in x: first, last, step
     variable windows      {linear {-0.6 0.1} quadratic {-1.0 0.1}} ;# where a segment may start, in x from the edge
@@ -29,6 +31,7 @@ namespace eval rajex::segment {
     variable least_gain   0.01     ;# extension that counts, dB
     variable tries        5        ;# best candidates tried in turn against the bandwidth floor
     variable variants     {mixed {linear quadratic} linear {linear} quadratic {quadratic}}
+    variable wiring       {iin 160 sr 110 sf 170 fall 110 z {75 125 150}} ;# wiring allowance of the ac check, fF, about 1.2 times the extracted exp_cell's; the last z value serves later segments
     variable non_convergence {{*rror*} {*iteration limit*} {*no convergence*} {*not converge*}} ;# besides the failures of every run
 }
 
@@ -169,9 +172,13 @@ proc rajex::segment::thresholds {type side edge scale bias {quad 0}} {
 # A candidate as a segment of the design file
 proc rajex::segment::as_segment {candidate bias scale} {
     variable copy
+    variable rise
     variable turn
     set n [dict get $candidate threshold]
     set units [dict create copy $copy threshold [expr {abs($n)}] out [dict get $candidate out]]
+    if {$rise != $copy} {
+        dict set units copy_rise $rise
+    }
     if {[dict get $candidate type] eq "quadratic"} {
         dict set units ma [dict get $candidate diode]
         dict set units mb [dict get $candidate diode]
@@ -302,15 +309,38 @@ proc rajex::segment::neighbours {candidate} {
 # The bench elements around the cell: supplies, iout held at VDD/2, iref in
 # its window and the input source
 proc rajex::segment::bench_lines {vdd} {
-    list "x1 vdd vddb 0 iin iout iref exp_seg" "vdd vdd 0 $vdd" "vddb vddb 0 $vdd" \
+    list "x1 vdd vddb 0 iin iout iref exp_cell" "vdd vdd 0 $vdd" "vddb vddb 0 $vdd" \
         "vout iout 0 [rajex::netlist::number [expr {$vdd / 2.0}]]" \
         "viref iref 0 [rajex::netlist::number [set rajex::bench::viref]]" "iin iin 0 dc 0"
 }
 
-# Models, supply and netlist in front of a bench deck of exp_seg
+# Models, supply and netlist in front of a bench deck of exp_cell
 proc rajex::segment::prelude {kit corner vdd design form} {
     list [rajex::kit::lib_lines $kit $corner] ".param vdd=[rajex::netlist::number $vdd]" \
-        [string trimright [rajex::netlist::$form $design exp_seg]]
+        [string trimright [rajex::netlist::$form $design exp_cell]]
+}
+
+# The cell's subcircuit with the wiring allowance on its inner nodes, each
+# a capacitor to vss in front of the .ends line
+proc rajex::segment::wired {text count} {
+    variable wiring
+    set lines {}
+    dict for {net value} $wiring {
+        if {$net eq "z"} {
+            continue
+        }
+        lappend lines "Cwire_$net $net vss [rajex::netlist::number $value]f"
+    }
+    set values [dict get $wiring z]
+    for {set i 1} {$i <= $count} {incr i} {
+        set value [lindex $values [expr {min($i, [llength $values]) - 1}]]
+        lappend lines "Cwire_z$i z$i vss [rajex::netlist::number $value]f"
+    }
+    set index [string last "\n.ends" $text]
+    if {$index < 0} {
+        error "segment: the cell's netlist has no .ends line"
+    }
+    return "[string range $text 0 $index][join $lines \n][string range $text $index end]"
 }
 
 # A deck whose last segment takes its threshold, diode and output counts
@@ -322,7 +352,7 @@ proc rajex::segment::session_deck {kit corner design vdd} {
     if {$index > 0} {
         lappend lines ".param p_t=1 p_d=1 p_o=1"
     }
-    lappend lines [string trimright [rajex::netlist::multiples $design exp_seg $parameters]] \
+    lappend lines [string trimright [rajex::netlist::multiples $design exp_cell $parameters]] \
         {*}[bench_lines $vdd] .end
     return "[join $lines \n]\n"
 }
@@ -481,8 +511,9 @@ proc rajex::segment::evaluate {context design candidates} {
 proc rajex::segment::bandwidth {context design folder {form multiples}} {
     variable simulations
     set kit [dict get $context kit]
-    set deck [rajex::bench::ac [dict merge $design {cell exp_seg}] \
-        [prelude $kit ss [dict get $context vdd] $design $form]]
+    set prelude [prelude $kit ss [dict get $context vdd] $design $form]
+    lset prelude end [wired [lindex $prelude end] [llength [dict get $design segments]]]
+    set deck [rajex::bench::ac [dict merge $design {cell exp_cell}] $prelude]
     set values [rajex::ngspice::run $folder $deck {bandwidth_mhz} [dict get $kit spiceinit]]
     incr simulations
     expr {[dict get $values bandwidth_mhz] * 1e6}
@@ -502,11 +533,11 @@ proc rajex::segment::x_load {context design folder} {
 
     set format [dict get $kit opname]
     set lines [list "* segment X load, ss" [rajex::kit::lib_lines $kit ss] \
-        [string trimright [rajex::netlist::multiples $design exp_seg]] {*}[bench_lines [dict get $context vdd]] \
+        [string trimright [rajex::netlist::multiples $design exp_cell]] {*}[bench_lines [dict get $context vdd]] \
         .control op]
     set terms {}
     foreach name {MSP MSN} {
-        set kind [dict get [rajex::netlist::terminals exp_seg $design] $name kind]
+        set kind [dict get [rajex::netlist::terminals exp_cell $design] $name kind]
         lappend terms "[format $format x1.x[string tolower $name] [dict get $kit $kind]]\[cgg\]"
     }
     lappend lines "let load = [join $terms { + }]" "print load" .endc .end
@@ -715,7 +746,7 @@ proc rajex::segment::ranges_text {entry} {
 
 proc rajex::segment::figures_deck {kit corner design vdd sweep} {
     set lines [list "* segment figures, $corner" [rajex::kit::lib_lines $kit $corner] \
-        [string trimright [rajex::netlist::fingers $design exp_seg]] {*}[bench_lines $vdd] .control]
+        [string trimright [rajex::netlist::fingers $design exp_cell]] {*}[bench_lines $vdd] .control]
     lappend lines {*}[job_lines "" sweep.txt $sweep] .endc .end
     return "[join $lines \n]\n"
 }
@@ -774,11 +805,13 @@ proc rajex::segment::run {argv} {
     variable variants
     variable pair
     variable copy
+    variable rise
+    variable rise_length
     variable simulations
     variable runs
     set options [rajex::options::parse segment $argv \
-        [dict create kit "" err 0.5 maxseg 5 variant all jobs 2 o build benchmark 0] \
-        "-kit K \[-err DB\] \[-maxseg N\] \[-variant all|mixed|linear|quadratic\] \[-jobs N\] \[-o build|design\] \[-benchmark 0|1\]"]
+        [dict create kit "" err 0.5 maxseg 5 variant all jobs 2 o build benchmark 0 rise [set [namespace current]::rise]] \
+        "-kit K \[-err DB\] \[-maxseg N\] \[-variant all|mixed|linear|quadratic\] \[-jobs N\] \[-o build|design\] \[-benchmark 0|1\] \[-rise N\]"]
     set kit [rajex::kit::get [dict get $options kit]]
     set name [dict get $kit name]
     set bound [dict get $options err]
@@ -819,10 +852,21 @@ proc rajex::segment::run {argv} {
     if {[dict get $devices M1 units] != [dict get $devices M2 units] || [dict get $devices M3 units] != [dict get $devices M4 units]} {
         error "segment: the shared pair needs M1 and M2, and M3 and M4, of equal unit counts"
     }
+    set rise [dict get $options rise]
+    if {![string is integer -strict $rise] || $rise < 1} {
+        error "segment: -rise takes a whole number of at least 1"
+    }
+    if {[dict get $pair diode] != $copy} {
+        error "segment: the pair's diodes and their copies must have equal unit counts"
+    }
     dict set design pair $pair
+    if {$rise != $copy} {
+        dict set design pair diode_rise $rise
+    }
+    dict set design pair length_rise $rise_length
     dict set design segments {}
     # A check of the netlist before any run
-    rajex::netlist::devices $design exp_seg
+    rajex::netlist::devices $design exp_cell
 
     # One run folder for each choice of variants, so that runs of different
     # variants can go on side by side
@@ -997,6 +1041,79 @@ proc rajex::segment::compare_row {recorded simulated deck repeat agree} {
     list $recorded $simulated $deck $drift $gap $verdict
 }
 
+# MISMATCH
+
+# Mean and sample sigma of each mc figure over the samples, and the largest
+# worst-case error; every sample must hold every figure
+proc rajex::segment::mismatch_table {samples} {
+    set names [rajex::bench::mc_figures]
+    if {[llength $samples] < 2} {
+        error "segment -mismatch: sigma needs at least two samples, not [llength $samples]"
+    }
+    set result [dict create]
+    foreach name $names {
+        set values {}
+        foreach sample $samples {
+            if {[catch {dict get $sample $name} value]} {
+                error "segment -mismatch: a sample has no $name"
+            }
+            lappend values [rajex::measure::number $value "segment -mismatch: $name"]
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        dict set result $name [dict create mean $mean sigma [rajex::derive::sigma $values] \
+            largest [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]]
+    }
+    return $result
+}
+
+# Monte Carlo of the segmented cell in its finger form, as Magic extracts
+# it: the mc bench at one corner, one sample a run with seeds from -seed on
+proc rajex::segment::mismatch {argv} {
+    set options [rajex::options::parse "segment -mismatch" $argv \
+        [dict create kit "" samples 100 corner ss seed 1 jobs 2 segments default] \
+        "-mismatch -kit K \[-samples N\] \[-corner C\] \[-seed S\] \[-jobs N\] \[-segments FILE\]"]
+    set kit [rajex::kit::get [dict get $options kit]]
+    set name [dict get $kit name]
+    foreach key {samples seed jobs} least {2 1 1} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < $least} {
+            error "segment: -$key takes a whole number of at least $least"
+        }
+    }
+    set corner [dict get $options corner]
+    rajex::kit::lib_lines $kit $corner 1
+    set source [file join design $name core.tcl]
+    set core [rajex::design::read $source]
+    rajex::design::require $core $source {kit vdd unit devices weights mc_inputs}
+    set path [dict get $options segments]
+    if {$path eq "default"} {
+        set path [file join design $name segments.tcl]
+    }
+    package require rajex::draw
+    set design [rajex::draw::segmented $core $path]
+    set vdd [dict get $core vdd]
+
+    set folder [file join build $name segment_mismatch $corner]
+    file delete -force $folder
+    set runs {}
+    set first [dict get $options seed]
+    for {set seed $first} {$seed < $first + [dict get $options samples]} {incr seed} {
+        set prelude [list [rajex::kit::lib_lines $kit $corner 1] ".option seed=$seed" \
+            ".param vdd=[rajex::netlist::number $vdd]" [string trimright [rajex::netlist::fingers $design exp_cell]]]
+        lappend runs [dict create folder [file join $folder seed$seed] deck [rajex::bench::mc $design $prelude] \
+            expect [rajex::bench::mc_figures] spiceinit [dict get $kit spiceinit]]
+    }
+    set table [mismatch_table [rajex::ngspice::run_many $runs [dict get $options jobs]]]
+
+    puts "segment -mismatch: $path at $corner, [llength $runs] samples, seeds $first to [expr {$seed - 1}]"
+    puts [format "%-18s %9s %10s %10s %11s" figure x mean_pct sigma_pct largest_pct]
+    foreach figure [rajex::bench::mc_figures] x [concat [dict get $design mc_inputs] -] {
+        dict with table $figure {}
+        puts [format "%-18s %9s %10.3f %10.3f %11.3f" $figure $x $mean $sigma $largest]
+    }
+    return $table
+}
+
 proc rajex::segment::check {argv} {
     variable variants
     set options [rajex::options::parse "segment -check" $argv [dict create kit "" jobs 2 from design] \
@@ -1025,7 +1142,7 @@ proc rajex::segment::check {argv} {
         set segments [rajex::design::read $path]
         rajex::design::require $segments $path {pair segments ranges err}
         set design [dict merge $core [dict create pair [dict get $segments pair] segments [dict get $segments segments]]]
-        if {[catch {rajex::netlist::devices $design exp_seg} message]} {
+        if {[catch {rajex::netlist::devices $design exp_cell} message]} {
             error "design file $path is garbled: $message"
         }
         foreach corner [dict get $kit corners] {
@@ -1045,7 +1162,7 @@ proc rajex::segment::check {argv} {
         set runs {}
         foreach corner [dict get $kit corners] {
             lappend runs [dict create folder [file join $folder $variant dc $corner] \
-                deck [rajex::bench::dc [dict merge $design {cell exp_seg}] \
+                deck [rajex::bench::dc [dict merge $design {cell exp_cell}] \
                     [prelude $kit $corner [dict get $core vdd] $design fingers]] \
                 expect range_db spiceinit [dict get $kit spiceinit]]
         }

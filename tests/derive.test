@@ -257,11 +257,11 @@ test mc-inputs-garbled {a garbled or missing end is an error} -body {
     list [catch {rajex::derive::mc_inputs {x_lo abc x_hi 1.0}}] [catch {rajex::derive::mc_inputs {x_hi 1.0}}]
 } -result {1 1}
 
-test cell-deck {the exp_cell sweep holds every finger and runs from -4 to 8 I0} -body {
+test cell-deck {the taylor_core sweep holds every finger and runs from -4 to 8 I0} -body {
     package require rajex::design
     set design [rajex::design::read design/sky130/core.tcl]
     set deck [rajex::derive::cell_deck [rajex::kit::get sky130] tt $design 1.8 40e-6]
-    list [regexp -line {^x1 vdd vddb 0 iin iout iref exp_cell$} $deck] \
+    list [regexp -line {^x1 vdd vddb 0 iin iout iref taylor_core$} $deck] \
         [expr {[llength [regexp -all -inline -line {^XM7_\d+ } $deck]] == [dict get $design devices M7 units]}] \
         [regexp -line {^dc iin -0\.00016 0\.00032 4e-07$} $deck] [regexp -line {^vout iout 0 0\.9$} $deck]
 } -result {1 1 1 1}

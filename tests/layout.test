@@ -7,10 +7,23 @@ configure -tmpdir [file join $root build tests layout]
 lappend auto_path [file join $root lib]
 package require rajex::design
 package require rajex::layout
+package require rajex::draw
 
 testConstraint magic [expr {[auto_execok magic] ne ""}]
 
 set core [rajex::design::read [file join $root design sky130 core.tcl]]
+set exp [rajex::draw::segmented $core [file join $root design sky130 segments.tcl]]
+
+# Every device form once, as in segment_schematic.test: a linear upper
+# segment flowing in, a linear lower one flowing out with a negative
+# threshold, and two quadratic ones that turn. Its MO2 has one unit, which
+# the layout refuses, so the drawable design gives it two.
+set made_up {
+    {type linear side upper direction in s1 0.4 i_seg 0.53125 scale 0.571429 units {copy 8 threshold 17 ma 5 out 2}}
+    {type linear side lower direction out s1 0.25 i_seg -0.75 scale 0.571429 units {copy 8 threshold 24 mb 4 out 1}}
+    {type quadratic side upper direction out s1 0.5 i_seg 1.0 scale 0.571429 units {copy 8 threshold 32 ma 4 mb 4 out 2 turn 4}}
+    {type quadratic side lower direction in s1 0.75 i_seg 0.25 scale 0.571429 units {copy 8 threshold 8 ma 4 mb 4 out 3 turn 4}}
+}
 
 # HELPERS
 
@@ -26,6 +39,12 @@ proc changed {design args} {
 proc without {design args} {
     dict unset design {*}$args
     return $design
+}
+
+# The core design with a made-up pair and segments
+proc segmented {segments} {
+    global core
+    return [dict merge $core [dict create pair {units 8 diode 8} segments $segments]]
 }
 
 # Width-weighted centre of a device's halves, and the centre of its array
@@ -108,6 +127,19 @@ proc offset_y {d} {
 
 set unit_pitch {pfet 1.0}
 
+
+# The committed exp_cell with M5's fingers one fifth wider than the pfet unit's
+set wide_m5 [changed $exp devices M5 w 6.07]
+
+# Device lines of a script by name: x, bottom, rotation and parameters
+proc device_lines {text} {
+    set result [dict create]
+    foreach line [lsearch -all -inline -regexp [split $text \n] {^\s*device }] {
+        dict set result [lindex $line 1] [list [lindex $line 4] [lindex $line 5] [lindex $line 6] [lindex $line 7]]
+    }
+    return $result
+}
+
 # COMMON-CENTROID PATTERN
 
 test layout-pattern-1.1 {every row of the core design has a dummy at both ends} -body {
@@ -170,36 +202,44 @@ test layout-pattern-1.6 {the checker finds nothing wrong with the core pattern} 
 
 # EXP CELL PATTERN
 
-set with_m9 [changed $core devices M9 {kind pfet units 2}]
+set with_m9 [changed $exp devices M9 {kind pfet units 2}]
+set drawable [segmented [string map {{mb 4 out 1} {mb 4 out 2}} $made_up]]
 
-test layout-exp-1.1 {exp_cell has a mirror, a pfet and an nfet array of reversed rows} -body {
-    row_names [rajex::layout::pattern $core exp_cell]
-} -result {A {dummy M11a M7a dummy} B {dummy M7b M11b dummy} C {dummy M8a M1a M5a M3a dummy} D {dummy M3b M5b M1b M8b dummy} E {dummy M4a M2a M6a dummy} F {dummy M6b M2b M4b dummy}}
+test layout-exp-1.1 {exp_cell has the mirror, core pfet, segment pfet, rising, segment nfet and core nfet arrays, rows reversed} -body {
+    row_names [rajex::layout::pattern $exp exp_cell]
+} -result [list \
+    A {dummy M11a M7a dummy} B {dummy M7b M11b dummy} \
+    C {dummy M8a M1a M5a MSPa MDFa M3a dummy} D {dummy M3b MDFb MSPb M5b M1b M8b dummy} \
+    S2A {dummy MF2a MT2a MA2a MO2a dummy} S2B {dummy MO2b MA2b MT2b MF2b dummy} \
+    S1A {dummy MF1a MT1a MA1a MO1a dummy} S1B {dummy MO1b MA1b MT1b MF1b dummy} \
+    RA {dummy MDRa MR1a MR2a dummy} RB {dummy MR2b MR1b MDRb dummy} \
+    SA {dummy MB2a dummy} SB {dummy MB2b dummy} \
+    E {dummy M4a M2a MSNa M6a dummy} F {dummy M6b MSNb M2b M4b dummy}]
 
-test layout-exp-1.2 {M9 joins the pfet array beside M5 when the design gives it units} -body {
+test layout-exp-1.2 {M9 joins the pfet array between MDF and M3 when the design gives it units} -body {
     set rows [row_names [rajex::layout::pattern $with_m9 exp_cell]]
     list [dict get $rows C] [dict get $rows D]
-} -result {{dummy M8a M1a M5a M9a M3a dummy} {dummy M3b M9b M5b M1b M8b dummy}}
+} -result {{dummy M8a M1a M5a MSPa MDFa M9a M3a dummy} {dummy M3b M9b MDFb MSPb M5b M1b M8b dummy}}
 
 test layout-exp-1.3 {M9 of no units is left out} -body {
-    set placements [rajex::layout::pattern [changed $core devices M9 {kind pfet units 0}] exp_cell]
+    set placements [rajex::layout::pattern [changed $exp devices M9 {kind pfet units 0}] exp_cell]
     lsearch -all -inline [lmap entry $placements {dict get $entry device}] M9
 } -result {}
 
-test layout-exp-1.4 {both halves of each exp_cell device hold half its units} -body {
+test layout-exp-1.4 {the halves of each exp_cell device hold its units, one finger apart only for an odd count} -body {
     set result {}
-    foreach design [list $core $with_m9] {
+    foreach design [list $exp $with_m9 $drawable] {
         set placements [rajex::layout::pattern $design exp_cell]
-        foreach device [dict keys [dict get $design devices]] {
-            set halves {}
+        dict for {device values} [rajex::netlist::devices $design exp_cell] {
+            set halves [dict create]
             foreach entry $placements {
                 if {[dict get $entry device] eq $device} {
-                    lappend halves [dict get $entry half] [dict get $entry fingers] [dict get $entry width]
+                    dict lappend halves [dict get $entry half] [dict get $entry fingers]
                 }
             }
-            lassign [lsort -stride 3 $halves] half fingers width other more otherwidth
-            if {$half ne "a" || $other ne "b" || $fingers != $more || $width != $otherwidth
-                    || 2 * $fingers != [dict get $design devices $device units]} {
+            set units [dict get $values units]
+            if {[lsort [dict keys $halves]] ne {a b} || [dict get $halves a] + [dict get $halves b] != $units
+                    || abs([dict get $halves a] - [dict get $halves b]) != $units % 2} {
                 lappend result $device
             }
         }
@@ -208,17 +248,19 @@ test layout-exp-1.4 {both halves of each exp_cell device hold half its units} -b
 } -result {}
 
 test layout-exp-1.5 {the checker finds nothing wrong with exp_cell, with and without M9} -body {
-    list [rajex::layout::pattern_errors [rajex::layout::pattern $core exp_cell] [rajex::layout::pitches $core exp_cell]] \
-        [rajex::layout::pattern_errors [rajex::layout::pattern $with_m9 exp_cell] [rajex::layout::pitches $with_m9 exp_cell]]
+    lmap design [list $exp $with_m9] {
+        rajex::layout::pattern_errors [rajex::layout::pattern $design exp_cell] [rajex::layout::pitches $design exp_cell]
+    }
 } -result {{} {}}
 
 test layout-exp-1.6 {each exp_cell device's centroid lies within one finger pitch of its array's centre} -body {
     set result {}
-    foreach design [list $core $with_m9] {
+    foreach design [list $exp $with_m9] {
         set placements [rajex::layout::pattern $design exp_cell]
-        foreach device [dict keys [dict get $design devices]] {
+        set pitches [rajex::layout::pitches $design exp_cell]
+        foreach device [dict keys [rajex::netlist::devices $design exp_cell]] {
             lassign [centroid $placements $device] x y cx cy array
-            set pitch [dict get [rajex::layout::pitches $design exp_cell] $array]
+            set pitch [dict get $pitches $array]
             if {abs($x - $cx) > $pitch || abs($y - $cy) > $pitch} {
                 lappend result $device
             }
@@ -227,33 +269,41 @@ test layout-exp-1.6 {each exp_cell device's centroid lies within one finger pitc
     set result
 } -result {}
 
-test layout-exp-1.7 {every array has the pitch of its kind} -body {
-    set pitches [rajex::layout::pitches [changed $core unit nfet l 1.2] exp_cell]
-    list [dict keys $pitches] [expr {[dict get $pitches mirror] == [rajex::layout::pitch $core pfet]
-        && [dict get $pitches pfet] == [rajex::layout::pitch $core pfet]
-        && [dict get $pitches nfet] == [rajex::layout::pitch [changed $core unit nfet l 1.2] nfet]
-        && [dict get $pitches nfet] != [dict get $pitches pfet]}]
-} -result {{mirror pfet nfet} 1}
+test layout-exp-1.7 {every array has the pitch of its devices' length, the rising array twice the unit pitch} -body {
+    list [dict map {array pitch} [rajex::layout::pitches $exp exp_cell] {format %.3f $pitch}] \
+        [dict map {array pitch} [rajex::layout::pitches [changed $exp unit nfet l 1.2] exp_cell] {format %.3f $pitch}]
+} -result {{mirror 2.090 pfet 2.090 segment2 2.090 segment1 2.090 rising 4.180 segments 2.090 nfet 2.090}\
+ {mirror 2.090 pfet 2.090 segment2 2.090 segment1 2.090 rising 4.180 segments 1.490 nfet 1.490}}
 
-test layout-exp-1.8 {both pfet arrays share the n ring, split by one bar, and the p ring holds all three} -body {
-    set plan [rajex::layout::floorplan $core exp_cell]
+test layout-exp-1.8 {the n ring holds every pfet array with a bar between neighbours, and the p ring holds all arrays} -body {
+    set plan [rajex::layout::floorplan $exp exp_cell]
     set rows [dict get $plan rows]
-    lassign [dict get $plan rings n bars] bar
-    lassign [dict get $plan rings p bars] pbar
-    list [llength [dict get $plan rings n bars]] \
-        [expr {[dict get $rows B bottom] > $bar && [dict get $rows C pad] < $bar}] \
-        [expr {[dict get $plan rings n bottom] > $pbar && [dict get $rows E pad] < $pbar}] \
-        [expr {[dict get $plan rings p bottom] < [dict get $rows F bottom]
-            && [dict get $plan rings p top] > [dict get $plan rings n top]
-            && [dict get $plan rings p left] < [dict get $plan rings n left]
-            && [dict get $plan rings p right] > [dict get $plan rings n right]}]
-} -result {1 1 1 1}
+    set arrays [dict get [rajex::layout::layout_of exp_cell $exp] arrays]
+    set result {}
+    foreach kind {pfet nfet} ring {n p} {
+        set stack [lmap {array info} $arrays {expr {[dict get $info kind] eq $kind ? $array : [continue]}}]
+        set between {}
+        foreach upper [lrange $stack 0 end-1] lower [lrange $stack 1 end] {
+            set floor [dict get $rows [lindex [dict get $arrays $lower rows] 0] pad]
+            set ceiling [dict get $rows [lindex [dict get $arrays $upper rows] 1] bottom]
+            lappend between [llength [lmap bar [dict get $plan rings $ring bars] {
+                expr {$bar > $floor && $bar < $ceiling ? $bar : [continue]}
+            }]]
+        }
+        lappend result $ring [llength [dict get $plan rings $ring bars]] $between
+    }
+    set n [dict get $plan rings n]
+    set p [dict get $plan rings p]
+    lappend result [expr {[dict get $n bottom] < [dict get $rows S1B bottom] && [dict get $n top] > [dict get $rows A pad]
+        && [dict get $p bottom] < [dict get $rows F bottom] && [dict get $p top] > [dict get $n top]
+        && [dict get $p left] < [dict get $n left] && [dict get $p right] > [dict get $n right]}]
+} -result {n 3 {1 1 1} p 3 {1 1} 1}
 
 test layout-exp-1.9 {the iin line stops below the mirror array} -body {
-    set plan [rajex::layout::floorplan $core exp_cell]
+    set plan [rajex::layout::floorplan $exp exp_cell]
     lassign [dict get $plan ends iin] bottom top
     set iin [lmap track [dict get $plan tracks] {expr {[dict get $track net] eq "iin" ? [dict get $track y] : [continue]}}]
-    list [expr {$top < [lindex [dict get $plan rings n bars] 0]}] \
+    list [expr {$top < [dict get $plan rows B bottom]}] \
         [expr {$bottom < [tcl::mathfunc::min {*}$iin] && $top > [tcl::mathfunc::max {*}$iin]}] \
         [lsort -unique [lmap track [dict get $plan tracks] {
             expr {[dict get $track net] eq "iin" ? [dict get $track array] : [continue]}
@@ -265,16 +315,16 @@ test layout-exp-1.10 {quad_cell's lines run the cell's full height} -body {
     lsort -unique [dict values [dict get $plan ends]]
 } -result [list [list 0 [dict get [rajex::layout::floorplan $core] height]]]
 
-test layout-exp-1.11 {no line of either cell lies on a stub column} -body {
+test layout-exp-1.11 {no line of either cell, nor of the made-up segments, lies on a stub column} -body {
     set result {}
-    foreach cell {quad_cell exp_cell} {
-        set text [rajex::layout::script $core $cell.gds $cell]
+    foreach {cell design} [list quad_cell $core exp_cell $exp exp_cell $drawable] {
+        set text [rajex::layout::script $design $cell.gds $cell]
         set columns {}
         foreach line [lsearch -all -inline -regexp [split $text \n] {^\s*rect via1 }] {
             lappend columns [expr {([lindex $line 2] + [lindex $line 4]) / 2.0}]
         }
-        set pitch [rajex::layout::pitch $core pfet]
-        dict for {net x} [dict get [rajex::layout::floorplan $core $cell] lines] {
+        set pitch [rajex::layout::pitch $design pfet]
+        dict for {net x} [dict get [rajex::layout::floorplan $design $cell] lines] {
             foreach column $columns {
                 if {abs($x - $column) < $pitch / 4.0 - 0.01} {
                     lappend result "$cell $net"
@@ -287,36 +337,231 @@ test layout-exp-1.11 {no line of either cell lies on a stub column} -body {
 } -result {}
 
 test layout-exp-1.12 {a line of one via is stretched to the least metal3 length} -body {
-    set plan [rajex::layout::floorplan $core exp_cell]
-    set vss [lmap track [dict get $plan tracks] {expr {[dict get $track net] eq "vss" ? [dict get $track y] : [continue]}}]
-    lassign [dict get $plan ends vss] bottom top
-    list [llength $vss] [format %.3f [expr {[lindex $vss 0] - $bottom}]] [format %.3f [expr {$top - $bottom}]]
+    set plan [rajex::layout::floorplan $exp exp_cell]
+    set iref [lmap track [dict get $plan tracks] {expr {[dict get $track net] eq "iref" ? [dict get $track y] : [continue]}}]
+    lassign [dict get $plan ends iref] bottom top
+    list [llength $iref] [format %.3f [expr {[lindex $iref 0] - $bottom}]] [format %.3f [expr {$top - $bottom}]]
 } -result {1 0.170 0.600}
 
-test layout-exp-1.13 {the n ring holds the wider pfet array, whichever of the two it is} -body {
+test layout-exp-1.13 {the n ring holds every pfet array, whichever is the widest} -body {
     set result {}
-    foreach units {2 200} {
-        set design [changed $core devices M11 units $units]
+    set wide [string map {{threshold 37} {threshold 301}} [dict get $exp segments]]
+    foreach design [list [changed $exp devices M11 units 2] [changed $exp devices M11 units 200] [changed $exp segments $wide]] {
         set plan [rajex::layout::floorplan $design exp_cell]
-        set widths [dict create]
+        set kinds [dict map {array info} [dict get [rajex::layout::layout_of exp_cell $design] arrays] {dict get $info kind}]
+        set spans [dict create]
         foreach entry [dict get $plan placements] {
-            dict lappend widths [dict get $entry array] [dict get $entry x] [expr {[dict get $entry x] + [dict get $entry width]}]
+            if {[dict get $kinds [dict get $entry array]] eq "pfet"} {
+                dict lappend spans [dict get $entry array] [dict get $entry x] [expr {[dict get $entry x] + [dict get $entry width]}]
+            }
         }
-        set low [tcl::mathfunc::min {*}[dict get $widths mirror] {*}[dict get $widths pfet]]
-        set high [tcl::mathfunc::max {*}[dict get $widths mirror] {*}[dict get $widths pfet]]
-        set wider [expr {[tcl::mathfunc::max {*}[dict get $widths mirror]] - [tcl::mathfunc::min {*}[dict get $widths mirror]]
-            > [tcl::mathfunc::max {*}[dict get $widths pfet]] - [tcl::mathfunc::min {*}[dict get $widths pfet]] ? "mirror" : "pfet"}]
-        lappend result $wider [expr {[dict get $plan rings n left] < $low && [dict get $plan rings n right] > $high}]
+        set widest [lindex [lsort -real -decreasing -index 1 [lmap {array xs} $spans {
+            list $array [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        }]] 0 0]
+        set xs [concat {*}[dict values $spans]]
+        lappend result $widest [expr {[dict get $plan rings n left] < [tcl::mathfunc::min {*}$xs]
+            && [dict get $plan rings n right] > [tcl::mathfunc::max {*}$xs]}]
     }
     set result
-} -result {pfet 1 mirror 1}
+} -result {pfet 1 mirror 1 segment2 1}
+
+test layout-exp-1.14 {an odd count's extra finger goes to half a for an array's first odd device and to half b for its second} -body {
+    set devices [rajex::layout::devices $exp exp_cell]
+    lmap device {MT1 MA1 MT2} {list $device [dict get $devices $device fingers]}
+} -result {{MT1 {a 9 b 8}} {MA1 {a 2 b 3}} {MT2 {a 19 b 18}}}
+
+test layout-exp-1.15 {a third odd device of an array takes its extra finger in half a again} -body {
+    set design [segmented {{type linear side upper direction in s1 0.4 i_seg 0.5 scale 0.5 units {copy 8 threshold 17 ma 5 out 3}}}]
+    set devices [rajex::layout::devices $design exp_cell]
+    lmap device [dict get [rajex::layout::layout_of exp_cell $design] arrays segment1 devices] {
+        list $device [dict get $devices $device fingers]
+    }
+} -result {{MT1 {a 9 b 8}} {MA1 {a 2 b 3}} {MO1 {a 2 b 1}} {MF1 {a 4 b 4}}}
+
+test layout-exp-1.16 {the segment arrays lie in order, segment2 down to segment1 above rising above segments above nfet} -body {
+    set plan [rajex::layout::floorplan $exp exp_cell]
+    set order {}
+    foreach item [lsort -real -decreasing -index 1 [lmap {row info} [dict get $plan rows] {
+        list [dict get $info array] [dict get $info y]
+    }]] {
+        if {[lindex $order end] ne [lindex $item 0]} {
+            lappend order [lindex $item 0]
+        }
+    }
+    list [dict keys [rajex::layout::pitches $exp exp_cell]] $order
+} -result [lrepeat 2 {mirror pfet segment2 segment1 rising segments nfet}]
+
+test layout-exp-1.17 {each segment's pfets fill an array of their own, its MR the rising array and its other nfets the segments array, last segment first, odd counts inside} -body {
+    dict map {array info} [dict get [rajex::layout::layout_of exp_cell $drawable] arrays] {
+        list [dict get $info kind] [dict get $info rows] [dict get $info devices]
+    }
+} -result {mirror {pfet {A B} {M11 M7}} pfet {pfet {C D} {M8 M1 M5 MSP MDF M9 M3}}\
+ segment4 {pfet {S4A S4B} {MT4 MF4 MA4 MD4 ME4}} segment3 {pfet {S3A S3B} {MT3 MF3 MA3 MO3}}\
+ segment2 {pfet {S2A S2B} MF2} segment1 {pfet {S1A S1B} {MF1 MT1 MA1 MO1}}\
+ rising {nfet {RA RB} {MDR MR4 MR1 MR3 MR2}} segments {nfet {SA SB} {MB4 MD3 ME3 MO4 MB3 MT2 MO2 MB2}}\
+ nfet {nfet {E F} {M4 M2 MSN M6}}}
+
+test layout-exp-1.18 {segment 1's nfets sit mid-row in the rising and segments arrays, with a device on either side} -body {
+    set found 0
+    set result {}
+    foreach design [list $exp $drawable] {
+        set rows [row_names [rajex::layout::pattern $design exp_cell]]
+        foreach row {RA RB SA SB} {
+            if {![dict exists $rows $row]} {
+                continue
+            }
+            set names [dict get $rows $row]
+            foreach index [lsearch -all -regexp $names {^M[A-Z]1[ab]$}] {
+                incr found
+                if {"dummy" in [list [lindex $names $index-1] [lindex $names $index+1]]} {
+                    lappend result [lindex $names $index]
+                }
+            }
+        }
+    }
+    list $found $result
+} -result {4 {}}
+
+test layout-exp-1.19 {a turned segment adds its t line before vss and puts MD and ME in an array of their kind} -body {
+    set plan [rajex::layout::floorplan $drawable exp_cell]
+    set arrays {}
+    foreach entry [dict get $plan placements] {
+        if {[regexp {^M[DE][0-9]+$} [dict get $entry device]] && [dict get $entry half] eq "a"} {
+            lappend arrays [dict get $entry device] [dict get $entry array]
+        }
+    }
+    list [dict keys [dict get [rajex::layout::floorplan $exp exp_cell] lines]] [dict keys [dict get $plan lines]] \
+        [lsort -stride 2 $arrays]
+} -result {{vdd vddb iref iout iin bias fall sr sf z1 z2 vss} {vdd vddb iref iout iin bias fall sr sf t3 t4 z1 z2 z3 z4 vss}\
+ {MD3 segments MD4 segment4 ME3 segments ME4 segment4}}
+
+test layout-exp-1.20 {each z line runs only between its own tracks, from the rising and segments arrays up to its segment's pfets} -body {
+    set result {}
+    foreach design [list $exp $drawable] {
+        set plan [rajex::layout::floorplan $design exp_cell]
+        dict for {net ends} [dict get $plan ends] {
+            if {![string match z* $net]} {
+                continue
+            }
+            set levels {}
+            set arrays {}
+            foreach track [dict get $plan tracks] {
+                if {[dict get $track net] eq $net} {
+                    lappend levels [dict get $track y]
+                    lappend arrays [dict get $track array]
+                }
+            }
+            lassign $ends bottom top
+            lappend result $net [lsort -unique $arrays] [format %.3f [expr {[tcl::mathfunc::min {*}$levels] - $bottom}]] \
+                [format %.3f [expr {$top - [tcl::mathfunc::max {*}$levels]}]]
+        }
+    }
+    set result
+} -result {z1 {rising segment1} 0.170 0.170 z2 {rising segment2 segments} 0.170 0.170\
+ z1 {rising segment1} 0.170 0.170 z2 {rising segment2 segments} 0.170 0.170 z3 {rising segment3 segments} 0.170 0.170\
+ z4 {rising segment4 segments} 0.170 0.170}
+
+test layout-exp-1.21 {the checker finds nothing wrong with the made-up segments of every form, MO4 of 3 units included} -body {
+    rajex::layout::pattern_errors [rajex::layout::pattern $drawable exp_cell] [rajex::layout::pitches $drawable exp_cell]
+} -result {}
+
+test layout-exp-1.22 {a core device of its own finger width keeps its fingers and reports its width} -body {
+    set devices [rajex::layout::devices $wide_m5 exp_cell]
+    lmap name {M5 M1 MSP} {list $name [dict get $devices $name w] [dict get $devices $name fingers]}
+} -result {{M5 6.07 {a 2 b 2}} {M1 5.06 {a 7 b 7}} {MSP 5.06 {a 4 b 4}}}
+
+test layout-exp-1.23 {the rising array holds MDR at the row ends and MR1 mid-row, at twice the unit pitch} -body {
+    set result {}
+    foreach design [list $exp $drawable] {
+        set rows [row_names [rajex::layout::pattern $design exp_cell]]
+        set upper [lrange [dict get $rows RA] 1 end-1]
+        set lower [lrange [dict get $rows RB] 1 end-1]
+        lappend result [lindex $upper 0] [lindex $lower end] [llength $upper] [lsearch $upper MR1a] [lsearch $lower MR1b]
+    }
+    set pitch [dict get [rajex::layout::pitches $exp exp_cell] rising]
+    lappend result [format %.3f $pitch] [format %.3f [expr {$pitch / [rajex::layout::pitch $exp nfet]}]]
+} -result {MDRa MDRb 3 1 1 MDRa MDRb 5 2 2 4.180 2.000}
+
+test layout-exp-1.24 {array_length fails on an array that mixes lengths and gives the unit's for one with no placed device} -body {
+    set devices [rajex::layout::devices $exp exp_cell]
+    set layout [dict create arrays {
+        mixed {kind nfet rows {SA SB} devices {MDR MB2}}
+        empty {kind nfet rows {SA SB} devices {M9 MX}}
+    }]
+    set status [catch {rajex::layout::array_length $exp $devices $layout mixed} message]
+    list $status [llength [split $message \n]] $message \
+        [rajex::layout::array_length $exp $devices $layout empty] \
+        [rajex::layout::array_length [changed $exp unit nfet l 1.2] $devices $layout empty]
+} -result {1 1 {array mixed mixes channel lengths 1.8, 3.89} 1.8 1.2}
+
+test layout-exp-1.25 {without length_rise the rising array has the unit pitch, whatever the unit's length} -body {
+    set result {}
+    foreach design [list [without $exp pair length_rise] [changed [without $exp pair length_rise] unit nfet l 1.2]] {
+        set pitches [rajex::layout::pitches $design exp_cell]
+        lappend result [format %.3f [dict get $pitches rising]] [format %.3f [rajex::layout::pitch $design nfet]] \
+            [dict get [rajex::layout::devices $design exp_cell] MDR l]
+    }
+    set result
+} -result {2.090 2.090 1.8 1.490 1.490 1.2}
+
+test layout-exp-1.26 {every stub column of the rising array lies a quarter unit pitch off every line} -body {
+    set result {}
+    foreach design [list $exp $drawable] {
+        set plan [rajex::layout::floorplan $design exp_cell]
+        set text [rajex::layout::script $design exp_cell.gds exp_cell]
+        set bars [dict get $plan rings p bars]
+        set floor [tcl::mathfunc::max {*}[lmap bar $bars {expr {$bar < [dict get $plan rows RB bottom] ? $bar : [continue]}}]]
+        set ceiling [tcl::mathfunc::min {*}[lmap bar $bars {expr {$bar > [dict get $plan rows RA pad] ? $bar : [continue]}}]]
+        set xs {}
+        foreach entry [dict get $plan placements] {
+            if {[dict get $entry array] eq "rising"} {
+                lappend xs [dict get $entry x] [expr {[dict get $entry x] + [dict get $entry width]}]
+            }
+        }
+        set columns {}
+        foreach line [lsearch -all -inline -regexp [split $text \n] {^\s*rect via1 }] {
+            set x [expr {([lindex $line 2] + [lindex $line 4]) / 2.0}]
+            set y [expr {([lindex $line 3] + [lindex $line 5]) / 2.0}]
+            if {$y > $floor && $y < $ceiling && $x > [tcl::mathfunc::min {*}$xs] && $x < [tcl::mathfunc::max {*}$xs]} {
+                lappend columns $x
+            }
+        }
+        set columns [lsort -unique -real $columns]
+        set half [expr {[rajex::layout::pitch $design pfet] / 2.0}]
+        set off {}
+        dict for {net x} [dict get $plan lines] {
+            foreach column $columns {
+                set steps [expr {($column - $x) / $half}]
+                if {abs(abs($steps - floor($steps)) - 0.5) > 0.01 / $half} {
+                    lappend off "$net $column"
+                }
+            }
+        }
+        lappend result [expr {[llength $columns] > 0}] $off
+    }
+    set result
+} -result {1 {} 1 {}}
+
+# The segment generator keeps length_rise at 3.89 um, where the rising pitch
+# is twice the unit's. The netlist takes other lengths too, and most of them
+# put the rising array's stubs under the lines.
+test layout-exp-1.27 {a rising length whose stubs would fall on the lines is refused in one line} -body {
+    set status [catch {rajex::layout::script [changed $exp pair length_rise 2.3] exp_cell.gds exp_cell} message]
+    list $status [llength [split $message \n]]
+} -result {1 1}
+
+test layout-exp-1.28 {the segments array is left out when every segment nfet is an MR} -body {
+    set design [segmented {{type linear side upper direction in s1 0.4 i_seg 0.5 scale 0.5 units {copy 8 threshold 17 ma 5 out 2}}}]
+    list [dict keys [dict get [rajex::layout::layout_of exp_cell $design] arrays]] \
+        [dict keys [rajex::layout::pitches $design exp_cell]]
+} -result [lrepeat 2 {mirror pfet segment1 rising nfet}]
 
 test layout-exp-2.1 {an exp design without the mirror fails} -body {
-    rajex::layout::pattern [without $core devices M11] exp_cell
+    rajex::layout::pattern [without $exp devices M11] exp_cell
 } -returnCodes error -result {design has no device M11}
 
 test layout-exp-2.2 {an odd M9 unit count fails} -body {
-    rajex::layout::pattern [changed $core devices M9 {kind pfet units 3}] exp_cell
+    rajex::layout::pattern [changed $exp devices M9 {kind pfet units 3}] exp_cell
 } -returnCodes error -result {device M9 has 3 units; it needs an even count of at least 2, one half on each side}
 
 test layout-exp-2.3 {an unknown cell fails} -body {
@@ -327,9 +572,9 @@ test layout-exp-2.4 {a device left out of the arrays, or placed twice, fails} -s
     set saved $rajex::layout::cells
 } -body {
     dict set rajex::layout::cells exp_cell arrays mirror devices {M11}
-    set left [catch {rajex::layout::pattern $core exp_cell} leftmessage]
+    set left [catch {rajex::layout::pattern $exp exp_cell} leftmessage]
     dict set rajex::layout::cells exp_cell arrays mirror devices {M11 M7 M7}
-    set twice [catch {rajex::layout::pattern $core exp_cell} twicemessage]
+    set twice [catch {rajex::layout::pattern $exp exp_cell} twicemessage]
     list $left $leftmessage $twice $twicemessage
 } -cleanup {
     set rajex::layout::cells $saved
@@ -338,11 +583,20 @@ test layout-exp-2.4 {a device left out of the arrays, or placed twice, fails} -s
 test layout-exp-2.5 {a line of a net with no track fails} -setup {
     set saved $rajex::layout::cells
 } -body {
-    dict set rajex::layout::cells exp_cell line_order {vdd vddb iref iout iin bias fall vss nowhere}
-    rajex::layout::floorplan $core exp_cell
+    dict set rajex::layout::cells exp_cell line_order {vdd vddb iref iout iin bias fall sr sf vss nowhere}
+    rajex::layout::floorplan $exp exp_cell
 } -cleanup {
     set rajex::layout::cells $saved
 } -returnCodes error -result {net nowhere of exp_cell has a line but no track}
+
+test layout-exp-2.6 {a device of one unit fails in one line} -body {
+    set status [catch {rajex::layout::pattern [segmented $made_up] exp_cell} message]
+    list $status [llength [split $message \n]] $message
+} -result {1 1 {device MO2 of exp_cell has 1 unit; it needs at least 2, one in each half}}
+
+test layout-exp-2.7 {exp_cell of a design without segments fails} -body {
+    rajex::layout::pattern $core exp_cell
+} -returnCodes error -result {design has no pair; exp_cell takes the segments file}
 
 # PATTERN CHECKER
 
@@ -380,13 +634,13 @@ test layout-check-1.6 {a centroid just past one pitch in y fails, above or below
         [rajex::layout::pattern_errors [offset_y -1.01] $unit_pitch]
 } -result {{{device M1 has its centroid 0.000 um off in x and 1.010 um off in y from the centre of array pfet}} {{device M1 has its centroid 0.000 um off in x and 1.010 um off in y from the centre of array pfet}}}
 
-test layout-check-1.7 {halves of unequal fingers are caught, whichever is larger} -body {
+test layout-check-1.7 {halves two fingers apart are caught, whichever is larger} -body {
     set placements [good_array]
-    set first [lreplace $placements 1 1 [cell M3 a A 2 10 5]]
-    set second [lreplace $placements 8 8 [cell M3 b B 7 5 5]]
-    list [lsearch -inline -all [rajex::layout::pattern_errors $first $unit_pitch] *unequal*] \
-        [lsearch -inline -all [rajex::layout::pattern_errors $second $unit_pitch] *unequal*]
-} -result {{{device M3 has unequal halves of 5 and 6 fingers}} {{device M3 has unequal halves of 6 and 5 fingers}}}
+    set first [lreplace $placements 1 1 [cell M3 a A 2 10 4]]
+    set second [lreplace $placements 8 8 [cell M3 b B 7 5 4]]
+    list [lsearch -inline -all [rajex::layout::pattern_errors $first $unit_pitch] *apart*] \
+        [lsearch -inline -all [rajex::layout::pattern_errors $second $unit_pitch] *apart*]
+} -result {{{device M3 has halves of 4 and 6 fingers, more than one apart}} {{device M3 has halves of 6 and 4 fingers, more than one apart}}}
 
 test layout-check-1.8 {a row without a dummy at its left or its right end is caught} -body {
     set placements [good_array]
@@ -397,6 +651,12 @@ test layout-check-1.8 {a row without a dummy at its left or its right end is cau
 test layout-check-1.9 {a device with a missing half is caught} -body {
     rajex::layout::pattern_errors [lreplace [good_array] 2 2] $unit_pitch
 } -result {{device M1 does not have exactly one half a and one half b}}
+
+test layout-check-1.10 {halves one finger apart pass, whichever is larger} -body {
+    set placements [good_array]
+    list [rajex::layout::pattern_errors [lreplace $placements 1 1 [cell M3 a A 2 10 5]] $unit_pitch] \
+        [rajex::layout::pattern_errors [lreplace $placements 8 8 [cell M3 b B 7 5 5]] $unit_pitch]
+} -result {{} {}}
 
 test layout-check-2.1 {an entry without a key fails} -body {
     rajex::layout::pattern_errors [list [dict remove [cell dummy "" A 0 10 1] y]] $unit_pitch
@@ -489,7 +749,7 @@ test layout-script-1.3 {the script draws both tap rings and writes the given GDS
 } -result {1 1}
 
 test layout-script-1.4 {exp_cell's script labels its six ports in port order} -body {
-    set text [rajex::layout::script $core exp_cell.gds exp_cell]
+    set text [rajex::layout::script $exp exp_cell.gds exp_cell]
     lmap line [lsearch -all -inline -regexp [split $text \n] {^\s*pin }] {lrange $line 1 2}
 } -result {{vdd 1} {vddb 2} {vss 3} {iin 4} {iout 5} {iref 6}}
 
@@ -500,7 +760,7 @@ test layout-script-1.5 {exp_cell's script places every half and dummy, one nwell
         [llength [regexp -all -line -inline {^\s*rect nwell } $text]] \
         [regexp -line {^\s*rect nsc } $text] [regexp -line {^\s*rect psc } $text] \
         [regexp -line {^proc exp_cell \{\} \{$} $text] [regexp -line {^\s*load exp_cell$} $text]
-} -result {32 {M9a M9b} 1 1 1 1 1}
+} -result {78 {M9a M9b} 1 1 1 1 1}
 
 # The checksum was taken from the signed-off generator for one fixed design,
 # so any change to quad_cell's drawing shows here
@@ -510,6 +770,27 @@ test layout-script-1.6 {quad_cell's script is the signed-off one} -body {
     set text [rajex::layout::script $design quad_cell.gds]
     list [string length $text] [zlib crc32 $text]
 } -result {25379 1889682021}
+
+test layout-script-1.7 {a wider M5 reaches its extra 1.010 um further down in row C and keeps row D's bottom} -body {
+    set lines [device_lines [rajex::layout::script $wide_m5 exp_cell.gds exp_cell]]
+    set result {}
+    foreach row {C D} half {a b} {
+        set others [lsort -unique [lmap {name line} $lines {
+            expr {[regexp "^(dummy$row\\d+|(M8|M1|MSP|MDF|M3)$half)\$" $name] ? [lindex $line 1] : [continue]}
+        }]]
+        lassign [dict get $lines M5$half] x bottom rotated parameters
+        lappend result $row $rotated $parameters [llength $others] [format %.3f [expr {[lindex $others 0] - $bottom}]]
+    }
+    set result
+} -result {C 0 {w 6.07 l 1.8 nf 2} 1 1.010 D 1 {w 6.07 l 1.8 nf 2} 1 0.000}
+
+test layout-script-1.8 {a wider M5 changes no other device line and no place of its own} -body {
+    set unit [device_lines [rajex::layout::script $exp exp_cell.gds exp_cell]]
+    set wide [device_lines [rajex::layout::script $wide_m5 exp_cell.gds exp_cell]]
+    set changed [lmap name [dict keys $unit] {expr {[dict get $unit $name] eq [dict get $wide $name] ? [continue] : $name}}]
+    list [expr {[dict keys $unit] eq [dict keys $wide]}] $changed \
+        [lmap name $changed {expr {[lindex [dict get $wide $name] 0] eq [lindex [dict get $unit $name] 0]}}]
+} -result {1 {M5a M5b} {1 1}}
 
 # DRAWING
 
@@ -542,7 +823,7 @@ test layout-draw-1.2 {draw fails in one line when a generated cell differs from 
 test layout-draw-2.1 {draw writes the script and a GDS of exp_cell} -constraints magic -setup {
     set folder [makeDirectory draw]
 } -body {
-    set gds [rajex::layout::draw $core $folder exp_cell]
+    set gds [rajex::layout::draw $exp $folder exp_cell]
     list [expr {$gds eq [file join [file normalize $folder] exp_cell.gds]}] [file size $gds] \
         [file exists [file join $folder exp_cell.tcl]] [file exists [file join $folder quad_cell.gds]]
 } -cleanup {
@@ -560,13 +841,22 @@ test layout-draw-2.2 {draw of exp_cell with M9 writes a GDS} -constraints magic 
 test layout-draw-2.3 {draw of exp_cell fails in one line naming exp_cell when a cell differs from the plan} -constraints magic -setup {
     set folder [makeDirectory draw]
 } -body {
-    set status [catch {rajex::layout::draw [changed $core unit pfet l 2.005] $folder exp_cell} message]
+    set status [catch {rajex::layout::draw [changed [changed $exp unit pfet l 2.005] pair length_rise 4.3] $folder exp_cell} message]
     list $status [llength [split $message \n]] \
         [string match "magic failed on *exp_cell.tcl: exp_cell layout failed: device * came out at *" $message] \
         [file exists [file join $folder exp_cell.gds]]
 } -cleanup {
     removeDirectory draw
 } -result {1 1 1 0}
+
+test layout-draw-2.4 {draw refuses in one line a layout that the pattern checker faults, before magic runs} -setup {
+    set folder [makeDirectory draw]
+} -body {
+    set status [catch {rajex::layout::draw $drawable $folder exp_cell} message]
+    list $status [llength [split $message \n]] $message [file exists [file join $folder exp_cell.tcl]]
+} -cleanup {
+    removeDirectory draw
+} -result {1 1 {exp_cell is not drawn: device MO4 has its centroid 3.826 um off in x and 0.905 um off in y from the centre of array segments} 0}
 
 test layout-draw-1.3 {draw of an unknown kit fails before magic runs} -setup {
     set folder [makeDirectory draw]

@@ -279,10 +279,10 @@ proc overlaps {boxes} {
 set exp_views [file join $scratch exp_views]
 set exp_m9 [file join $scratch exp_m9]
 
-test schematic-5.1 {both exp_cell views open with xschem's version line and name their generator once} -body {
-    rajex::schematic::write [exp_design] $exp_views exp_cell
+test schematic-5.1 {both taylor_core views open with xschem's version line and name their generator once} -body {
+    rajex::schematic::write [exp_design] $exp_views taylor_core
     set result {}
-    foreach view {exp_cell.sch exp_cell.sym} {
+    foreach view {taylor_core.sch taylor_core.sym} {
         set text [slurp [file join $exp_views $view]]
         lappend result [string match "v \{xschem version=* file_version=*" [lindex [split $text \n] 0]] \
             [regexp -all -line {rajex::schematic} $text]
@@ -290,33 +290,33 @@ test schematic-5.1 {both exp_cell views open with xschem's version line and name
     set result
 } -result {1 1 1 1}
 
-test schematic-5.2 {a second exp_cell write gives the same bytes, with no path of this machine} -body {
-    set first [slurp [file join $exp_views exp_cell.sch]][slurp [file join $exp_views exp_cell.sym]]
+test schematic-5.2 {a second taylor_core write gives the same bytes, with no path of this machine} -body {
+    set first [slurp [file join $exp_views taylor_core.sch]][slurp [file join $exp_views taylor_core.sym]]
     set again [file join $scratch exp_again]
-    rajex::schematic::write [exp_design] $again exp_cell
-    set second [slurp [file join $again exp_cell.sch]][slurp [file join $again exp_cell.sym]]
+    rajex::schematic::write [exp_design] $again taylor_core
+    set second [slurp [file join $again taylor_core.sch]][slurp [file join $again taylor_core.sym]]
     list [string equal $first $second] [string first $scratch $first] \
         [string first $env(PDK_ROOT) $first] [string first $home $first]
 } -result {1 -1 -1 -1}
 
-test schematic-5.3 {the exp_cell symbol has its pins in port order, supplies on top, vss below, iin left, outputs right} -body {
+test schematic-5.3 {the taylor_core symbol has its pins in port order, supplies on top, vss below, iin left, outputs right} -body {
     lmap {line x y name dir} [regexp -all -inline -line \
-            {^B 5 (\S+) (\S+) \S+ \S+ \{name=(\S+) dir=(\S+)} [slurp [file join $exp_views exp_cell.sym]]] {
+            {^B 5 (\S+) (\S+) \S+ \S+ \{name=(\S+) dir=(\S+)} [slurp [file join $exp_views taylor_core.sym]]] {
         set side [expr {$y < -60 ? "top" : $y > 60 ? "bottom" : $x < -100 ? "left" : $x > 100 ? "right" : "inside"}]
         list $name $dir $side
     }
 } -result {{vdd inout top} {vddb inout top} {vss inout bottom} {iin in left} {iout out right} {iref out right}}
 
-test schematic-5.4 {the exp_cell port pins are ipin, opin and iopin symbols} -body {
+test schematic-5.4 {the taylor_core port pins are ipin, opin and iopin symbols} -body {
     lmap {line symbol port} [regexp -all -inline -line \
-            {^C \{devices/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{name=p\d+ lab=(\w+)\}} [slurp [file join $exp_views exp_cell.sch]]] {
+            {^C \{devices/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{name=p\d+ lab=(\w+)\}} [slurp [file join $exp_views taylor_core.sch]]] {
         list $port $symbol
     }
 } -result {{vdd iopin} {vddb iopin} {vss iopin} {iin ipin} {iout opin} {iref opin}}
 
-test schematic-5.5 {each exp_cell device uses the kit's symbol with the design's sizes, and M9 only with units} -body {
+test schematic-5.5 {each taylor_core device uses the kit's symbol with the design's sizes, and M9 only with units} -body {
     set exp [exp_design]
-    set text [slurp [file join $exp_views exp_cell.sch]]
+    set text [slurp [file join $exp_views taylor_core.sch]]
     set found {}
     foreach {line symbol name w nf} [regexp -all -inline \
             {C \{sky130_fd_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{name=(\w+)\nL=\S+\nW=(\S+)\nnf=(\S+)} $text] {
@@ -328,9 +328,9 @@ test schematic-5.5 {each exp_cell device uses the kit's symbol with the design's
     set found
 } -result {M1 1 M2 1 M3 1 M4 1 M5 1 M6 1 M11 1 M7 1 M8 1}
 
-test schematic-5.6 {with M9 the exp_cell schematic reads bias, its copies, the core, its copies and the mirror from left to right} -body {
-    rajex::schematic::write [exp_design 2] $exp_m9 exp_cell
-    set at [places [file join $exp_m9 exp_cell.sch]]
+test schematic-5.6 {with M9 the taylor_core schematic reads bias, its copies, the core, its copies and the mirror from left to right} -body {
+    rajex::schematic::write [exp_design 2] $exp_m9 taylor_core
+    set at [places [file join $exp_m9 taylor_core.sch]]
     set columns [lsort -integer -unique [lmap {name place} $at {lindex $place 0}]]
     set rows [lsort -integer -unique [lmap {name place} $at {lindex $place 1}]]
     set where {}
@@ -342,16 +342,16 @@ test schematic-5.6 {with M9 the exp_cell schematic reads bias, its copies, the c
 } -result {7 2 {M3 0 0 M8 1 0 M9 2 0 M1 3 0 M5 4 0 M11 5 0 M7 6 0 M4 0 1 M2 3 1 M6 4 1}}
 
 test schematic-5.7 {without M9 every other device keeps its place} -body {
-    set with [places [file join $exp_m9 exp_cell.sch]]
-    set without [places [file join $exp_views exp_cell.sch]]
+    set with [places [file join $exp_m9 taylor_core.sch]]
+    set without [places [file join $exp_views taylor_core.sch]]
     dict unset with M9
     list [dict exists $without M9] [expr {[lsort -stride 2 $with] eq [lsort -stride 2 $without]}]
 } -result {0 1}
 
-test schematic-5.8 {no two symbols or labels of exp_cell overlap, with M9 and without} -body {
+test schematic-5.8 {no two symbols or labels of taylor_core overlap, with M9 and without} -body {
     set result {}
     foreach folder [list $exp_views $exp_m9] {
-        set found [boxes $folder exp_cell]
+        set found [boxes $folder taylor_core]
         lappend result [llength $found] [overlaps $found]
     }
     set result
@@ -360,105 +360,105 @@ test schematic-5.8 {no two symbols or labels of exp_cell overlap, with M9 and wi
 test schematic-5.9 {the overlap check finds a device moved onto its neighbour} -body {
     # Deliberate test fault: M8 moved onto M3 in a copy of the schematic
     set folder [file join $scratch exp_moved]
-    rajex::schematic::write [exp_design] $folder exp_cell
-    set path [file join $folder exp_cell.sch]
+    rajex::schematic::write [exp_design] $folder taylor_core
+    set path [file join $folder taylor_core.sch]
     set text [slurp $path]
     set moved [string map [list "pfet_01v8.sym\} 360 -220 0 0 \{name=M8\n" "pfet_01v8.sym\} 60 -220 0 0 \{name=M8\n"] $text]
     if {$moved eq $text} {
         error "M8 was not moved"
     }
     spill $path $moved
-    lsearch -inline -all [overlaps [boxes $folder exp_cell]] {M*}
+    lsearch -inline -all [overlaps [boxes $folder taylor_core]] {M*}
 } -result {{M3 M8} {M8 l11}}
 
-test schematic-5.10 {xschem netlists exp_cell as a subcircuit in port order} -body {
-    set spice [rajex::schematic::netlist sky130 $exp_views exp_cell]
+test schematic-5.10 {xschem netlists taylor_core as a subcircuit in port order} -body {
+    set spice [rajex::schematic::netlist sky130 $exp_views taylor_core]
     set text [slurp $spice]
     list [file tail $spice] [regexp -inline -line {^\.subckt .*$} $text] \
         [regexp -inline -line {^XM7 \S+ \S+ \S+ \S+ \S+} $text] [regexp -line {^XM9 } $text]
-} -result {exp_cell.spice {{.subckt exp_cell vdd vddb vss iin iout iref}} {{XM7 iout fall vdd vdd sky130_fd_pr__pfet_01v8}} 0}
+} -result {taylor_core.spice {{.subckt taylor_core vdd vddb vss iin iout iref}} {{XM7 iout fall vdd vdd sky130_fd_pr__pfet_01v8}} 0}
 
-test schematic-5.11 {netgen finds xschem's exp_cell and Rajex's equal} -body {
-    set ours [spill [file join $exp_views rajex.spice] [rajex::netlist::exp_cell [exp_design]]]
-    rajex::netlist::compare [file join $exp_views exp_cell.spice] $ours exp_cell
+test schematic-5.11 {netgen finds xschem's taylor_core and Rajex's equal} -body {
+    set ours [spill [file join $exp_views rajex.spice] [rajex::netlist::cell [exp_design] taylor_core]]
+    rajex::netlist::compare [file join $exp_views taylor_core.spice] $ours taylor_core
 } -result 1
 
-test schematic-5.12 {netgen finds xschem's exp_cell and Rajex's equal with M9 of 2 units} -body {
+test schematic-5.12 {netgen finds xschem's taylor_core and Rajex's equal with M9 of 2 units} -body {
     set exp [exp_design 2]
-    set spice [rajex::schematic::netlist sky130 $exp_m9 exp_cell]
-    set ours [spill [file join $exp_m9 rajex.spice] [rajex::netlist::exp_cell $exp]]
+    set spice [rajex::schematic::netlist sky130 $exp_m9 taylor_core]
+    set ours [spill [file join $exp_m9 rajex.spice] [rajex::netlist::cell $exp taylor_core]]
     regexp -line {^XM9 (\S+ \S+ \S+ \S+) \S+ L=\S+ W=(\S+) nf=(\S+)} [slurp $spice] -> nets w nf
     list $nets [expr {abs($w - 2 * [dict get $exp unit pfet w]) < 1e-9}] $nf \
-        [rajex::netlist::compare $spice $ours exp_cell]
+        [rajex::netlist::compare $spice $ours taylor_core]
 } -result {{iout bias vdd vdd} 1 2 1}
 
 test schematic-5.13 {a Rajex netlist with M7 of other units does not match} -body {
     # Deliberate test fault: M7 two units larger in a copy of the design
     set exp [exp_design]
     dict set exp devices M7 units [expr {[dict get $exp devices M7 units] + 2}]
-    set copy [spill [file join $exp_views m7.spice] [rajex::netlist::exp_cell $exp]]
-    rajex::netlist::compare [file join $exp_views exp_cell.spice] $copy exp_cell
+    set copy [spill [file join $exp_views m7.spice] [rajex::netlist::cell $exp taylor_core]]
+    rajex::netlist::compare [file join $exp_views taylor_core.spice] $copy taylor_core
 } -result 0
 
 test schematic-5.14 {a Rajex netlist with M8's drain on iout instead of iref does not match} -body {
     # Deliberate test fault: M8's drain moved in a copy of Rajex's netlist
-    set text [rajex::netlist::exp_cell [exp_design]]
+    set text [rajex::netlist::cell [exp_design] taylor_core]
     set edited [string map {"XM8 iref bias " "XM8 iout bias "} $text]
     if {$edited eq $text} {
         error "M8's drain was not moved"
     }
     set copy [spill [file join $exp_views swapped.spice] $edited]
-    rajex::netlist::compare [file join $exp_views exp_cell.spice] $copy exp_cell
+    rajex::netlist::compare [file join $exp_views taylor_core.spice] $copy taylor_core
 } -result 0
 
 test schematic-5.15 {M9 on one side only does not match, either way round} -body {
-    list [rajex::netlist::compare [file join $exp_m9 exp_cell.spice] [file join $exp_views rajex.spice] exp_cell] \
-        [rajex::netlist::compare [file join $exp_views exp_cell.spice] [file join $exp_m9 rajex.spice] exp_cell]
+    list [rajex::netlist::compare [file join $exp_m9 taylor_core.spice] [file join $exp_views rajex.spice] taylor_core] \
+        [rajex::netlist::compare [file join $exp_views taylor_core.spice] [file join $exp_m9 rajex.spice] taylor_core]
 } -result {0 0}
 
 test schematic-5.16 {a design without M8 fails on one line and writes no views} -body {
     set exp [exp_design]
     dict unset exp devices M8
     set folder [file join $scratch no_m8]
-    set failed [catch {rajex::schematic::write $exp $folder exp_cell} message]
-    list $failed $message [llength [split $message \n]] [file exists [file join $folder exp_cell.sch]] \
-        [file exists [file join $folder exp_cell.sym]]
+    set failed [catch {rajex::schematic::write $exp $folder taylor_core} message]
+    list $failed $message [llength [split $message \n]] [file exists [file join $folder taylor_core.sch]] \
+        [file exists [file join $folder taylor_core.sym]]
 } -result {1 {design has no device M8} 1 0 0}
 
-test schematic-5.17 {a missing exp_cell schematic fails} -body {
-    rajex::schematic::netlist sky130 [file join $scratch empty] exp_cell
-} -returnCodes error -match glob -result {schematic */empty/exp_cell.sch is missing}
+test schematic-5.17 {a missing taylor_core schematic fails} -body {
+    rajex::schematic::netlist sky130 [file join $scratch empty] taylor_core
+} -returnCodes error -match glob -result {schematic */empty/taylor_core.sch is missing}
 
 test schematic-5.18 {an unknown cell fails in both commands} -body {
     list [catch {rajex::schematic::write [exp_design] [file join $scratch other] other_cell} message] $message \
         [catch {rajex::schematic::netlist sky130 $exp_views other_cell} message] $message \
         [file exists [file join $scratch other]]
-} -result {1 {no cell 'other_cell'; the cells are quad_cell, exp_cell, exp_seg} 1 {no cell 'other_cell'; the cells are quad_cell, exp_cell, exp_seg} 0}
+} -result {1 {no cell 'other_cell'; the cells are quad_cell, taylor_core, exp_cell} 1 {no cell 'other_cell'; the cells are quad_cell, taylor_core, exp_cell} 0}
 
 test schematic-5.19 {a device without a schematic place fails} -setup {
     set saved $rajex::schematic::places
-    dict unset rajex::schematic::places exp_cell M11
+    dict unset rajex::schematic::places taylor_core M11
 } -body {
-    rajex::schematic::write [exp_design] [file join $scratch unplaced] exp_cell
+    rajex::schematic::write [exp_design] [file join $scratch unplaced] taylor_core
 } -cleanup {
     set rajex::schematic::places $saved
-} -returnCodes error -result {cell exp_cell has no schematic place for device M11}
+} -returnCodes error -result {cell taylor_core has no schematic place for device M11}
 
 test schematic-5.21 {a cell without schematic places fails and writes no views} -setup {
     set saved $rajex::schematic::places
-    dict unset rajex::schematic::places exp_cell
+    dict unset rajex::schematic::places taylor_core
 } -body {
     set folder [file join $scratch no_places]
-    list [catch {rajex::schematic::write [exp_design] $folder exp_cell} message] $message [file exists $folder]
+    list [catch {rajex::schematic::write [exp_design] $folder taylor_core} message] $message [file exists $folder]
 } -cleanup {
     set rajex::schematic::places $saved
-} -result {1 {no schematic places for cell 'exp_cell'} 0}
+} -result {1 {no schematic places for cell 'taylor_core'} 0}
 
-test schematic-5.22 {an exp_cell symbol with iout and iref swapped fails the port check} -body {
+test schematic-5.22 {an taylor_core symbol with iout and iref swapped fails the port check} -body {
     # Deliberate test fault: the symbol's last two pins trade numbers in a copy
     set folder [file join $scratch exp_ports]
-    rajex::schematic::write [exp_design] $folder exp_cell
-    set path [file join $folder exp_cell.sym]
+    rajex::schematic::write [exp_design] $folder taylor_core
+    set path [file join $folder taylor_core.sym]
     set text [slurp $path]
     set swapped [string map {"name=iout dir=out sim_pinnumber=5" "name=iout dir=out sim_pinnumber=6"
         "name=iref dir=out sim_pinnumber=6" "name=iref dir=out sim_pinnumber=5"} $text]
@@ -466,12 +466,12 @@ test schematic-5.22 {an exp_cell symbol with iout and iref swapped fails the por
         error "the pins were not swapped"
     }
     spill $path $swapped
-    rajex::schematic::netlist sky130 $folder exp_cell
-} -returnCodes error -match glob -result {xschem netlist */exp_cell.spice has ports 'vdd vddb vss iin iref iout', not 'vdd vddb vss iin iout iref'}
+    rajex::schematic::netlist sky130 $folder taylor_core
+} -returnCodes error -match glob -result {xschem netlist */taylor_core.spice has ports 'vdd vddb vss iin iref iout', not 'vdd vddb vss iin iout iref'}
 
 # Sizes that the writer turned into the quad_cell views of the last release,
 # pinned by the md5 of each view
-test schematic-5.20 {quad_cell's views keep their bytes, also beside exp_cell's} -body {
+test schematic-5.20 {quad_cell's views keep their bytes, also beside taylor_core's} -body {
     package require md5
     set fixed [dict create kit sky130 unit {nfet {w 1.06 l 1.8} pfet {w 4.75 l 1.8}} devices {
         M1 {kind pfet units 14} M2 {kind nfet units 14} M3 {kind pfet units 34}
@@ -479,7 +479,7 @@ test schematic-5.20 {quad_cell's views keep their bytes, also beside exp_cell's}
     }]
     set folder [file join $scratch both]
     rajex::schematic::write $fixed $folder
-    rajex::schematic::write [exp_design] $folder exp_cell
+    rajex::schematic::write [exp_design] $folder taylor_core
     lmap view {quad_cell.sch quad_cell.sym} {
         string tolower [md5::md5 -hex [slurp [file join $folder $view]]]
     }

@@ -104,12 +104,12 @@ test supply-garbled {a supply that is not a number is an error} -body {
     rajex::segment::supply_ok 0.8m
 } -returnCodes error -result {segment: supply is not a number: '0.8m'}
 
-test bandwidth-under {24.99 MHz is under the 25 MHz floor} -body {
-    rajex::segment::bandwidth_ok 24.99e6
+test bandwidth-under {21.99 MHz is under the 22 MHz floor} -body {
+    rajex::segment::bandwidth_ok 21.99e6
 } -result 0
 
-test bandwidth-over {25.01 MHz is over the 25 MHz floor} -body {
-    rajex::segment::bandwidth_ok 25.01e6
+test bandwidth-over {22.01 MHz is over the 22 MHz floor} -body {
+    rajex::segment::bandwidth_ok 22.01e6
 } -result 1
 
 test bandwidth-garbled {a bandwidth that is not a number is an error} -body {
@@ -128,6 +128,56 @@ test load-garbled {a load or share that is not a number is an error} -body {
     list [catch {rajex::segment::load_ok 1e-13f 2e-13} message] $message \
         [catch {rajex::segment::load_ok 1e-13 {}} message] $message
 } -result {1 {segment: X load is not a number: '1e-13f'} 1 {segment: X share is not a number: ''}}
+
+# A small cell's subcircuit, as netlist writes it, and a made-up wiring
+# allowance of unequal values with two z values for three segments
+set cell_text ".subckt exp_cell vdd vddb vss iin iout iref\nXM1 iin iin vdd vdd sky130_fd_pr__pfet_01v8 L=1.8 W=70.84 nf=14\n.ends exp_cell\n"
+
+test wired-lines {wiring capacitors of every inner net and each z stand just before .ends, the last z value serving later segments} -setup {
+    set saved $rajex::segment::wiring
+} -body {
+    set rajex::segment::wiring {iin 160 sr 110.5 sf 170 fall 90 z {75 125}}
+    rajex::segment::wired $cell_text 3
+} -cleanup {
+    set rajex::segment::wiring $saved
+} -result ".subckt exp_cell vdd vddb vss iin iout iref
+XM1 iin iin vdd vdd sky130_fd_pr__pfet_01v8 L=1.8 W=70.84 nf=14
+Cwire_iin iin vss 160f
+Cwire_sr sr vss 110.5f
+Cwire_sf sf vss 170f
+Cwire_fall fall vss 90f
+Cwire_z1 z1 vss 75f
+Cwire_z2 z2 vss 125f
+Cwire_z3 z3 vss 125f
+.ends exp_cell
+"
+
+test wired-fewer-segments {a cell of one segment takes the first z value only, and none without segments} -setup {
+    set saved $rajex::segment::wiring
+} -body {
+    set rajex::segment::wiring {iin 160 sr 110 sf 170 fall 110 z {125 75 150}}
+    list [lsearch -all -inline [split [rajex::segment::wired $cell_text 1] \n] Cwire_z*] \
+        [lsearch -all -inline [split [rajex::segment::wired $cell_text 0] \n] Cwire_z*] \
+        [llength [lsearch -all -inline [split [rajex::segment::wired $cell_text 0] \n] Cwire_*]]
+} -cleanup {
+    set rajex::segment::wiring $saved
+} -result {{{Cwire_z1 z1 vss 125f}} {} 4}
+
+test wired-committed-netlist {the committed exp_cell's netlist takes the allowance before its .ends line} -body {
+    package require rajex::design
+    package require rajex::draw
+    set core [rajex::design::read design/sky130/core.tcl]
+    set design [rajex::draw::segmented $core design/sky130/segments.tcl]
+    set count [llength [dict get $design segments]]
+    set lines [split [string trimright [rajex::segment::wired [rajex::netlist::fingers $design exp_cell] $count] \n] \n]
+    set first [lsearch -glob $lines Cwire_*]
+    list [llength [lsearch -all -glob $lines Cwire_*]] [expr {4 + $count}] [lindex $lines end] \
+        [llength [lrange $lines $first end-1]] [lsearch -glob [lrange $lines $first end] X*]
+} -result {6 6 {.ends exp_cell} 6 -1}
+
+test wired-no-ends {a netlist without a .ends line is an error} -body {
+    rajex::segment::wired ".subckt exp_cell vdd vddb vss iin iout iref\nXM1 iin iin vdd vdd model\n" 2
+} -returnCodes error -result {segment: the cell's netlist has no .ends line}
 
 # FLOW DIRECTION
 
@@ -409,6 +459,46 @@ test empty-coarse {a coarse grid over an empty window is an error, not an empty 
     rajex::segment::coarse linear upper out 1.0 0.5 1
 } -returnCodes error -match glob -result {segment: no threshold count lies within x = *}
 
+# A linear upper candidate flowing out, so that it turns
+set upper_out [dict create type linear side upper direction out threshold 17 diode 5 out 2 quad 0 ratio 0]
+
+test as-segment-rise-equal {a rising count equal to the copies' adds no copy_rise} -setup {
+    set saved [list $rajex::segment::rise $rajex::segment::copy]
+} -body {
+    set rajex::segment::copy 8
+    set rajex::segment::rise 8
+    dict get [rajex::segment::as_segment $upper_out 32 0.571429] units
+} -cleanup {
+    lassign $saved rajex::segment::rise rajex::segment::copy
+} -result {copy 8 threshold 17 out 2 ma 5 turn 4}
+
+test as-segment-rise-other {a rising count above or below the copies' is the segment's copy_rise} -setup {
+    set saved [list $rajex::segment::rise $rajex::segment::copy]
+} -body {
+    set rajex::segment::copy 8
+    set result {}
+    foreach rise {12 6} {
+        set rajex::segment::rise $rise
+        set units [dict get [rajex::segment::as_segment $upper_out 32 0.571429] units]
+        lappend result [dict get $units copy] [dict get $units copy_rise]
+    }
+    set result
+} -cleanup {
+    lassign $saved rajex::segment::rise rajex::segment::copy
+} -result {8 12 8 6}
+
+test as-segment-rise-netlist {a candidate's copy_rise sizes its MR and leaves its MF at the copies' count} -setup {
+    set saved [list $rajex::segment::rise $rajex::segment::copy]
+} -body {
+    set rajex::segment::copy 8
+    set rajex::segment::rise 12
+    set terminals [rajex::netlist::segment_terminals {units 8 diode 8 diode_rise 12} \
+        [list [rajex::segment::as_segment $upper_out 32 0.571429]]]
+    lmap name {MDR MDF MR1 MF1} {dict get $terminals $name units}
+} -cleanup {
+    lassign $saved rajex::segment::rise rajex::segment::copy
+} -result {12 8 12 8}
+
 # JUDGING A CURVE
 
 # Ik exp(x) with Ik = I0/8 at 41 points from x = -2 to 2, stepped by
@@ -672,6 +762,29 @@ test cli-ngspice-timestep {an ngspice that reports Timestep too small is a one-l
     removeDirectory ngspice_timestep
 } -result {1 1 matches {}}
 
+test cli-rise-zero {-rise 0 is a one-line error before any run and writes nothing} -body {
+    set root [project rise_zero]
+    segment_failure $root fail {rajex: segment: -rise takes a whole number of at least 1} {*}$short_run -rise 0
+} -cleanup {
+    removeDirectory rise_zero
+} -result {1 1 matches {}}
+
+test cli-rise-garbled {a fractional, negative or garbled -rise is a one-line error} -body {
+    set root [project rise_garbled]
+    lmap value {1.5 -2 eight} {
+        segment_failure $root fail {rajex: segment: -rise takes a whole number of at least 1} {*}$short_run -rise $value
+    }
+} -cleanup {
+    removeDirectory rise_garbled
+} -result [lrepeat 3 {1 1 matches {}}]
+
+test cli-rise-one {-rise 1 passes the option check and fails only at the fake ngspice} -body {
+    set root [project rise_one]
+    segment_failure $root fail {rajex: ngspice in build/sky130/* *} {*}$short_run -rise 1
+} -cleanup {
+    removeDirectory rise_one
+} -result {1 1 matches {}}
+
 # CHECK OF THE COMMITTED SEGMENTS
 
 test check-row-holds {a row inside both limits holds} -body {
@@ -776,6 +889,126 @@ test check-cli-no-range {segment -check with a file that records no range at ss 
 } -cleanup {
     removeDirectory check_garbled
 } -result {1 1 matches {design/sky130/segments.tcl design/sky130/segments_linear.tcl design/sky130/segments_quadratic.tcl}}
+
+# MISMATCH
+
+# Three made-up samples of the mc figures. By hand: relerr_pct_1 has mean 3,
+# sigma 2 and its largest last; relerr_pct_2 mean -2, sigma sqrt(12) and its
+# largest first and negative; relerr_pct_3 mean 0, sigma 3 and equal
+# magnitudes of both signs; relerr_pct_4 sigma 0; relerr_pct_5 mean 2,
+# sigma sqrt(3) and its largest first; relerr_worst_pct mean 6, sigma 1.
+set samples {
+    {relerr_pct_1 1 relerr_pct_2 -6 relerr_pct_3 0 relerr_pct_4 2 relerr_pct_5 4 relerr_worst_pct 5}
+    {relerr_pct_1 3 relerr_pct_2 0 relerr_pct_3 -3 relerr_pct_4 2 relerr_pct_5 1 relerr_worst_pct 6}
+    {relerr_pct_1 5 relerr_pct_2 0 relerr_pct_3 3 relerr_pct_4 2 relerr_pct_5 1 relerr_worst_pct 7}
+}
+
+proc table_text {table} {
+    dict map {figure values} $table {
+        dict map {key value} $values {format %.4f $value}
+    }
+}
+
+set hand_table {relerr_pct_1 {mean 3.0000 sigma 2.0000 largest 5.0000}
+    relerr_pct_2 {mean -2.0000 sigma 3.4641 largest 6.0000}
+    relerr_pct_3 {mean 0.0000 sigma 3.0000 largest 3.0000}
+    relerr_pct_4 {mean 2.0000 sigma 0.0000 largest 2.0000}
+    relerr_pct_5 {mean 2.0000 sigma 1.7321 largest 4.0000}
+    relerr_worst_pct {mean 6.0000 sigma 1.0000 largest 7.0000}}
+
+test mismatch-table-hand {mean, sample sigma and largest magnitude of each figure match the hand figures} -body {
+    table_text [rajex::segment::mismatch_table $samples]
+} -result [dict map {figure values} $hand_table {set values}]
+
+test mismatch-table-reversed {the samples in the other order give the same table} -body {
+    table_text [rajex::segment::mismatch_table [lreverse $samples]]
+} -result [dict map {figure values} $hand_table {set values}]
+
+test mismatch-table-two {two samples are the fewest, and their sigma is their gap over sqrt 2} -body {
+    set table [rajex::segment::mismatch_table [lrange $samples 0 1]]
+    list [format %.4f [dict get $table relerr_pct_1 sigma]] [format %.4f [dict get $table relerr_pct_2 largest]] \
+        [format %.4f [dict get [rajex::segment::mismatch_table [lreverse [lrange $samples 0 1]]] relerr_pct_2 largest]]
+} -result {1.4142 6.0000 6.0000}
+
+test mismatch-table-one {one sample or none is an error} -body {
+    list [catch {rajex::segment::mismatch_table [lrange $samples 0 0]} message] $message \
+        [catch {rajex::segment::mismatch_table {}} message] $message
+} -result {1 {segment -mismatch: sigma needs at least two samples, not 1} 1 {segment -mismatch: sigma needs at least two samples, not 0}}
+
+test mismatch-table-missing {a sample without a figure is an error, first sample or last} -body {
+    list [catch {rajex::segment::mismatch_table [lreplace $samples 0 0 [dict remove [lindex $samples 0] relerr_pct_3]]} message] $message \
+        [catch {rajex::segment::mismatch_table [lreplace $samples end end [dict remove [lindex $samples end] relerr_worst_pct]]} message] $message
+} -result {1 {segment -mismatch: a sample has no relerr_pct_3} 1 {segment -mismatch: a sample has no relerr_worst_pct}}
+
+test mismatch-table-garbled {a figure that is not a number, or not finite, is an error} -body {
+    list [catch {rajex::segment::mismatch_table [lreplace $samples 1 1 [dict replace [lindex $samples 1] relerr_pct_2 2.O]]} message] $message \
+        [catch {rajex::segment::mismatch_table [lreplace $samples 1 1 [dict replace [lindex $samples 1] relerr_pct_5 Inf]]} message] \
+        [string match {segment -mismatch: relerr_pct_5 is not a finite number*} $message] \
+        [catch {rajex::segment::mismatch_table [list {relerr_pct_1} [lindex $samples 1]]} message] $message
+} -result {1 {segment -mismatch: relerr_pct_2 is not a number: '2.O'} 1 1 1 {segment -mismatch: a sample has no relerr_pct_1}}
+
+# A copy of the project with the committed segments file, so that a
+# failure here comes from the options and not from a missing file
+proc mismatch_project {name} {
+    set root [project $name]
+    file copy design/sky130/segments.tcl [file join $root design sky130 segments.tcl]
+    return $root
+}
+
+test mismatch-cli-samples {-samples below 2 or garbled is a one-line error before any run} -body {
+    set root [mismatch_project mismatch_samples]
+    lmap value {1 0 2.5 many} {
+        segment_failure $root fail {rajex: segment: -samples takes a whole number of at least 2} -mismatch -kit sky130 -samples $value
+    }
+} -cleanup {
+    removeDirectory mismatch_samples
+} -result [lrepeat 4 {1 1 matches design/sky130/segments.tcl}]
+
+test mismatch-cli-seed {-seed 0 or garbled is a one-line error before any run} -body {
+    set root [mismatch_project mismatch_seed]
+    lmap value {0 -1 one} {
+        segment_failure $root fail {rajex: segment: -seed takes a whole number of at least 1} -mismatch -kit sky130 -samples 2 -seed $value
+    }
+} -cleanup {
+    removeDirectory mismatch_seed
+} -result [lrepeat 3 {1 1 matches design/sky130/segments.tcl}]
+
+test mismatch-cli-jobs {-jobs 0 is a one-line error before any run} -body {
+    set root [mismatch_project mismatch_jobs]
+    segment_failure $root fail {rajex: segment: -jobs takes a whole number of at least 1} -mismatch -kit sky130 -samples 2 -jobs 0
+} -cleanup {
+    removeDirectory mismatch_jobs
+} -result {1 1 matches design/sky130/segments.tcl}
+
+test mismatch-cli-nokit {an unknown kit is a one-line error} -body {
+    set root [mismatch_project mismatch_nokit]
+    segment_failure $root fail {rajex: unknown kit 'nokit'*} -mismatch -kit nokit -samples 2
+} -cleanup {
+    removeDirectory mismatch_nokit
+} -result {1 1 matches design/sky130/segments.tcl}
+
+test mismatch-cli-corner {a corner without a mismatch section is a one-line error, in either kit} -body {
+    set root [mismatch_project mismatch_corner]
+    list [segment_failure $root fail {rajex: kit sky130 has no mismatch corner 'xx'} -mismatch -kit sky130 -samples 2 -corner xx] \
+        [segment_failure $root fail {rajex: kit sg13g2 has no mismatch corner 'ss'} -mismatch -kit sg13g2 -samples 2]
+} -cleanup {
+    removeDirectory mismatch_corner
+} -result [lrepeat 2 {1 1 matches design/sky130/segments.tcl}]
+
+test mismatch-cli-no-segments {a missing -segments file is a one-line error before any run and makes no run folder} -body {
+    set root [mismatch_project mismatch_no_segments]
+    list {*}[segment_failure $root fail {rajex: *exp_cell needs the segments file design/sky130/none.tcl*} -mismatch -kit sky130 -samples 2 \
+        -segments design/sky130/none.tcl] [file exists [file join $root build]]
+} -cleanup {
+    removeDirectory mismatch_no_segments
+} -result {1 1 matches design/sky130/segments.tcl 0}
+
+test mismatch-cli-least {two samples from seed 1 on one job pass the checks and fail only at the fake ngspice} -body {
+    set root [mismatch_project mismatch_least]
+    segment_failure $root fail {rajex: ngspice failed in build/sky130/segment_mismatch/ss/seed1: *fake ngspice*} -mismatch -kit sky130 -samples 2 -seed 1 -jobs 1
+} -cleanup {
+    removeDirectory mismatch_least
+} -result {1 1 matches design/sky130/segments.tcl}
 
 cleanupTests
 file delete -force $scratch

@@ -29,8 +29,13 @@ set segments {
  {type quadratic side upper direction out s1 0.5 i_seg 1.0 scale 0.571429 units {copy 8 threshold 32 ma 4 mb 4 out 2 turn 4}}
  {type quadratic side lower direction in s1 0.75 i_seg 0.25 scale 0.571429 units {copy 8 threshold 8 ma 4 mb 4 out 3 turn 4}}
 }
-set ranges {tt {range_db 0}}
+set ranges {tt {range_db 0 x_lo -1.2 x_hi 3.8}}
 }
+
+# The same with the one-unit output copy at two units, which the layout
+# needs, one in each half, and the three-unit one at four, which the layout
+# could not centre beside the first segment's nfets
+set drawable [string map {{mb 4 out 1} {mb 4 out 2} {out 3 turn 4} {out 4 turn 4}} $made_up]
 
 # HELPERS
 proc slurp {path} {
@@ -164,10 +169,10 @@ set design [segmented $made_up]
 set views [file join $scratch views]
 
 # VIEWS
-test segment_schematic-1.1 {both exp_seg views open with xschem's version line and name their generator once} -body {
-    rajex::schematic::write $design $views exp_seg
+test segment_schematic-1.1 {both exp_cell views open with xschem's version line and name their generator once} -body {
+    rajex::schematic::write $design $views exp_cell
     set result {}
-    foreach view {exp_seg.sch exp_seg.sym} {
+    foreach view {exp_cell.sch exp_cell.sym} {
         set text [slurp [file join $views $view]]
         lappend result [string match "v \{xschem version=* file_version=*" [lindex [split $text \n] 0]] \
             [regexp -all -line {rajex::schematic} $text]
@@ -175,17 +180,17 @@ test segment_schematic-1.1 {both exp_seg views open with xschem's version line a
     set result
 } -result {1 1 1 1}
 
-test segment_schematic-1.2 {the exp_seg symbol has the six pins in port order, as exp_cell's} -body {
-    rajex::schematic::write $core $views exp_cell
+test segment_schematic-1.2 {the exp_cell symbol has the six pins in port order, as taylor_core's} -body {
+    rajex::schematic::write $core $views taylor_core
     set pins [lmap {line name dir number} [regexp -all -inline -line \
-            {^B 5 .*name=(\S+) dir=(\S+) sim_pinnumber=(\d+)} [slurp [file join $views exp_seg.sym]]] {
+            {^B 5 .*name=(\S+) dir=(\S+) sim_pinnumber=(\d+)} [slurp [file join $views exp_cell.sym]]] {
         list $name $dir $number
     }]
-    list $pins [string equal [slurp [file join $views exp_seg.sym]] [slurp [file join $views exp_cell.sym]]]
+    list $pins [string equal [slurp [file join $views exp_cell.sym]] [slurp [file join $views taylor_core.sym]]]
 } -result {{{vdd inout 1} {vddb inout 2} {vss inout 3} {iin in 4} {iout out 5} {iref out 6}} 1}
 
 test segment_schematic-1.3 {every device form is drawn with the kit's symbol and its own unit count} -body {
-    set text [slurp [file join $views exp_seg.sch]]
+    set text [slurp [file join $views exp_cell.sch]]
     set found {}
     foreach {line symbol name w nf} [regexp -all -inline \
             {C \{sky130_fd_pr/(\w+)_01v8\.sym\} \S+ \S+ \S+ \S+ \{name=(M[A-Z]+\d*)\nL=\S+\nW=(\S+)\nnf=(\S+)} $text] {
@@ -203,10 +208,10 @@ test segment_schematic-1.3 {every device form is drawn with the kit's symbol and
     MR3 nfet 8 MF3 pfet 8 MT3 pfet 32 MA3 pfet 4 MB3 nfet 4 MO3 pfet 2 MD3 nfet 4 ME3 nfet 4\
     MR4 nfet 8 MF4 pfet 8 MT4 pfet 8 MA4 pfet 4 MB4 nfet 4 MO4 nfet 3 MD4 pfet 4 ME4 pfet 4}
 
-test segment_schematic-1.4 {the core keeps exp_cell's places, the pair takes the next column and each segment one more} -body {
-    rajex::schematic::write $core $views exp_cell
-    set cell [places [file join $views exp_cell.sch]]
-    set seg [places [file join $views exp_seg.sch]]
+test segment_schematic-1.4 {the core keeps taylor_core's places, the pair takes the next column and each segment one more} -body {
+    rajex::schematic::write $core $views taylor_core
+    set cell [places [file join $views taylor_core.sch]]
+    set seg [places [file join $views exp_cell.sch]]
     set kept [expr {[dict filter $seg key M\[0-9\]*] eq $cell}]
     set columns {}
     dict for {name place} $seg {
@@ -217,12 +222,12 @@ test segment_schematic-1.4 {the core keeps exp_cell's places, the pair takes the
     list $kept [lsort -integer [dict keys $columns]] [dict get $columns 2520] [dict get $columns 3960]
 } -result {1 {2520 2880 3240 3600 3960} {MSP MSN MDR MDF} {MR4 MF4 MT4 MA4 MB4 MO4 MD4 ME4}}
 
-test segment_schematic-1.5 {no two symbols or labels of exp_seg overlap, with the made-up segments and with twelve} -body {
+test segment_schematic-1.5 {no two symbols or labels of exp_cell overlap, with the made-up segments and with twelve} -body {
     set many [file join $scratch twelve]
-    rajex::schematic::write [segmented [twelve]] $many exp_seg
+    rajex::schematic::write [segmented [twelve]] $many exp_cell
     set result {}
     foreach folder [list $views $many] {
-        set found [boxes $folder exp_seg]
+        set found [boxes $folder exp_cell]
         lappend result [llength $found] [overlaps $found]
     }
     set result
@@ -231,36 +236,36 @@ test segment_schematic-1.5 {no two symbols or labels of exp_seg overlap, with th
 test segment_schematic-1.6 {the overlap check finds a segment device moved onto its neighbour} -body {
     # Deliberate test fault: MA1 moved onto MR1 in a copy of the schematic
     set folder [file join $scratch moved]
-    rajex::schematic::write $design $folder exp_seg
-    set path [file join $folder exp_seg.sch]
+    rajex::schematic::write $design $folder exp_cell
+    set path [file join $folder exp_cell.sch]
     set text [slurp $path]
     set moved [string map [list "pfet_01v8.sym\} 2880 220 0 0 \{name=MA1\n" "pfet_01v8.sym\} 2880 40 0 0 \{name=MA1\n"] $text]
     if {$moved eq $text} {
         error "MA1 was not moved"
     }
     spill $path $moved
-    lsearch -inline -all -regexp [overlaps [boxes $folder exp_seg]] {MA1}
+    lsearch -inline -all -regexp [overlaps [boxes $folder exp_cell]] {MA1}
 } -result {{MR1 MA1} {MA1 l56}}
 
-test segment_schematic-1.7 {a design without the segments writes no exp_seg views} -body {
+test segment_schematic-1.7 {a design without the segments writes no exp_cell views} -body {
     set folder [file join $scratch unsegmented]
-    list [catch {rajex::schematic::write $core $folder exp_seg} message] $message [file exists $folder]
-} -result {1 {design has no pair; exp_seg takes the segments file} 0}
+    list [catch {rajex::schematic::write $core $folder exp_cell} message] $message [file exists $folder]
+} -result {1 {design has no pair; exp_cell takes the segments file} 0}
 
 # NETGEN COMPARISON
-test segment_schematic-2.1 {xschem netlists exp_seg as a subcircuit in port order} -body {
-    set spice [rajex::schematic::netlist sky130 $views exp_seg]
+test segment_schematic-2.1 {xschem netlists exp_cell as a subcircuit in port order} -body {
+    set spice [rajex::schematic::netlist sky130 $views exp_cell]
     set text [slurp $spice]
     list [file tail $spice] [regexp -inline -line {^\.subckt .*$} $text] \
         [regexp -inline -line {^XMT2 \S+ \S+ \S+ \S+ \S+} $text] \
         [regexp -inline -line {^XME3 \S+ \S+ \S+ \S+ \S+} $text] \
         [regexp -inline -line {^XMO4 \S+ \S+ \S+ \S+ \S+ L=\S+ W=\S+ nf=\S+} $text]
-} -result {exp_seg.spice {{.subckt exp_seg vdd vddb vss iin iout iref}} {{XMT2 z2 bias vss vss sky130_fd_pr__nfet_01v8}}\
+} -result {exp_cell.spice {{.subckt exp_cell vdd vddb vss iin iout iref}} {{XMT2 z2 bias vss vss sky130_fd_pr__nfet_01v8}}\
     {{XME3 iout t3 vss vss sky130_fd_pr__nfet_01v8}} {{XMO4 t4 z4 vss vss sky130_fd_pr__nfet_01v8 L=1.8 W=3.39 nf=3}}}
 
-test segment_schematic-2.2 {netgen finds xschem's exp_seg and Rajex's equal} -body {
-    set ours [spill [file join $views rajex.spice] [rajex::netlist::cell $design exp_seg]]
-    rajex::netlist::compare [file join $views exp_seg.spice] $ours exp_seg
+test segment_schematic-2.2 {netgen finds xschem's exp_cell and Rajex's equal} -body {
+    set ours [spill [file join $views rajex.spice] [rajex::netlist::cell $design exp_cell]]
+    rajex::netlist::compare [file join $views exp_cell.spice] $ours exp_cell
 } -result 1
 
 test segment_schematic-2.3 {a Rajex netlist with MO4 of four units instead of three does not match} -body {
@@ -269,63 +274,68 @@ test segment_schematic-2.3 {a Rajex netlist with MO4 of four units instead of th
     set segments [dict get $copy segments]
     lset segments 3 [dict replace [lindex $segments 3] units [dict replace [dict get [lindex $segments 3] units] out 4]]
     dict set copy segments $segments
-    set text [rajex::netlist::cell $copy exp_seg]
+    set text [rajex::netlist::cell $copy exp_cell]
     set path [spill [file join $views mo4.spice] $text]
-    list [regexp -inline -line {^XMO4 .* nf=\S+} $text] [rajex::netlist::compare [file join $views exp_seg.spice] $path exp_seg]
+    list [regexp -inline -line {^XMO4 .* nf=\S+} $text] [rajex::netlist::compare [file join $views exp_cell.spice] $path exp_cell]
 } -result {{{XMO4 t4 z4 vss vss sky130_fd_pr__nfet_01v8 L=1.8 W=4.52 nf=4}} 0}
 
 test segment_schematic-2.4 {a Rajex netlist with the pair's diode of other units does not match} -body {
     # Deliberate test fault: MDR and MDF one unit larger in a copy of the design
     set copy $design
     dict set copy pair diode 9
-    set path [spill [file join $views diode.spice] [rajex::netlist::cell $copy exp_seg]]
-    rajex::netlist::compare [file join $views exp_seg.spice] $path exp_seg
+    set path [spill [file join $views diode.spice] [rajex::netlist::cell $copy exp_cell]]
+    rajex::netlist::compare [file join $views exp_cell.spice] $path exp_cell
 } -result 0
 
-test segment_schematic-2.5 {netgen finds xschem's and Rajex's exp_seg equal with twelve segments} -body {
+test segment_schematic-2.5 {netgen finds xschem's and Rajex's exp_cell equal with twelve segments} -body {
     set many [file join $scratch twelve]
-    set spice [rajex::schematic::netlist sky130 $many exp_seg]
-    set ours [spill [file join $many rajex.spice] [rajex::netlist::cell [segmented [twelve]] exp_seg]]
-    list [regexp -all -line {^X} [slurp $spice]] [rajex::netlist::compare $spice $ours exp_seg]
+    set spice [rajex::schematic::netlist sky130 $many exp_cell]
+    set ours [spill [file join $many rajex.spice] [rajex::netlist::cell [segmented [twelve]] exp_cell]]
+    list [regexp -all -line {^X} [slurp $spice]] [rajex::netlist::compare $spice $ours exp_cell]
 } -result {89 1}
 
 # DRAW
-test segment_schematic-3.1 {draw with a segments file writes exp_seg's views, netlists and benches seg_dc and seg_ac, and no layout of it} -body {
+test segment_schematic-3.1 {draw with a segments file writes exp_cell's views, netlists, layout and every bench of exp_cell} -body {
     set tree [file join $scratch tree]
-    lassign [draw_in $tree $made_up] code output
+    lassign [draw_in $tree $drawable] code output
     set built [file join $tree build sky130]
-    set rajex [slurp [file join $built netlist exp_seg.spice]]
+    set rajex [slurp [file join $built netlist exp_cell.spice]]
     list $code [llength [split $output \n]] \
-        [lmap view {exp_seg.sch exp_seg.sym exp_seg.spice} {file exists [file join $built xschem $view]}] \
-        [string equal $rajex [rajex::netlist::cell $design exp_seg]] \
-        [string equal [slurp [file join $built xschem exp_seg.sch]] [slurp [file join $views exp_seg.sch]]] \
+        [lmap view {exp_cell.sch exp_cell.sym exp_cell.spice} {file exists [file join $built xschem $view]}] \
+        [string equal $rajex [rajex::netlist::cell [segmented $drawable] exp_cell]] \
         [lsort [lmap path [glob -directory [file join $built layout] *.gds] {file tail $path}]] \
         [lsort [lmap path [glob -directory [file join $built benches] *] {file tail $path}]] \
-        [lmap bench {seg_dc seg_ac dc} {regexp -line {^xdut vdd vddb 0 iin iout iref exp_seg$} [slurp [file join $built benches $bench.sp]]}]
-} -result {0 1 {1 1 1} 1 1 {exp_cell.gds quad_cell.gds} {ac.sp dc.sp dc_iref.sp mc.sp quad_cell.sp seg_ac.sp seg_dc.sp} {1 1 0}}
+        [lmap bench {dc dc_iref ac mc} {regexp -line {^xdut vdd vddb 0 iin iout iref exp_cell$} [slurp [file join $built benches $bench.sp]]}]
+} -result {0 1 {1 1 1} 1 {exp_cell.gds quad_cell.gds} {ac.sp ac_inputs.sp dc.sp dc_iref.sp mc.sp quad_cell.sp} {1 1 1 1}}
 
-test segment_schematic-3.2 {draw with a segments file keeps quad_cell's and exp_cell's views as the core alone gives them} -body {
+test segment_schematic-3.2 {draw with a segments file keeps quad_cell's views as the core alone gives them} -body {
     set alone [file join $scratch alone]
-    foreach cell {quad_cell exp_cell} {
-        rajex::schematic::write $core $alone $cell
-    }
-    lmap view {quad_cell.sch quad_cell.sym exp_cell.sch exp_cell.sym} {
+    rajex::schematic::write $core $alone quad_cell
+    lmap view {quad_cell.sch quad_cell.sym} {
         string equal [slurp [file join $scratch tree build sky130 xschem $view]] [slurp [file join $alone $view]]
     }
-} -result {1 1 1 1}
+} -result {1 1}
 
-test segment_schematic-3.3 {draw -o design copies exp_seg's views beside the others} -body {
+test segment_schematic-3.3 {draw -o design copies exp_cell's views beside quad_cell's} -body {
     set tree [file join $scratch committed]
-    lassign [draw_in $tree $made_up -o design] code output
+    lassign [draw_in $tree $drawable -o design] code output
+    set views [file join $scratch drawable]
+    rajex::schematic::write [segmented $drawable] $views exp_cell
     list $code [lsort [lmap path [glob -directory [file join $tree xschem sky130] *] {file tail $path}]] \
-        [string equal [slurp [file join $tree xschem sky130 exp_seg.sch]] [slurp [file join $views exp_seg.sch]]]
-} -result {0 {exp_cell.sch exp_cell.sym exp_seg.sch exp_seg.sym quad_cell.sch quad_cell.sym} 1}
+        [string equal [slurp [file join $tree xschem sky130 exp_cell.sch]] [slurp [file join $views exp_cell.sch]]]
+} -result {0 {exp_cell.sch exp_cell.sym quad_cell.sch quad_cell.sym} 1}
 
-test segment_schematic-3.4 {draw without a segments file writes nothing of exp_seg} -body {
+test segment_schematic-3.4 {draw without a segments file fails on one line and writes nothing} -body {
     set tree [file join $scratch plain]
     lassign [draw_in $tree ""] code output
-    list $code [glob -nocomplain -directory [file join $tree build sky130] */exp_seg*]
-} -result {0 {}}
+    list $code $output [file exists [file join $tree build]]
+} -result {1 {rajex: exp_cell needs the segments file design/sky130/segments.tcl; run segment -o design first} 0}
+
+test segment_schematic-3.6 {draw fails on one line when a segment device has one unit, which the layout cannot split} -body {
+    set tree [file join $scratch single]
+    lassign [draw_in $tree $made_up] code output
+    list $code [llength [split $output \n]] $output
+} -match glob -result {1 1 {rajex: device MO2 of exp_cell has 1 unit; it needs at least 2, one in each half}}
 
 test segment_schematic-3.5 {draw with a garbled segments file fails on one line and writes nothing} -body {
     set pair "set pair {units 8 diode 8}\n"

@@ -4,24 +4,22 @@ set variant mixed
 set err 0.5
 set guard 0.1
 set maxseg 5
-set pair {units 8 diode 8}
+set pair {units 8 diode 8 length_rise 3.89}
 set segments {
     {type linear side upper direction in s1 0.4 i_seg 0.53125 scale 0.571429 units {copy 8 threshold 17 out 2 ma 5}}
     {type quadratic side upper direction in s1 2 i_seg 1.15625 scale 0.571429 units {copy 8 threshold 37 out 4 ma 2 mb 2}}
-    {type quadratic side upper direction in s1 4 i_seg 1.65625 scale 0.571429 units {copy 8 threshold 53 out 8 ma 2 mb 2}}
 }
 set ranges {
-    tt {range_db 41.4811 x_lo -1.2126 x_hi 3.6782 supply_ma 0.7359 at_start 0 at_end 0}
-    ss {range_db 40.9306 x_lo -1.0815 x_hi 3.7459 supply_ma 0.5982 at_start 0 at_end 0}
-    ff {range_db 41.6253 x_lo -1.3282 x_hi 3.5792 supply_ma 0.8824 at_start 0 at_end 0}
+    tt {range_db 34.1152 x_lo -1.2126 x_hi 2.8302 supply_ma 0.4632 at_start 0 at_end 0}
+    ss {range_db 33.4458 x_lo -1.0815 x_hi 2.8842 supply_ma 0.3730 at_start 0 at_end 0}
+    ff {range_db 34.4421 x_lo -1.3283 x_hi 2.7522 supply_ma 0.5611 at_start 0 at_end 0}
 }
-set bandwidth_ss_mhz 27.23
-set score_db 40.4616
+set bandwidth_ss_mhz 49.28
+set score_db 32.9499
 set x_load_ff 416.0
 set x_share_ff 1257.8
 set steps {
-    {step 1 candidates 265 score 23.5421}
-    {step 2 candidates 279 score 32.9434}
-    {step 3 candidates 266 score 40.4616}
+    {step 1 candidates 265 score 23.5619}
+    {step 2 candidates 276 score 32.9499}
 }
-set simulations 3176
+set simulations 2459

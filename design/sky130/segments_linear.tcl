@@ -4,22 +4,24 @@ set variant linear
 set err 0.5
 set guard 0.1
 set maxseg 5
-set pair {units 8 diode 8}
+set pair {units 8 diode 8 length_rise 3.89}
 set segments {
     {type linear side upper direction in s1 0.4 i_seg 0.53125 scale 0.571429 units {copy 8 threshold 17 out 2 ma 5}}
-    {type linear side upper direction in s1 1.14286 i_seg 1 scale 0.571429 units {copy 8 threshold 32 out 8 ma 7}}
+    {type linear side upper direction in s1 1 i_seg 0.96875 scale 0.571429 units {copy 8 threshold 31 out 1 ma 1}}
+    {type linear side upper direction in s1 1.125 i_seg 1.28125 scale 0.571429 units {copy 8 threshold 41 out 9 ma 8}}
 }
 set ranges {
-    tt {range_db 32.5587 x_lo -1.2126 x_hi 2.6510 supply_ma 0.4328 at_start 0 at_end 0}
-    ss {range_db 31.5065 x_lo -1.0816 x_hi 2.6609 supply_ma 0.3425 at_start 0 at_end 0}
-    ff {range_db 33.4606 x_lo -1.3283 x_hi 2.6392 supply_ma 0.5379 at_start 0 at_end 0}
+    tt {range_db 34.1370 x_lo -1.2126 x_hi 2.8327 supply_ma 0.5219 at_start 0 at_end 0}
+    ss {range_db 33.8189 x_lo -1.0816 x_hi 2.9271 supply_ma 0.4277 at_start 0 at_end 0}
+    ff {range_db 34.1526 x_lo -1.3283 x_hi 2.7188 supply_ma 0.6222 at_start 0 at_end 0}
 }
-set bandwidth_ss_mhz 63.05
-set score_db 31.0593
+set bandwidth_ss_mhz 36.45
+set score_db 33.3979
 set x_load_ff 416.0
 set x_share_ff 1257.8
 set steps {
-    {step 1 candidates 81 score 23.5421}
-    {step 2 candidates 75 score 31.0593}
+    {step 1 candidates 81 score 23.5619}
+    {step 2 candidates 67 score 29.8095}
+    {step 3 candidates 86 score 33.3979}
 }
-set simulations 698
+set simulations 966

@@ -4,28 +4,22 @@ set variant quadratic
 set err 0.5
 set guard 0.1
 set maxseg 5
-set pair {units 8 diode 8}
+set pair {units 8 diode 8 length_rise 3.89}
 set segments {
     {type quadratic side upper direction in s1 0.5 i_seg 0.65625 scale 0.571429 units {copy 8 threshold 21 out 1 ma 2 mb 2}}
-    {type quadratic side upper direction in s1 0.5 i_seg 1.03125 scale 0.571429 units {copy 8 threshold 33 out 1 ma 2 mb 2}}
-    {type quadratic side upper direction in s1 3 i_seg 1.34375 scale 0.571429 units {copy 8 threshold 43 out 6 ma 2 mb 2}}
-    {type quadratic side upper direction in s1 0.5 i_seg 1.84375 scale 0.571429 units {copy 8 threshold 59 out 1 ma 2 mb 2}}
-    {type quadratic side upper direction in s1 0.5 i_seg 2.21875 scale 0.571429 units {copy 8 threshold 71 out 1 ma 2 mb 2}}
+    {type quadratic side upper direction in s1 0.5 i_seg 1 scale 0.571429 units {copy 8 threshold 32 out 1 ma 2 mb 2}}
 }
 set ranges {
-    tt {range_db 38.6130 x_lo -1.2125 x_hi 3.3481 supply_ma 0.8046 at_start 0 at_end 0}
-    ss {range_db 38.0160 x_lo -1.0811 x_hi 3.4108 supply_ma 0.6508 at_start 0 at_end 0}
-    ff {range_db 38.8513 x_lo -1.3282 x_hi 3.2598 supply_ma 0.9748 at_start 0 at_end 0}
+    tt {range_db 26.7597 x_lo -1.2125 x_hi 1.9834 supply_ma 0.3320 at_start 0 at_end 0}
+    ss {range_db 25.9735 x_lo -1.0812 x_hi 2.0243 supply_ma 0.2661 at_start 0 at_end 0}
+    ff {range_db 27.3024 x_lo -1.3283 x_hi 1.9302 supply_ma 0.4072 at_start 0 at_end 0}
 }
-set bandwidth_ss_mhz 26.45
-set score_db 25.6384
+set bandwidth_ss_mhz 47.40
+set score_db 25.1064
 set x_load_ff 416.0
 set x_share_ff 1257.8
 set steps {
-    {step 1 candidates 184 score 22.2878}
-    {step 2 candidates 184 score 24.0678}
-    {step 3 candidates 197 score 25.3070}
-    {step 4 candidates 186 score 25.6206}
-    {step 5 candidates 188 score 25.6384}
+    {step 1 candidates 184 score 22.3872}
+    {step 2 candidates 186 score 25.1064}
 }
-set simulations 2829
+set simulations 1695

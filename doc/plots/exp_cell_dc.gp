@@ -20,7 +20,7 @@ error(i0, iin, iout) = iout > 0 ? 20.0 * log10(iout / ideal(i0, iin)) : NaN
 set title "exp_cell gain error against (I0/8) exp(Iin/I0)"
 set xlabel "x = Iin / I0"
 set ylabel "gain error (dB)"
-set xrange [-2:2]
+set xrange [-2:3.5]
 set yrange [-2:2]
 set grid
 set key bottom center box opaque

@@ -14,10 +14,10 @@ set multiplot layout 2,1
 # x = Iin/I0, output (A), gain error (dB), supply (A)
 
 # GAIN ERROR
-set title "segmented cell (exp_seg, schematic) gain error against (I0/8) exp(Iin/I0)"
+set title "exp_cell (finger-form netlist) gain error against (I0/8) exp(Iin/I0)"
 set xlabel "x = Iin / I0"
 set ylabel "gain error (dB)"
-set xrange [-2:4.5]
+set xrange [-2:3.5]
 set yrange [-1.5:1.5]
 set grid
 set key bottom left box opaque

@@ -2,7 +2,7 @@
 
 Rajex sizes, draws and signs off a range-segmented current-mode exponential cell on an open PDK. The cell follows "Design of a range-segmented CMOS current-mode exponential circuit" (Cheng, Lin and Chen, Sections 2 to 4), with a Taylor core whose branch weights are all positive. The first kit is SKY130 (sky130_fd_pr__nfet_01v8 and pfet_01v8 at 1.8 V). SG13G2 comes next.
 
-Two cells are drawn. quad_cell is the quadratic cell with its bias branch and the two copies that feed the output, measured after extraction by its own bench at tt, ss and ff (`doc/quad_cell.md`). exp_cell is the positive Taylor core with its output, the falling-term mirror and the iref pin, measured after extraction by its dc, dc_iref, ac and mc benches (`doc/exp_cell.md`). `segment` extends the core's range with plug-in segments (`doc/segment.md`). The segmented cell, exp_seg, has a schematic and Rajex's netlist but no layout yet, so the range row of the signed-off cell is still open (see `signoff/pending`).
+Two cells are drawn. quad_cell is the quadratic cell with its bias branch and the two copies that feed the output, measured after extraction by its own bench at tt, ss and ff (`doc/quad_cell.md`). exp_cell is the positive Taylor core with its output, the falling-term mirror, the iref pin and the plug-in segments that `segment` chooses (`doc/segment.md`), drawn whole and measured after extraction by its dc, dc_iref, ac, ac_inputs and mc benches (`doc/exp_cell.md`).
 
 ## Set-up on a fresh machine
 
@@ -25,13 +25,14 @@ The test runner ends with a line `N passed, N failed`. A test listed in `tests/k
 | `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, 2 by default). It took 7 minutes with two ngspice runs at a time. |
 | `tclsh rajex.tcl segment -kit sky130 -err 0.5 -maxseg 5` | runs the segment selection loop on `design/sky130/core.tcl` at tt, ss and ff, for the mixed design and the all-linear and all-quadratic variants, prints their ranges side by side, and writes `build/sky130/segments.tcl`, `segments_linear.tcl` and `segments_quadratic.tcl` (`-o design` writes them in `design/sky130/`; `-variant` runs one; `-jobs N` keeps N ngspice sessions at once, 2 by default; `-benchmark 1` runs the loop and a plain grid search one after the other and reports both). |
 | `tclsh rajex.tcl segment -check -kit sky130` | sweeps the committed segment files again at tt, ss and ff, on Rajex's netlist and with the dc bench, and fails unless Rajex's ranges repeat the recorded ones within 0.05 dB and agree with the dc bench's within 0.2 dB |
-| `tclsh rajex.tcl draw -kit sky130` | writes the xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS of quad_cell and exp_cell, and the benches quad_cell, dc, dc_iref, ac and mc, all under build/sky130/. When `design/sky130/segments.tcl` exists it also writes exp_seg's schematic, symbol and netlists and its benches seg_dc and seg_ac (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
+| `tclsh rajex.tcl segment -mismatch -kit sky130 -samples 100 -corner ss` | runs the mc bench on the finger form of exp_cell with the kit's mismatch models, one sample a seed from `-seed` on, and prints the mean, sigma and largest error at each input (`-segments FILE` takes another segment file, `-jobs N` as above) |
+| `tclsh rajex.tcl draw -kit sky130` | writes the xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS of quad_cell and exp_cell, and the benches quad_cell, dc, dc_iref, ac, ac_inputs and mc, all under build/sky130/. exp_cell needs `design/sky130/segments.tcl` (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
 | `tclsh rajex.tcl crosscheck ?FOLDER?` | measures the range of a dc bench run's sweep (FOLDER/dc.txt, default $SIGNOFF_DIR) with Rajex's own measurement and prints it and its difference from the deck's range; signoff runs it after every dc run |
 | `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
 
 `make design` renews the committed design files and views (derive, segment and draw with `-o design`). `signoff run` compares the core design file and the views with what CI rebuilds, and `segment -check` holds the segment files. `make segment-benchmark` runs the loop against a plain grid search for `doc/segment.md`.
 
-`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, and the gain error with gnuplot from the Debian package gnuplot-nox, which CI does not install because it does not run this). `make crossings` runs the quad_cell bench, exp_cell's dc, ac and mc benches and exp_seg's seg_dc and seg_ac benches at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it.
+`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox, which CI does not install because it does not run this). `make crossings` runs the quad_cell bench and exp_cell's dc, ac and mc benches at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it, and its exp_cell figures in `doc/crossings.md` are from earlier forms of the cell.
 
 ## Specification
 

@@ -110,7 +110,7 @@ M6's own drain error at x = 0 (drain_fall_pct, no row) grows from 1.75% at ss, 2
 
 ## The segmented cell
 
-The segmented design (exp_seg, `doc/segment.md`) has no layout yet, so its benches seg_dc and seg_ac ran on its schematic netlist. `make crossings-segments` ran this command on 2026-12-23 on 2 cores, with the segment files of `doc/segment.md`, and exited non-zero because rows miss. Its output is in build/signoff/crossings_sky130.sim.seg.
+These runs are of the three-segment design that `segment` chose on 2026-12-23, before the segments were laid out, when it was the separate cell exp_seg with the benches seg_dc and seg_ac (both since removed). They ran on its schematic netlist. The command, which the old target `make crossings-segments` ran on 2026-12-23 on 2 cores, exited non-zero because rows miss. The crossing study of the extracted two-segment exp_cell is not run yet (`signoff/pending`).
 
     signoff sim signoff/crossings_sky130.toml seg_dc seg_ac -j 2 --corner tt,ss_cold,ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --schematic
 

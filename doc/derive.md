@@ -8,7 +8,7 @@ Every simulation in derive writes each finger as a device of its own, as Magic e
 
 For each length, derive settles the bias widths at tt for I0 = 40 uA with K_p = K_n and draws the unit counts. It then predicts the X pole at ss from the operating point at Iin = 0 (gm + gds of M1 and M2 over the gate capacitance of M1, M2, M5 and M6, less the diodes' own gate-drain charge, plus their drain junctions) with 200 fF of wiring added. Two extracted layouts of quad_cell added 130 and 190 fF to X, so the allowance is on the safe side.
 
-X must keep its pole at ss at or above 25 MHz once the segments' shared pair is on it, which is the limit the segment loop applies to the ac bench. The core may take half of X's capacitance, so its own pole must reach 50 MHz, and derive asks for 5% more. Among the lengths that meet this and avoid the nfet bin with L from 4 to 8 um at a finger of 7 um or more, derive takes the one with the least sigma of the output at x = 0 (30 samples of the whole cell with the tt_mm models).
+X must keep its pole at ss at or above 25 MHz once the segments' shared pair is on it, the figure from which the segment loop takes the pair's share of X. The core may take half of X's capacitance, so its own pole must reach 50 MHz, and derive asks for 5% more. Among the lengths that meet this and avoid the nfet bin with L from 4 to 8 um at a finger of 7 um or more, derive takes the one with the least sigma of the output at x = 0 (30 samples of the whole cell with the tt_mm models).
 
 | L (um) | X pole at ss (MHz) | Output sigma at x = 0, tt (%) | State |
 |---|---|---|---|
@@ -77,9 +77,9 @@ These figures are for the drawn design, simulated in the finger form without ext
 | ss | 69.8 | 901 | 17.02 | -1.072 | 1.003 | 1.51 | 3.19 | 0.79 | 1.56 |
 | ff | 96.9 | 920 | 18.94 | -1.319 | 0.976 | 1.35 | 2.80 | 0.70 | 1.40 |
 
-## exp_cell on the schematic
+## The Taylor core on the schematic
 
-derive then sweeps exp_cell as draw writes it (every finger a device, the M11/M7 mirror real, iout held at VDD/2 and iref at 0.75 V) from -4 I0 to 8 I0 in steps of I0/100, and measures its range with `rajex::measure::range`. The mc bench's five inputs lie at 10, 30, 50, 70 and 90% of the tt range in x, and derive writes them into the design file as `mc_inputs`.
+derive then sweeps the Taylor core alone, the netlist taylor_core (every finger a device, the M11/M7 mirror real, iout held at VDD/2 and iref at 0.75 V) from -4 I0 to 8 I0 in steps of I0/100, and measures its range with `rajex::measure::range`. derive writes five inputs at 10, 30, 50, 70 and 90% of this tt range into the design file as `mc_inputs`. The core alone has no bench of its own now, and `draw` gives the mc bench of the segmented exp_cell the same parts of the segments' tt range instead.
 
 | Corner | Range (dB) | x_lo | x_hi | I0 (uA) |
 |---|---|---|---|---|
@@ -87,6 +87,6 @@ derive then sweeps exp_cell as draw writes it (every finger a device, the M11/M7
 | ss | 17.10 | -1.082 | 1.003 | 31.49 |
 | ff | 19.02 | -1.328 | 0.976 | 50.19 |
 
-The Monte Carlo inputs are x = -0.992, -0.552, -0.111, 0.329 and 0.770.
+The core's inputs are x = -0.992, -0.552, -0.111, 0.329 and 0.770.
 
 `doc/quad_cell.md` sets the measured figures of the extracted quad_cell beside the predictions, and `doc/exp_cell.md` those of the extracted exp_cell.

@@ -100,10 +100,10 @@ The driver takes iref into an nfet diode and draws Iin out of x through nfet cop
 |---|---|---|
 | iref | output | sources I_ref, a copy of I0, into the driver; to be held between 0.6 and 0.9 V |
 
-A copy's drain-voltage error tilts the output by about e (x - 1), where e is the copy's relative error. The copy is exact when iref sits at the bias node's voltage (about 0.70 V), which an nfet diode of M4's current density gives. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current, at both ends of the 0.6 to 0.9 V window, and holds each to 30 dB, like range_db. The dc benches print V(x) over the in-bound range, which is the driver's output compliance. The mc bench draws its input from iref too, so that the copy's mismatch is in the Monte Carlo rows.
+A copy's drain-voltage error tilts the output by about e (x - 1), where e is the copy's relative error. The copy is exact when iref sits at the bias node's voltage (about 0.70 V), which an nfet diode of M4's current density gives. The project row range_db_iref runs the dc bench with Iin drawn as x times the iref current, at both ends of the 0.6 to 0.9 V window, and holds each to 30 dB, like range_db. The dc benches print V(x) over the in-bound range, which is the driver's output compliance. The mc bench draws Iin as x I0, with I0 read from each sample's bias branch, as the specification defines the error. iref's own mismatch is therefore in no Monte Carlo row, and range_db_iref judges the iref path at nominal models only.
 
-M8 is placed in M3's common-centroid array, on both sides of it. The dc_iref bench holds iref at 0.6 and 0.9 V by a voltage source and draws Iin as x times the current in that source, which stands for the driver's nfet diode and its exact copies. The mc bench holds iref at 0.75 V and draws its input the same way.
+M8 is placed in M3's common-centroid array, on both sides of it. The dc_iref bench holds iref at 0.6 and 0.9 V by a voltage source and draws Iin as x times the current in that source, which stands for the driver's nfet diode and its exact copies. The mc bench holds iref at 0.75 V.
 
-## exp_seg, the segmented cell
+## The segments
 
-exp_seg is exp_cell with the plug-in segments that `segment` chooses (`doc/segment.md`). One shared pair on X copies the rising and falling currents into two diodes, and each segment copies both into its own node, where they meet a threshold copied from the bias branch. A linear segment rectifies there with one diode, and a quadratic one forms a second quadratic cell. The side's diode is copied into iout. Its pins are exp_cell's. `draw` writes its schematic, symbol and netlists and the benches seg_dc and seg_ac whenever `design/sky130/segments.tcl` exists. Its layout is not drawn yet, so the signed-off cell is still exp_cell.
+exp_cell carries the plug-in segments that `segment` chooses (`doc/segment.md`). One shared pair on X copies the rising and falling currents into two diodes, and each segment copies both into its own node, where they meet a threshold copied from the bias branch. A linear segment rectifies there with one diode, and a quadratic one forms a second quadratic cell. The side's diode is copied into iout. `draw` writes the cell from `design/sky130/core.tcl` and `design/sky130/segments.tcl` together. The Taylor core alone is kept only as the netlist taylor_core, which `derive` sweeps.

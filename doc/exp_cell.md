@@ -1,6 +1,6 @@
 # exp_cell after extraction
 
-exp_cell is the positive Taylor core alone, the block that users place. Its devices and the reasons for its falling-term mirror and for having no constant copy are in `doc/design.md`, and its sizes come from the `derive` run in `doc/derive.md`.
+exp_cell is the block that users place: the positive Taylor core with its output, the falling-term mirror and the iref pin, the shared pair on X and two plug-in segments. The core's devices and the reasons for its falling-term mirror are in `doc/design.md`, its sizes come from the `derive` run in `doc/derive.md`, and the segments from the `segment` run in `doc/segment.md`. `draw` writes the cell from `design/sky130/core.tcl` and `design/sky130/segments.tcl` together.
 
 ## The cell
 
@@ -28,18 +28,45 @@ The schematic is drawn by `draw` (`xschem/sky130/exp_cell.sch`), with nets named
 | M11 | pfet | fall | fall | vdd | 26 | 131.56/1.8 |
 | M7 | pfet | iout | fall | vdd | 2 | 10.12/1.8 |
 | M8 | pfet | iref | bias | vdd | 32 | 161.92/1.8 |
+| MSP | pfet | sr | iin | vdd | 8 | 40.48/1.8 |
+| MSN | nfet | sf | iin | vss | 8 | 9.04/1.8 |
+| MDR | nfet | sr | sr | vss | 8 | 9.04/3.89 |
+| MDF | pfet | sf | sf | vdd | 8 | 40.48/1.8 |
+| MR1, MR2 | nfet | z1, z2 | sr | vss | 8 | 9.04/3.89 |
+| MF1, MF2 | pfet | z1, z2 | sf | vdd | 8 | 40.48/1.8 |
+| MT1 | pfet | z1 | bias | vdd | 17 | 86.02/1.8 |
+| MA1 | pfet | z1 | z1 | vdd | 5 | 25.30/1.8 |
+| MO1 | pfet | iout | z1 | vdd | 2 | 10.12/1.8 |
+| MT2 | pfet | z2 | bias | vdd | 37 | 187.22/1.8 |
+| MA2 | pfet | z2 | z2 | vdd | 2 | 10.12/1.8 |
+| MB2 | nfet | z2 | z2 | vss | 2 | 2.26/1.8 |
+| MO2 | pfet | iout | z2 | vdd | 4 | 20.24/1.8 |
+
+Segment 1 is linear and turns on at x = 0.93, and segment 2 is quadratic with its knee at x = 1.59. Both are upper-side and flow into iout.
 
 ## Layout
 
-The Magic Tcl generator draws exp_cell whole from the unit fingers (pfet 5.06 um, nfet 1.13 um, L = 1.8 um). Each device is split into two halves of equal fingers, and each array has a dummy at both ends of each row.
+![exp_cell layout](exp_cell_layout.png)
 
-| Array | Upper row | Lower row | Fingers a half |
-|---|---|---|---|
-| pfet mirror | M11 M7 | M7 M11 | M11 13, M7 1 |
-| pfet core | M8 M1 M5 M3 | M3 M5 M1 M8 | M8 16, M1 7, M5 2, M3 16 |
-| nfet core | M4 M2 M6 | M6 M2 M4 | M4 16, M2 7, M6 1 |
+The Magic Tcl generator draws exp_cell whole from the unit fingers (pfet 5.06 um, nfet 1.13 um, L = 1.8 um). MDR and the copies MR1 and MR2 keep the nfet unit's width with a 3.89 um channel. The picture is made by `make plots` with the klayout module of `$PYTHON_EXE` and the kit's layer colours.
 
-The rows are point-symmetric, so every device of an array shares its centroid. Both pfet arrays sit in one nwell inside an n+ ring to vdd, and a p+ ring to vss encloses everything. The rings are the only ties. The cell is 106.4 by 47.7 um (5,070 um2), and `signoff run` extracts 763 fF of wiring in all.
+Every array has two rows. The second row holds the first row's devices in reverse order, rotated by 180 degrees, so each device's two halves lie point-symmetric about the array's centre, and each row has a dummy at both ends. A device of an odd count cannot be split equally. One half gets the extra finger, half a for the first odd device of its array and half b for the second, so that the two rows stay about equally long. Odd counts are placed next to the middle of the row, where an extra finger moves the centroid least. MT1 (17) is split 9 and 8, MA1 (5) 2 and 3, and MT2 (37) 19 and 18. A layout whose centroids fall more than one finger pitch from their array's centre is not drawn.
+
+| Array | Kind | Devices, fingers of half a and half b |
+|---|---|---|
+| mirror | pfet | M11 13/13, M7 1/1 |
+| core pfet | pfet | M8 16/16, M1 7/7, M5 2/2, MSP 4/4, MDF 4/4, M3 16/16 |
+| segment 2 | pfet | MF2 4/4, MT2 19/18, MA2 1/1, MO2 2/2 |
+| segment 1 | pfet | MF1 4/4, MT1 9/8, MA1 2/3, MO1 1/1 |
+| rising | nfet, L = 3.89 um | MDR 4/4, MR1 4/4, MR2 4/4 |
+| segment nfets | nfet | MB2 1/1 |
+| core nfet | nfet | M4 16/16, M2 7/7, MSN 4/4, M6 1/1 |
+
+The arrays are listed from the top. All pfet arrays sit in one nwell inside an n+ ring to vdd, and a p+ ring to vss encloses everything. The rings are the only ties. Each segment's pfets fill an array of their own, with segment 1's next to the well edge and the rising nfets just below it, so that the lines of z1 and z2 stay short. MDR sits at both ends of its rows and MR1 mid-row.
+
+Nets run on metal2 tracks beside and between the rows, and each net has one vertical metal3 line. vdd and vss also have metal3 straps about 8 um apart across the whole width, tied to every rail track, and a metal4 plane over the pfet and the nfet region, tied to the straps and the line between every two rail tracks. Without the straps and planes, the first extraction of the three-segment cell lost 8 dB of range at tt (33.37 against 41.48 dB on the schematic), because the drop along the vdd and vss lines moved each copy against its diode (L1 in `doc/design_review.rst`).
+
+The cell is 127.3 by 103.5 um (13,159 um2).
 
 ## Benches
 
@@ -50,48 +77,78 @@ The rows are point-symmetric, so every device of an array shares its centroid. B
 | dc | iref at 0.75 V; sweeps Iin from -4 I0 to 8 I0 in steps of I0/100; range, supply and V(iin) over the longest in-bound interval |
 | dc_iref | the same sweep with Iin = x I_ref, iref held at 0.6 and 0.9 V by a source whose current the driver copies |
 | ac | biases Iin at the middle of the in-bound range in x and runs AC from 1 kHz to 10 GHz |
-| mc | one mismatch sample a run, five inputs from the design file, input drawn from iref at 0.75 V |
+| ac_inputs | the same AC run at each of the five mc inputs; no row judges it, and `signoff run` leaves it out |
+| mc | one mismatch sample a run; I0 from the sample's bias branch at Iin = 0, then Iin = x I0 at the five inputs, each judged against (I0/8) exp(x) |
+
+The mc inputs lie at 10, 30, 50, 70 and 90% of the tt range that `segment` recorded: x = -0.808, 0.000, 0.809, 1.617 and 2.426.
+
+The source vout holds iout at VDD/2 with no ac part, so the 100 fF load carries no signal current and changes no figure. The bandwidth is that of the output current into a short, and both ac decks say so under their title line.
 
 A point with Iout at or below zero is out of bound before any logarithm. The dc deck writes its sweep to dc.txt, and `tclsh rajex.tcl crosscheck` runs after it and measures the same sweep with `rajex::measure::range`.
 
+The mc bench draws the input from the sample's own I0, as the specification defines the error. Until this change it drew Iin as x times the iref current, which put iref's mismatch times x into every figure. The test bench-exp-run-5.0 compares the bench with a second deck of the same netlist and seed at the 90% input (Iin set by hand to x I0 and the output read), within 0.01 points.
+
 ## Results
 
-Run: `signoff run signoff/exp_sky130.toml` on 2026-12-23, on the design and views of this change (the run of `.ci/run` repeats it). The mc rows take 30 samples at each corner.
+Run: `taskset -c 0-6 signoff run signoff/exp_sky130.toml` on 2026-12-24, on the design and views of this change (the run of `.ci/run` repeats it). The mc rows take 30 samples at each corner.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| range_db (dB) | at least 30 | 18.17 | 17.14 | 19.05 | missed, pending |
-| bandwidth_mhz (MHz) | at least 20 | 195.8 | 142.5 | 279.9 | met |
-| supply_ma (mA) | at most 1 | 0.136 | 0.108 | 0.170 | met |
-| mc_sigma_pct_1 (%) | at most 4 | 1.88 | 1.99 | 1.77 | met |
-| mc_sigma_pct_2 (%) | at most 4 | 1.79 | 1.87 | 1.70 | met |
-| mc_sigma_pct_3 (%) | at most 4 | 1.68 | 1.77 | 1.59 | met |
-| mc_sigma_pct_4 (%) | at most 4 | 1.52 | 1.62 | 1.42 | met |
-| mc_sigma_pct_5 (%) | at most 4 | 1.33 | 1.44 | 1.23 | met |
-| area_um2 (um2) | at most 20,000 | 5,070 | | | met |
-| range_db_iref, iref 0.6 V (dB) | at least 30 | 18.14 | 17.14 | 19.01 | missed, pending |
-| range_db_iref, iref 0.9 V (dB) | at least 30 | 17.94 | 16.88 | 18.86 | missed, pending |
+| range_db (dB) | at least 30 | 34.26 | 33.56 | 34.61 | met |
+| bandwidth_mhz (MHz) | at least 20 | 57.42 | 46.76 | 68.51 | met |
+| supply_ma (mA) | at most 1 | 0.461 | 0.371 | 0.557 | met |
+| mc_sigma_pct_1 (%) | at most 4 | 1.66 | 1.74 | 1.58 | met |
+| mc_sigma_pct_2 (%) | at most 4 | 1.47 | 1.55 | 1.39 | met |
+| mc_sigma_pct_3 (%) | at most 4 | 1.11 | 1.20 | 1.02 | met |
+| mc_sigma_pct_4 (%) | at most 4 | 1.06 | 1.17 | 0.97 | met |
+| mc_sigma_pct_5 (%) | at most 4 | 1.48 | 1.65 | 1.31 | met |
+| area_um2 (um2) | at most 20,000 | 13,159 | | | met |
+| range_db_iref, iref 0.6 V (dB) | at least 30 | 33.99 | 33.38 | 34.26 | met |
+| range_db_iref, iref 0.9 V (dB) | at least 30 | 33.55 | 32.88 | 33.86 | met |
+| mc_relerr_worst_pct (%) | at most 15 | 6.62 | 6.77 | 7.42 | met |
 | crosscheck_range_db (dB) | at most 0.2 | 0.0000 | 0.0000 | 0.0000 | met |
-| range_db_40 (dB, stretch) | at least 40 | 18.17 | 17.14 | 19.05 | missed |
-| range_db_temperature, -40 C / 125 C (dB, stretch) | at least 30 | 13.60 / 12.04 | 12.79 / 12.25 | 14.53 / 11.85 | missed |
-| range_db_supply, 1.71 V / 1.89 V (dB, stretch) | at least 30 | 13.80 / 12.89 | 12.87 / 13.34 | 14.86 / 12.57 | missed |
+| range_db_40 (dB, stretch) | at least 40 | 34.26 | 33.56 | 34.61 | missed |
+| range_db_temperature, -40 C / 125 C (dB, stretch) | at least 30 | 15.27 / 18.57 | 13.58 / 19.16 | 17.14 / 18.05 | missed |
+| range_db_supply, 1.71 V / 1.89 V (dB, stretch) | at least 30 | 30.45 / 27.61 | 16.28 / 28.85 | 31.38 / 26.26 | missed at five of six |
 
-The project row mc_relerr_worst_pct (every sample's largest error over the five inputs, at most 15%) was added after this run; its worst sample error in this run was 8.8% at ss.
+Other dc figures: x_lo and x_hi are -1.214 and 2.845 at tt, -1.082 and 2.897 at ss, and -1.330 and 2.769 at ff. No interval touches an end of the sweep. V(iin) stays between 0.48 and 0.81 V over the in-bound range at every corner, which is the driver's output compliance. The output at Iin = 0 is 0.32 dB above I0/8 at each corner. The mid-range lies at x = 0.82, 0.91 and 0.72, just below segment 1's threshold, so the ac bench sees the core's own pole. The mean error of the 30 samples at the 90% input is 1.14, 2.00 and 0.03% at tt, ss and ff.
 
-Other dc figures: x_lo and x_hi are -1.219 and 0.988 at tt, -1.088 and 1.001 at ss, and -1.335 and 0.974 at ff. No interval touches an end of the sweep. V(iin) stays between 0.60 and 0.81 V over the in-bound range at every corner, which is the driver's output compliance. The output at Iin = 0 is 0.30 dB above I0/8 at each corner. The ac peaking is 0.28 to 0.32 dB.
+## Bandwidth at the five inputs
 
-The core alone holds 17.1 dB at its worst corner, against derive's 17.10 dB on the schematic, so the range row waits for the segments. The four other binding rows are met on the extracted cell.
+Run: `signoff sim signoff/exp_sky130.toml ac_inputs --corner tt,ss,ff -j 3` on 2026-12-24, on the extracted cell of this change. These figures gate nothing. Only the mid-range bandwidth is a row.
+
+| Input | x | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|---|
+| 10% | -0.808 | none (floor -1.05 dB) | none (floor -0.87 dB) | none (floor -1.23 dB) |
+| 30% | 0.000 | 68.3 | 57.3 | 80.2 |
+| 50% | 0.809 | 57.5 | 48.4 | 67.2 |
+| 70% | 1.617 | 21.5 | 18.8 | 24.5 |
+| 90% | 2.426 | 20.0 | 17.4 | 22.8 |
+
+At the first input the response levels off about 1 dB down and never falls 3 dB by 10 GHz, because feedthrough from X to iout is as large as the small gain there, so no bandwidth is printed (L5 in `doc/design_review.rst`). Above segment 1's threshold the segment nodes set the bandwidth, and at the top two inputs it falls under 20 MHz at ss (L6). A VGA working near the top of the range must allow for that.
+
+## From schematic to extraction
+
+The schematic figures are those of the finger form, every finger its own device as Magic extracts it, from the `segment` run of `doc/segment.md` (range and supply), from `rajex::segment::bandwidth` on the finger form with and without the loop's wiring allowance, and from `tclsh rajex.tcl segment -mismatch -kit sky130 -samples 100 -corner ss -seed 1 -jobs 2` (sigma). The extracted figures are those of the results above.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| range_db at tt / ss / ff (dB) | 34.12 / 33.45 / 34.44 | 34.26 / 33.56 / 34.61 |
+| supply_ma at tt / ss / ff (mA) | 0.463 / 0.373 / 0.561 | 0.461 / 0.371 / 0.557 |
+| bandwidth_mhz at ss (MHz) | 53.7 bare, 49.3 with the allowance | 46.8 |
+| sigma at the 90% input at ss (%) | 2.10 (100 samples) | 1.65 (30 samples) |
+| worst sigma of the five inputs at ss (%) | 2.10 | 1.74 |
+
+The range moved up by about 0.1 dB and the supply down by less than 1%. The wiring took 6.9 MHz off the mid-range bandwidth at ss, 2.5 MHz more than the loop's allowance predicted. The two sigmas come from different samples (the extracted runs set ngbehavior=hsa and draw other values from one seed), so their difference is within what 30 samples allow and says nothing about the layout.
 
 ## Gain error and output at tt
 
 ![exp_cell gain error and output at tt](exp_cell_dc_tt.png)
 
-The plot is made by `make plots` (`doc/plots/exp_cell_dc.gp`, gnuplot) from the dc bench's sweep of the extracted cell at tt, run by `signoff sim signoff/exp_sky130.toml dc --corner tt`. The error stays within the 0.5 dB bound from x = -1.22 to 0.99. Below, the falling term and the square law's departure at cut-off hold the output up, and above, the rising branch grows only as a square.
+The plot is made by `make plots` (`doc/plots/exp_cell_dc.gp`, gnuplot) from the dc bench's sweep of the extracted cell at tt, run by `signoff sim signoff/exp_sky130.toml dc --corner tt`. The error stays within the 0.5 dB bound from x = -1.21 to 2.85. Segment 1's threshold shows as the kink at x = 0.93. Below the range the falling term and the square law's departure at cut-off hold the output up, and above it the segments grow only as fast as their own law.
 
 ## Notes on the measurements
 
-- The ac bandwidth is not the pole of node X. A fresh review's schematic runs found that the drain share of M5's channel charge couples X into iout like 56 fF, which puts a zero near 175 MHz at tt, and the response levels off about 4 dB down above 1 GHz. The X pole itself was 104 MHz on the schematic at tt, and 79 MHz at ss on the extracted quad_cell.
-- The 100 fF load sits across the ideal source that holds iout, so it does not change the figure.
-- The M11/M7 mirror runs in weak inversion, and the review's runs put the pole of node fall at 9 to 19 MHz at ss over the range. That path carries 4 to 14% of the small-signal gain and shows as the peaking above.
 - Both range measurements take the interval of the largest output range in dB. The range row's own description names the longest interval, and the two can differ when two intervals are within about 0.115 in x of each other. No such case arose here.
 - The mc rows judge the sigma about the mean. The row mc_relerr_worst_pct makes every sample's error count too.
+- `signoff run` runs ngspice with ngbehavior=hsa, and the finger-form runs of `segment -mismatch` do not. One seed draws a different sample in each, so the two sets of figures are not sample for sample alike (`doc/attempts.md`).
