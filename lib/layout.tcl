@@ -15,10 +15,10 @@ namespace eval rajex::layout {
     # design leaves out is skipped. Lines run the cell's full height, or only
     # between their own tracks. exp_cell keeps M1 and M5 mid-row and the
     # mirror array above the iin line's end, so iin has little metal. Its
-    # segments are added from the design: each segment's pfets in an array
-    # of their own, the first segment's next to the well edge, and every
-    # segment's nfets in one array with the pair's diode at the row ends and
-    # the first segment mid-row, so that each z node stays short.
+    # segments are added from the design (with_segments), the first
+    # segment's arrays next to the well edge, so that each z node stays
+    # short. Its rails have straps and a metal4 plane (straps: rail and the
+    # ring whose width they span).
     variable cells {
         quad_cell {
             arrays {

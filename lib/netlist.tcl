@@ -186,6 +186,16 @@ proc rajex::netlist::rise_length {pair} {
     return {}
 }
 
+# A device's own width or length: a finite number of at least the unit's, on
+# the 0.005 um drawing grid
+proc rajex::netlist::own_size {value least what unit} {
+    if {![string is double -strict $value] || $value != $value || $value == Inf || $value < $least
+            || abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
+        error "$what '$value'; it needs a number of at least the $unit $least, on the 0.005 um grid"
+    }
+    return $value
+}
+
 # One dict per device of the cell: kit model, nets and instance parameters.
 # An optional device that the design leaves out, or gives no units, is left
 # out here too.
@@ -258,21 +268,11 @@ proc rajex::netlist::devices {design {cell quad_cell}} {
         # same gate contact row; the diffusion grows toward the channel.
         set w [dict get $finger $kind w]
         if {![dict exists $nets units] && [dict exists $sizes $name w]} {
-            set own [dict get $sizes $name w]
-            if {![string is double -strict $own] || $own != $own || $own == Inf || $own < $w
-                    || abs($own / 0.005 - round($own / 0.005)) > 1e-6} {
-                error "device $name has finger width '$own'; it needs a number of at least the $kind unit's $w, on the 0.005 um grid"
-            }
-            set w $own
+            set w [own_size [dict get $sizes $name w] $w "device $name has finger width" "$kind unit's"]
         }
         set l [dict get $finger $kind l]
         if {[dict exists $nets units] && [dict exists $nets l]} {
-            set own [dict get $nets l]
-            if {![string is double -strict $own] || $own != $own || $own == Inf || $own < $l
-                    || abs($own / 0.005 - round($own / 0.005)) > 1e-6} {
-                error "device $name has length '$own'; it needs a number of at least the $kind unit's $l, on the 0.005 um grid"
-            }
-            set l $own
+            set l [own_size [dict get $nets l] $l "device $name has length" "$kind unit's"]
         }
         set total [expr {$units * $w}]
         set drains [expr {($units + 1) / 2}]
