@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L5. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 onwards. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
@@ -99,8 +99,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - I3
      - No row saw the copy's mismatch, which adds about 1.9% sigma at the 90% input by the review's estimate.
      - medium
-     - The mc bench draws its input from iref, and the copy sits in M3's common-centroid array.
-     - The mc rows (built). E6 notes what the statistic leaves out.
+     - The copy sits in M3's common-centroid array. The mc bench drew its input from iref when this was written. Since the segmented cell (V5) it draws the input as x times the sample's own I0, as the specification defines the error, so no row sees the copy's mismatch now.
+     - Listed here. The ``mc`` study (part 5, not built yet) can read it apart.
    * - I4
      - A cascode on the iref copy would need more than the 0.84 V that a pfet diode receiver can give (reasoned, not run).
      - medium
@@ -202,9 +202,9 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - None yet. It is a matter for the low-side segments (part 3).
      - Listed here.
    * - E6
-     - The mc rows take I0 from the bias branch, so the iref copy's mismatch enters only as x times its error, and not as the scale that a user who references iref sees (review's runs, 1.58% against 1.74% at x = -0.99).
+     - The mc rows took I0 from the bias branch and the input from iref, so the iref copy's mismatch entered only as x times its error, and not as the scale that a user who references iref sees (review's runs, 1.58% against 1.74% at x = -0.99).
      - low
-     - The plan defines the error against the bias branch, and the bench follows it.
+     - The plan defines the error against the bias branch. Since the segmented cell the bench takes both I0 and the input from the sample's bias branch (V5), so the copy's mismatch leaves the mc rows altogether.
      - Listed here.
    * - E7
      - Drain-voltage errors of M5, M6, M7 and M8 (review's runs: -0.4%, +1.3%, -0.1%, and +0.17 to -0.41% for iref over its window).
@@ -316,3 +316,38 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - medium
      - None yet. Only mid-range is a row, and it is met with 46.8 MHz at ss. A VGA that works near the top of the range must allow for the slower segments, which the long rising copies (S1) slow further.
      - The ac_inputs bench on the extracted cell (``doc/exp_cell.md``, run outside CI).
+   * - V1
+     - Above mid-range the extracted bandwidth at ss stays under 20 MHz from x = 1.2 to 2.55, with its least, 15.4 MHz, at x = 2.1, where node z2 of segment 2 sets the pole (review's ac runs at single inputs). The ac_inputs bench reads 18.8 and 17.4 MHz at the 70% and 90% inputs.
+     - high
+     - None yet, as for L6. Only mid-range is a row. A faster segment 2 (shorter rising copies or fewer fingers on z2) would cost Monte Carlo margin (S1), and the VGA of part 6 is where a bandwidth over the whole range becomes a requirement.
+     - The ac_inputs bench on the extracted cell (``doc/exp_cell.md``, run outside CI).
+   * - V2
+     - The mid-range input at ss (x = 0.91) lies about 0.02 below segment 1's threshold, where the bandwidth falls steeply. At x = 0.93 the review read 2 MHz, and one mismatch sample (seed 1004) moved mid-range to x = 0.907.
+     - medium
+     - None. bandwidth_mhz is judged at the nominal cell's mid-range, which keeps 46.8 MHz at ss. A cell whose mid-range lands on the threshold, by mismatch or at a crossing (C7), would read far less.
+     - Listed here.
+   * - V3
+     - S3 holds after extraction. The error peaks at +0.384 dB near x = 0.23, inside the 0.1 dB guard band, and 7 of 20 mismatch samples left the 0.5 dB band at one input or more, in one of them splitting the range (review's runs at ss).
+     - high
+     - None yet. No binding row judges the range under mismatch. The range yield of the ``mc`` study gives the share of samples that keep 30 dB.
+     - The ``mc`` study (part 5, not built yet).
+   * - V4
+     - The sigma rows rest on 30 samples and the review's runs on 20. An estimate from so few samples moves by about 13% (30) or 16% (20) of itself.
+     - low
+     - None. The worst row, 1.74%, is under half its 4% limit, so the spread does not decide a row. The ``mc`` study runs 200 samples at ss.
+     - The mc rows on the extracted exp_cell (built) and the ``mc`` study (part 5, not built yet).
+   * - V5
+     - The review record (I3, E6) still said that the mc bench draws its input from iref, which it no longer does.
+     - low
+     - I3 and E6 now say what the bench does.
+     - bench-exp-run-5.0 in ``tests/bench.test`` (built) compares the bench with a second deck at the 90% input.
+   * - V6
+     - The slow nodes sf and fall of the segments give a pole and zero pair below the main pole, so the response sags by 0.2 to 0.33 dB near 3 MHz before its roll-off (review's ac runs on the extracted cell).
+     - low
+     - None. The sag is far from 3 dB and no row covers flatness or settling. It concerns the VGA of part 6, as S4 does.
+     - Listed here.
+   * - V7
+     - The extracted netlist has no wiring capacitance from iout or iref to vss, and ``signoff run`` extracts once, so one set of wiring resistance and capacitance serves tt, ss and ff (review's reading of the netlist).
+     - low
+     - None. Every bench holds iout and iref with a source, so capacitance on them changes no figure (the ac bench's title says so for iout). Wiring that moves with the corner is not modelled.
+     - Listed here.
