@@ -600,10 +600,11 @@ end
     }
 }
 
-# The ac bench, biased at the middle of the in-bound range in x
-proc rajex::bench::ac {design {prelude {}}} {
+# Head of an ac deck up to the bias point: iin carries the ac input, and
+# the title says why cload changes no figure
+proc rajex::bench::ac_head {design title prelude} {
     variable viref
-    set lines [exp_head $design "ac bench: bandwidth and peaking of the output current" $prelude]
+    set lines [exp_head $design $title $prelude]
     set lines [linsert $lines 2 \
         "* vout holds iout at VDD/2 with no ac part, so cload carries no signal current and" \
         "* changes no figure: the bandwidth is that of the output current into a short."]
@@ -612,6 +613,12 @@ proc rajex::bench::ac {design {prelude {}}} {
         "iin iin 0 dc 0 ac 1" \
         {*}[control_lines]
     lappend lines "" "* BIAS" {*}[bias_lines]
+    return $lines
+}
+
+# The ac bench, biased at the middle of the in-bound range in x
+proc rajex::bench::ac {design {prelude {}}} {
+    set lines [ac_head $design "ac bench: bandwidth and peaking of the output current" $prelude]
     lappend lines "" "* SWEEP" {*}[sweep_lines iin]
     lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let done = done + found" \
         "let x_mid = (x_lo + x_hi) / 2" \
@@ -629,18 +636,8 @@ proc rajex::bench::ac {design {prelude {}}} {
 # small gain, so each input prints the least response up to 10 GHz and the
 # bandwidth only where the response crosses -3 dB.
 proc rajex::bench::ac_inputs {design {prelude {}}} {
-    variable viref
-    variable mc_count
     set inputs [mc_inputs $design]
-    set lines [exp_head $design "ac_inputs bench: bandwidth of the output current at the five mc inputs" $prelude]
-    set lines [linsert $lines 2 \
-        "* vout holds iout at VDD/2 with no ac part, so cload carries no signal current and" \
-        "* changes no figure: the bandwidth is that of the output current into a short."]
-    lappend lines \
-        "viref iref 0 [rajex::netlist::number $viref]" \
-        "iin iin 0 dc 0 ac 1" \
-        {*}[control_lines]
-    lappend lines "" "* BIAS" {*}[bias_lines]
+    set lines [ac_head $design "ac_inputs bench: bandwidth of the output current at the five mc inputs" $prelude]
     set n 0
     set extra {}
     foreach value $inputs {

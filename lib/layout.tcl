@@ -190,19 +190,16 @@ proc rajex::layout::with_segments {entry count} {
 # the outer groups moved next to the middle and those of the middle group
 # to its centre
 proc rajex::layout::odd_inside {terminals before middle after} {
-    set odd {{names} {
-        upvar terminals terminals
-        lmap name $names {expr {[dict get $terminals $name units] % 2 ? $name : [continue]}}
-    }}
-    set even {{names} {
-        upvar terminals terminals
-        lmap name $names {expr {[dict get $terminals $name units] % 2 ? [continue] : $name}}
-    }}
-    set centre_even [apply $even $middle]
+    set centre_even [by_parity $terminals $middle 0]
     set split [expr {[llength $centre_even] / 2}]
-    concat [apply $even $before] [apply $odd $before] \
-        [lrange $centre_even 0 $split-1] [apply $odd $middle] [lrange $centre_even $split end] \
-        [apply $odd $after] [apply $even $after]
+    concat [by_parity $terminals $before 0] [by_parity $terminals $before 1] \
+        [lrange $centre_even 0 $split-1] [by_parity $terminals $middle 1] [lrange $centre_even $split end] \
+        [by_parity $terminals $after 1] [by_parity $terminals $after 0]
+}
+
+# The devices of names whose unit count is odd (1) or even (0), in order
+proc rajex::layout::by_parity {terminals names odd} {
+    lmap name $names {expr {[dict get $terminals $name units] % 2 == $odd ? $name : [continue]}}
 }
 
 # Fingers of each half, unit geometry and nets of every device, or a
@@ -435,14 +432,14 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
     # number of line pitches.
     set halfwidth [dict create pfet 0.0 nfet 0.0]
     set stacks [dict create pfet {} nfet {}]
-    set grid [expr {[dict get $design unit pfet l] + [dict get $kit finger_extra]}]
+    set pitch [expr {[dict get $design unit pfet l] + [dict get $kit finger_extra]}] ;# line pitch, two lines
     dict for {array info} [dict get $layout arrays] {
         set kind [dict get $info kind]
         set length [array_length $design $devices $layout $array]
         set step [expr {$length + [dict get $kit finger_extra]}]
-        if {$length != [dict get $design unit $kind l] && abs($step / $grid - round($step / $grid)) > 1e-6} {
+        if {$length != [dict get $design unit $kind l] && abs($step / $pitch - round($step / $pitch)) > 1e-6} {
             error [format "array %s has a finger pitch of %.3f um, not a whole number of the %.3f um line pitch" \
-                $array $step $grid]
+                $array $step $pitch]
         }
         set spans($array) [row_spans $design $kit $devices $layout $array]
         lassign [extent $spans($array)] low high
@@ -488,7 +485,7 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
     # in length is moved by up to a quarter pitch, so that its stub columns
     # stay a quarter pitch off the lines.
     set placements {}
-    set quarter [expr {([dict get $design unit pfet l] + [dict get $kit finger_extra]) / 4.0}]
+    set quarter [expr {$pitch / 4.0}]
     foreach array [dict keys [dict get $layout arrays]] {
         lassign [extent $spans($array)] low high
         set offset [expr {$centre - ($high + $low) / 2.0}]
@@ -504,7 +501,6 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
 
     # Metal3 lines, a quarter pitch off the stub columns
     set line_order [dict get $layout line_order]
-    set pitch [expr {[dict get $design unit pfet l] + [dict get $kit finger_extra]}]
     set lines [dict create]
     set count [llength $line_order]
     foreach net $line_order i [lsearch -all $line_order *] {
@@ -519,9 +515,7 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
             dict set ends $net [list 0 $height]
             continue
         }
-        set levels [lsort -real [lmap track $tracks {
-            expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
-        }]]
+        set levels [track_levels $tracks $net]
         if {![llength $levels]} {
             error "net $net of $cell has a line but no track"
         }
@@ -533,13 +527,12 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
     # Rail straps and planes
     set straps [dict create]
     set planes [dict create]
+    set rail_levels [dict create]
     if {[dict exists $layout straps]} {
         set step [expr {max(1, round($strap_spacing / ($pitch / 2.0)))}]
         set first [expr {$count - $count / 2 + $strap_clear - 1}]
         dict for {net ring} [dict get $layout straps] {
-            set levels [lsort -real [lmap track $tracks {
-                expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
-            }]]
+            set levels [track_levels $tracks $net]
             if {[llength $levels] < 2} {
                 error "net $net of $cell needs rail tracks in two arrays for its straps"
             }
@@ -553,13 +546,21 @@ proc rajex::layout::floorplan {design {cell quad_cell}} {
                 lappend xs [snap [expr {$centre + $j * $pitch / 2.0}]]
             }
             dict set straps $net [lsort -real $xs]
+            dict set rail_levels $net $levels
             dict set planes $net [list [dict get $rings $ring left] [snap [expr {[lindex $levels 0] - $plane_margin}]] \
                 [dict get $rings $ring right] [snap [expr {[lindex $levels end] + $plane_margin}]]]
         }
     }
 
     return [dict create placements $placements rows $rows tracks $tracks lines $lines ends $ends \
-        straps $straps planes $planes rings $rings height $height kit $kit]
+        straps $straps planes $planes rail_levels $rail_levels rings $rings height $height kit $kit]
+}
+
+# Heights of a net's tracks, lowest first
+proc rajex::layout::track_levels {tracks net} {
+    lsort -real [lmap track $tracks {
+        expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
+    }]
 }
 
 # Nets on the given pins of an array's devices, in the cell's track order
@@ -698,6 +699,23 @@ proc rajex::layout::rect {layer x1 y1 x2 y2} {
 proc rajex::layout::cut {layer size x y} {
     set h [expr {$size / 2.0}]
     return [rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# A metal3 column of a net from bottom to top, with a via2 on each of the
+# net's tracks, each noted in connections under its array, net and height
+proc rajex::layout::column {plan net x bottom top connectionsName} {
+    variable rules
+    upvar 1 $connectionsName connections
+    set hl [expr {[dict get $rules line_width] / 2.0}]
+    set body [list [rect m3 [expr {$x - $hl}] $bottom [expr {$x + $hl}] $top]]
+    foreach track [dict get $plan tracks] {
+        if {[dict get $track net] eq $net} {
+            set ty [dict get $track y]
+            lappend body [cut via2 [dict get $rules via2] $x $ty]
+            dict lappend connections [list [dict get $track array] $net $ty] $x
+        }
+    }
+    return $body
 }
 
 # Net of contact k, counted from the left of a placed half
@@ -877,15 +895,7 @@ proc rajex::layout::script {design gdspath {cell quad_cell}} {
     lappend body "" "# LINES"
     set hl [expr {$line_width / 2.0}]
     dict for {net lx} [dict get $plan lines] {
-        lassign [dict get $plan ends $net] bottom top
-        lappend body [rect m3 [expr {$lx - $hl}] $bottom [expr {$lx + $hl}] $top]
-        foreach track [dict get $plan tracks] {
-            if {[dict get $track net] eq $net} {
-                set ty [dict get $track y]
-                lappend body [cut via2 $via2 $lx $ty]
-                dict lappend connections [list [dict get $track array] $net $ty] $lx
-            }
-        }
+        lappend body {*}[column $plan $net $lx {*}[dict get $plan ends $net] connections]
     }
 
     # STRAPS AND PLANES
@@ -896,20 +906,11 @@ proc rajex::layout::script {design gdspath {cell quad_cell}} {
         lappend body "" "# STRAPS AND PLANES"
     }
     dict for {net xs} [dict get $plan straps] {
-        set levels [lsort -real [lmap track [dict get $plan tracks] {
-            expr {[dict get $track net] eq $net ? [dict get $track y] : [continue]}
-        }]]
+        set levels [dict get $plan rail_levels $net]
         set bottom [expr {[lindex $levels 0] - $via2 / 2.0 - $line_overhang}]
         set top [expr {[lindex $levels end] + $via2 / 2.0 + $line_overhang}]
         foreach x $xs {
-            lappend body [rect m3 [expr {$x - $hl}] $bottom [expr {$x + $hl}] $top]
-            foreach track [dict get $plan tracks] {
-                if {[dict get $track net] eq $net} {
-                    set ty [dict get $track y]
-                    lappend body [cut via2 $via2 $x $ty]
-                    dict lappend connections [list [dict get $track array] $net $ty] $x
-                }
-            }
+            lappend body {*}[column $plan $net $x $bottom $top connections]
         }
         foreach x [list [dict get $plan lines $net] {*}$xs] {
             foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {

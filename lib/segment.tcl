@@ -7,6 +7,7 @@ package require rajex::ngspice
 package require rajex::measure
 package require rajex::bench
 package require rajex::derive
+package require rajex::draw
 
 namespace eval rajex::segment {
     namespace export run score direction fractions coarse_indices thresholds supply_ok bandwidth_ok load_ok
@@ -513,7 +514,7 @@ proc rajex::segment::bandwidth {context design folder {form multiples}} {
     set kit [dict get $context kit]
     set prelude [prelude $kit ss [dict get $context vdd] $design $form]
     lset prelude end [wired [lindex $prelude end] [llength [dict get $design segments]]]
-    set deck [rajex::bench::ac [dict merge $design {cell exp_cell}] $prelude]
+    set deck [rajex::bench::ac $design $prelude]
     set values [rajex::ngspice::run $folder $deck {bandwidth_mhz} [dict get $kit spiceinit]]
     incr simulations
     expr {[dict get $values bandwidth_mhz] * 1e6}
@@ -1089,7 +1090,6 @@ proc rajex::segment::mismatch {argv} {
     if {$path eq "default"} {
         set path [file join design $name segments.tcl]
     }
-    package require rajex::draw
     set design [rajex::draw::segmented $core $path]
     set vdd [dict get $core vdd]
 
@@ -1141,10 +1141,7 @@ proc rajex::segment::check {argv} {
         set path [file join [dict get $options from] $name [file_name $variant]]
         set segments [rajex::design::read $path]
         rajex::design::require $segments $path {pair segments ranges err}
-        set design [dict merge $core [dict create pair [dict get $segments pair] segments [dict get $segments segments]]]
-        if {[catch {rajex::netlist::devices $design exp_cell} message]} {
-            error "design file $path is garbled: $message"
-        }
+        set design [rajex::draw::segmented $core $path]
         foreach corner [dict get $kit corners] {
             if {![dict exists $segments ranges $corner range_db]} {
                 error "design file $path is garbled: no range at $corner"
@@ -1162,7 +1159,7 @@ proc rajex::segment::check {argv} {
         set runs {}
         foreach corner [dict get $kit corners] {
             lappend runs [dict create folder [file join $folder $variant dc $corner] \
-                deck [rajex::bench::dc [dict merge $design {cell exp_cell}] \
+                deck [rajex::bench::dc $design \
                     [prelude $kit $corner [dict get $core vdd] $design fingers]] \
                 expect range_db spiceinit [dict get $kit spiceinit]]
         }
