@@ -3,7 +3,7 @@ VDD ?= 1.8
 I0  ?= 40u
 TCLSH ?= tclsh
 
-.PHONY: all derive segment segment-check segment-benchmark draw design test signoff crossings plots clean
+.PHONY: all derive segment segment-check segment-benchmark draw extract mc mc-check design test signoff crossings plots clean
 
 all: derive draw signoff
 
@@ -26,6 +26,21 @@ segment-benchmark:
 
 draw:
 	$(TCLSH) rajex.tcl draw -kit $(KIT)
+
+# The RC-extracted netlist of exp_cell that mc reads, from the layout that
+# draw wrote
+extract:
+	signoff extract signoff/exp_$(KIT).toml exp_cell
+	mkdir -p build/$(KIT)/extracted
+	cp build/extracted/exp_cell.spice build/$(KIT)/extracted/exp_cell.spice
+
+# The Monte Carlo study of doc/mc.md; not run by CI
+mc: extract
+	$(TCLSH) rajex.tcl mc -kit $(KIT) -runs 40 -seed 11 -contributors ss -jobs $(JOBS)
+
+# The short form that CI runs, so that the command cannot rot
+mc-check: extract
+	$(TCLSH) rajex.tcl mc -kit $(KIT) -runs 4 -seed 1 -corner ss -jobs $(JOBS)
 
 # Renews the committed design files and views
 design:

@@ -13,6 +13,9 @@ set usage {usage: tclsh rajex.tcl COMMAND [options]
   segment -mismatch -kit K [-samples N] [-corner C] [-seed S] [-jobs N] [-segments FILE]
           runs the mc bench on the segmented cell's finger form, one sample a
           seed, and prints the mean and sigma of each figure
+  mc      -kit K -runs N -seed S [-corner tt|ss|ff|all] [-jobs J] [-netlist FILE] [-contributors none|CORNER]
+          Monte Carlo study of the extracted exp_cell: sigma at the five mc
+          inputs, range yield and a histogram, written to runs/mc-K-S/
   draw    -kit K [-o build|design]
           writes the schematics, symbols, netlists, layouts and benches of
           quad_cell and exp_cell (the core with the segments file's segments)
@@ -50,6 +53,12 @@ switch -- $command {
             }
         }
         if {[catch $action message]} {
+            fail [lindex [split $message \n] 0]
+        }
+    }
+    mc {
+        package require rajex::mc
+        if {[catch {rajex::mc::run $options} message]} {
             fail [lindex [split $message \n] 0]
         }
     }

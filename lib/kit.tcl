@@ -8,7 +8,10 @@ namespace eval rajex::kit {
     # opname formats an operating-point name from the instance path and the
     # model; avoid lists model bins by kind, L from and below, and least finger
     # width (um) whose mismatch slope is much larger than their neighbours';
-    # edges are the finger widths where the model bins change.
+    # edges are the finger widths where the model bins change. mc_spiceinit
+    # is the kit's own init file, which the mc study runs under: its
+    # ngbehavior=hsa decides which draws a seed gives, so a seed there gives
+    # the sample that signoff's mismatch runs give for it.
     variable table {
         sky130 {
             title     "SKY130, 1.8 V core devices"
@@ -20,6 +23,7 @@ namespace eval rajex::kit {
             section   {tt tt ss ss ff ff}
             mismatch  {tt tt_mm ss ss_mm ff ff_mm}
             spiceinit ""
+            mc_spiceinit {$PDK_ROOT/sky130A/libs.tech/combined/spinit}
             grid      0.01
             wmin      0.42
             wmax      7
@@ -41,6 +45,7 @@ namespace eval rajex::kit {
             section   {tt mos_tt ss mos_ss ff mos_ff}
             mismatch  {}
             spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+            mc_spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
             grid      0.01
             wmin      0.15
             wmax      10
@@ -70,7 +75,7 @@ proc rajex::kit::get {kit} {
         error "PDK_ROOT is not set"
     }
     set entry [dict get $table $kit]
-    foreach key {models spiceinit xschemrc magicrc netgen} {
+    foreach key {models spiceinit mc_spiceinit xschemrc magicrc netgen} {
         dict set entry $key [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [dict get $entry $key]]
     }
     dict set entry name $kit

@@ -21,10 +21,12 @@ proc rajex::ngspice::run {folder deck {expect {}} {spiceinit ""}} {
 # Runs several decks, at most $jobs at once, each in its own folder. A job is
 # a dict of folder, deck and, optionally, expect and spiceinit. Returns the
 # value dicts in the order of the jobs; the first failed run raises its error
-# once every run has ended.
-proc rajex::ngspice::run_many {runs {jobs 2}} {
+# once every run has ended. $report, when given, is a command prefix called
+# with a job's index as each run ends.
+proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     variable pending
     variable outputs
+    variable reporter $report
     if {$jobs < 1} {
         error "ngspice: at least one job must run at a time"
     }
@@ -73,6 +75,7 @@ proc rajex::ngspice::collect {index channel {text ""}} {
     variable pending
     variable outputs
     variable buffer
+    variable reporter
     append buffer($index) [read $channel]
     if {![eof $channel]} {
         return
@@ -82,6 +85,9 @@ proc rajex::ngspice::collect {index channel {text ""}} {
     set outputs($index) [list $buffer($index) $failed]
     unset buffer($index)
     incr pending -1
+    if {[info exists reporter] && $reporter ne ""} {
+        {*}$reporter $index
+    }
 }
 
 proc rajex::ngspice::prepare {folder deck spiceinit} {

@@ -12,6 +12,7 @@ foreach {name file} {
     rajex::measure   measure.tcl
     rajex::segment   segment.tcl
     rajex::bench     bench.tcl
+    rajex::mc        mc.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }
