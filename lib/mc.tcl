@@ -662,7 +662,7 @@ proc rajex::mc::histogram_script {study} {
     set xs [join [dict get $study inputs]]
     set title "exp_cell relative output error, $count samples a corner, seeds $first to [expr {$first + $count - 1}]"
     return [join [list \
-        "set terminal pngcairo size 900,1300 font ',10'" \
+        "set terminal pngcairo size 900,1300 font ',10' noenhanced" \
         "set output 'relerr_hist.png'" \
         "width = $bin_pct" \
         "bin(v) = width * floor(v / width) + width / 2" \
