@@ -704,7 +704,9 @@ let relerr_worst_pct = vecmax(abs(relerr))
 
 # One sample of the mc study: I0 from the bias branch at Iin = 0, then the
 # dc bench's sweep, written to sweep.txt with columns i-sweep, iin, i0, iout,
-# supply and vin. The study measures it in Tcl.
+# supply and vin. The study measures it in Tcl. The deck also takes the
+# range as the dc bench does and prints it as range_deck_db where one is
+# found, for the study to compare with its own.
 proc rajex::bench::mc_sweep {design {prelude {}}} {
     variable viref
     set lines [exp_head $design "mc study: dc sweep of one mismatch sample" $prelude mc]
@@ -716,7 +718,8 @@ proc rajex::bench::mc_sweep {design {prelude {}}} {
         "set wr_singlescale"
     lappend lines "" "* BIAS" {*}[bias_lines]
     lappend lines "" "* SWEEP" {*}[sweep_lines iin sweep.txt] "let i0_ua = 1e6 * i0"
-    lappend lines {*}[figure_block mc_sweep 2 [mc_sweep_figures]]
+    lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let range_deck_db = range_db"
+    lappend lines {*}[figure_block mc_sweep 2 [mc_sweep_figures] {{if found gt 0.5} {  print range_deck_db} end}]
     return "[join $lines \n]\n"
 }
 

@@ -20,6 +20,7 @@ namespace eval rajex::mc {
     variable ports {vdd vddb vss iin iout iref}
     variable rails {vdd vddb vss}
     variable quench 1e12      ;# mult that shrinks a device's mismatch draw to nothing
+    variable agree_db 0.2     ;# largest gap between the deck's range and the study's, dB
 
     # CONTRIBUTOR GROUPS
     # Schematic devices by role; a name ending in * takes every segment's
@@ -383,6 +384,26 @@ proc rajex::mc::corner_figures {samples count} {
         ends $ends count [llength $samples]
 }
 
+# The sample with the deck's own range beside the study's. Both must find
+# an in-bound interval or neither, and the two ranges must agree.
+proc rajex::mc::agree {sample printed} {
+    variable agree_db
+    set label "[dict get $sample corner] sample [dict get $sample sample]"
+    set found [expr {[dict get $sample x_lo] ne ""}]
+    if {[dict exists $printed range_deck_db] != $found} {
+        error "mc: at $label the deck [expr {$found ? {found no} : {found an}}] in-bound interval and the study [expr {$found ? {found one} : {none}}]"
+    }
+    if {!$found} {
+        return [dict set sample range_deck_db ""]
+    }
+    set deck [rajex::measure::number [dict get $printed range_deck_db] "mc: range_deck_db at $label"]
+    if {abs($deck - [dict get $sample range_db]) > $agree_db} {
+        error [format "mc: at %s the deck's range is %.3f dB and the study's %.3f dB, more than %.2f dB apart" \
+            $label $deck [dict get $sample range_db] $agree_db]
+    }
+    dict set sample range_deck_db $deck
+}
+
 # THE STUDY
 
 proc rajex::mc::whole {value least what} {
@@ -475,14 +496,15 @@ proc rajex::mc::run {argv} {
             lappend labels "$corner sample $sample of $count (seed $seed)"
         }
     }
-    run_labelled $runs $labels $jobs
+    set values [run_labelled $runs $labels $jobs]
     set samples [dict create]
     set index 0
     foreach corner $corners {
         for {set sample 1} {$sample <= $count} {incr sample} {
             set table [file join [dict get [lindex $runs $index] folder] sweep.txt]
-            dict lappend samples $corner [dict merge [dict create corner $corner sample $sample \
+            set measured [dict merge [dict create corner $corner sample $sample \
                 seed [expr {$first + $sample - 1}]] [measure_sample $table $inputs]]
+            dict lappend samples $corner [agree $measured [lindex $values $index]]
             incr index
         }
     }
@@ -557,7 +579,7 @@ proc rajex::mc::csv_lines {study} {
     for {set n 1} {$n <= $count} {incr n} {
         lappend head relerr_pct_$n
     }
-    lappend head relerr_worst_pct range_db x_lo x_hi at_start at_end
+    lappend head relerr_worst_pct range_db range_deck_db x_lo x_hi at_start at_end
     set lines [list [join $head ,]]
     dict for {corner list} [dict get $study samples] {
         foreach sample $list {
@@ -567,6 +589,8 @@ proc rajex::mc::csv_lines {study} {
                 lappend row [format %.5f $value]
             }
             lappend row [format %.5f [dict get $sample relerr_worst_pct]] [format %.4f [dict get $sample range_db]]
+            set deck [dict get $sample range_deck_db]
+            lappend row [expr {$deck eq "" ? "" : [format %.4f $deck]}]
             foreach key {x_lo x_hi} {
                 set value [dict get $sample $key]
                 lappend row [expr {$value eq "" ? "" : [format %.5f $value]}]
@@ -609,12 +633,19 @@ proc rajex::mc::report_lines {study} {
 
     lappend lines "" "## Range" "" \
         "The yield is the share of samples whose range is at least $least_db dB. The ${share}th percentile is interpolated linearly between sorted samples." "" \
-        "| Corner | Yield | Least (dB) | ${share}th percentile (dB) | Mean (dB) | Ranges that end at a sweep end |" "|---|---|---|---|---|---|"
+        "Each sample's deck also takes its range in ngspice's control language, as the dc bench does, and the study stops where the two differ by more than [set rajex::mc::agree_db] dB. The last column gives their largest difference." "" \
+        "| Corner | Yield | Least (dB) | ${share}th percentile (dB) | Mean (dB) | Ranges that end at a sweep end | Largest gap to the deck's range (dB) |" "|---|---|---|---|---|---|---|"
     dict for {corner figures} [dict get $study figures] {
-        lappend lines [format "| %s | %.1f%% (%d of %d) | %.2f | %.2f | %.2f | %d |" $corner \
+        set gap 0.0
+        foreach sample [dict get $study samples $corner] {
+            if {[dict get $sample range_deck_db] ne ""} {
+                set gap [expr {max($gap, abs([dict get $sample range_deck_db] - [dict get $sample range_db]))}]
+            }
+        }
+        lappend lines [format "| %s | %.1f%% (%d of %d) | %.2f | %.2f | %.2f | %d | %.4f |" $corner \
             [expr {100 * [dict get $figures yield]}] [expr {round([dict get $figures yield] * [dict get $figures count])}] \
             [dict get $figures count] [dict get $figures least] [dict get $figures percentile] [dict get $figures mean] \
-            [dict get $figures ends]]
+            [dict get $figures ends] $gap]
     }
 
     lappend lines "" "## Worst sample" "" "The sample of greatest relative error over the five inputs at each corner." "" \
