@@ -526,19 +526,25 @@ proc rajex::bench::mc_figures {} {
     return $names
 }
 
-# The dc bench. Besides its figures it writes the sweep to dc.txt, with
-# columns i-sweep, iin, i0, iout, supply and vin, and the range to
-# dc_range.txt as one line "range_db = N", for the cross-check that runs
-# after it.
-proc rajex::bench::dc {design {prelude {}}} {
+# Head of a deck that sweeps iin and writes its sweep with wrdata, up to
+# the start of the control block
+proc rajex::bench::sweep_head {design title prelude {generator draw}} {
     variable viref
-    set lines [exp_head $design "dc bench: output range, bias and supply currents, input compliance" $prelude]
+    set lines [exp_head $design $title $prelude $generator]
     lappend lines \
         "viref iref 0 [rajex::netlist::number $viref]" \
         "iin iin 0 dc 0" \
         {*}[control_lines] \
         "set wr_vecnames" \
         "set wr_singlescale"
+}
+
+# The dc bench. Besides its figures it writes the sweep to dc.txt, with
+# columns i-sweep, iin, i0, iout, supply and vin, and the range to
+# dc_range.txt as one line "range_db = N", for the cross-check that runs
+# after it.
+proc rajex::bench::dc {design {prelude {}}} {
+    set lines [sweep_head $design "dc bench: output range, bias and supply currents, input compliance" $prelude]
 
     # An output at or below zero at Iin = 0 leaves the count short, because
     # its gain error has no value
@@ -708,14 +714,7 @@ let relerr_worst_pct = vecmax(abs(relerr))
 # range as the dc bench does and prints it as range_deck_db where one is
 # found, for the study to compare with its own.
 proc rajex::bench::mc_sweep {design {prelude {}}} {
-    variable viref
-    set lines [exp_head $design "mc study: dc sweep of one mismatch sample" $prelude mc]
-    lappend lines \
-        "viref iref 0 [rajex::netlist::number $viref]" \
-        "iin iin 0 dc 0" \
-        {*}[control_lines] \
-        "set wr_vecnames" \
-        "set wr_singlescale"
+    set lines [sweep_head $design "mc study: dc sweep of one mismatch sample" $prelude mc]
     lappend lines "" "* BIAS" {*}[bias_lines]
     lappend lines "" "* SWEEP" {*}[sweep_lines iin sweep.txt] "let i0_ua = 1e6 * i0"
     lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let range_deck_db = range_db"

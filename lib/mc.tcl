@@ -7,15 +7,15 @@ package require rajex::bench
 package require rajex::measure
 package require rajex::ngspice
 package require rajex::derive
+package require md5
 
 namespace eval rajex::mc {
     namespace export run read_netlist measure_sample summary percentile range_yield worst_sample \
         corner_figures device_groups
 
     variable least_db 30      ;# range a sample must keep to count toward the yield, dB
-    variable bound_db 0.5     ;# gain error bound of a sample's range, dB
     variable share 5          ;# percentile of the range that the report gives
-    variable temperature 27   ;# C, the specification's nominal
+    variable temperature 27   ;# C, nominal
     variable bin_pct 0.5      ;# histogram bin of relative error, %
     variable ports {vdd vddb vss iin iout iref}
     variable rails {vdd vddb vss}
@@ -45,7 +45,7 @@ namespace eval rajex::mc {
 proc rajex::mc::read_netlist {path kit} {
     variable ports
     if {![file exists $path]} {
-        error "no extracted netlist at $path; run `make extract` first"
+        error "no extracted netlist at $path; run `make draw extract` first"
     }
     # The kit's corner files include all.spice by a relative name, and
     # ngspice read such a file beside the netlist in place of the kit's
@@ -86,14 +86,13 @@ proc rajex::mc::read_netlist {path kit} {
         set head [string tolower [lindex $fields 0]]
         switch -- $state {
             before {
-                if {$head eq ".subckt" && [lindex $fields 1] eq "exp_cell"} {
-                    if {[lrange $fields 2 end] ne $ports} {
-                        error "netlist $path is garbled: exp_cell has ports '[lrange $fields 2 end]', not '$ports'"
-                    }
-                    set state inside
-                } elseif {$head eq ".end"} {
-                    break
+                if {$head ne ".subckt" || [lindex $fields 1] ne "exp_cell"} {
+                    error "netlist $path is garbled: line $number comes before the subcircuit exp_cell"
                 }
+                if {[lrange $fields 2 end] ne $ports} {
+                    error "netlist $path is garbled: exp_cell has ports '[lrange $fields 2 end]', not '$ports'"
+                }
+                set state inside
             }
             inside {
                 switch -glob -- $head {
@@ -122,7 +121,8 @@ proc rajex::mc::read_netlist {path kit} {
                             rajex::measure::positive [dict get $sizes $key] "netlist $path line $number: $key"
                         }
                         set nets [lmap net [lrange $fields 1 4] {regsub {__.*$} $net ""}]
-                        lappend devices [dict create name [lindex $fields 0] nets $nets model $model w [dict get $sizes w] l [dict get $sizes l]]
+                        lappend devices [dict create name [lindex $fields 0] nets $nets model $model \
+                            w [dict get $sizes w] l [dict get $sizes l] line $number]
                     }
                     r* - c* {
                         if {[llength $fields] != 4} {
@@ -157,7 +157,7 @@ proc rajex::mc::read_netlist {path kit} {
         error "netlist $path is garbled: exp_cell holds no device"
     }
     dict create path [file normalize $path] text $text devices $devices \
-        resistors $resistors capacitors $capacitors
+        resistors $resistors capacitors $capacitors md5 [string tolower [md5::md5 -hex $text]]
 }
 
 # Schematic device of each extracted device, by the device's model, gate,
@@ -173,8 +173,9 @@ proc rajex::mc::device_groups {netlist design} {
             continue
         }
         lassign $fields name drain gate source body model
-        regexp {L=(\S+)} $line -> length
-        regexp {W=(\S+)} $line -> width
+        if {![regexp {L=(\S+)} $line -> length] || ![regexp {W=(\S+)} $line -> width]} {
+            error "the finger form's line '$line' has no L or W"
+        }
         set device [regsub {_[0-9]+$} [string range $name 1 end] ""]
         set key [signature $model $drain $gate $source $width $length]
         if {[dict exists $signatures $key] && [dict get $signatures $key] ne $device} {
@@ -221,20 +222,18 @@ proc rajex::mc::group_of {device} {
 # order, so the group keeps the draws of the whole sample.
 proc rajex::mc::group_netlist {netlist owners group} {
     variable quench
-    set index 0
-    set lines {}
-    foreach line [split [dict get $netlist text] \n] {
-        if {[string match -nocase x* $line]} {
-            set owner [lindex $owners $index]
-            incr index
-            if {$owner eq "dummy" || [group_of $owner] ne $group} {
-                append line " mult=$quench"
-            }
-        }
-        lappend lines $line
+    set lines [split [dict get $netlist text] \n]
+    if {[llength $owners] != [llength [dict get $netlist devices]]} {
+        error "the contributor netlist of $group has [llength $owners] owners for [llength [dict get $netlist devices]] devices"
     }
-    if {$index != [llength $owners]} {
-        error "the contributor netlist of $group has $index devices, not [llength $owners]"
+    foreach device [dict get $netlist devices] owner $owners {
+        if {$owner eq "dummy" || [group_of $owner] ne $group} {
+            set index [expr {[dict get $device line] - 1}]
+            if {![string match -nocase "[dict get $device name] *" [string trimleft [lindex $lines $index]]]} {
+                error "line [dict get $device line] of the netlist does not hold [dict get $device name]"
+            }
+            lset lines $index "[lindex $lines $index] mult=$quench"
+        }
     }
     join $lines \n
 }
@@ -245,7 +244,7 @@ proc rajex::mc::group_netlist {netlist owners group} {
 # sweep table. The error is interpolated linearly in x between the sweep
 # points on each side of the input.
 proc rajex::mc::measure_sample {table inputs} {
-    variable bound_db
+    set bound_db $rajex::bench::bound
     set columns [rajex::ngspice::table $table {iin i0 iout}]
     set i0 [rajex::measure::positive [lindex [dict get $columns i0] 0] "mc: i0 in $table"]
     set ik [expr {$i0 / 8.0}]
@@ -323,6 +322,18 @@ proc rajex::mc::percentile {values share {what range}} {
     set above [expr {min($below + 1, [llength $values] - 1)}]
     set low [lindex $values $below]
     expr {$low + ($rank - $below) * ([lindex $values $above] - $low)}
+}
+
+# Input (from 1) of the largest error magnitude; the first of equals
+proc rajex::mc::worst_input {relerr} {
+    set values [checked $relerr "relative error"]
+    set best 0
+    for {set n 1} {$n < [llength $values]} {incr n} {
+        if {abs([lindex $values $n]) > abs([lindex $values $best])} {
+            set best $n
+        }
+    }
+    expr {$best + 1}
 }
 
 # Share of samples whose range is at least $least dB
@@ -435,7 +446,6 @@ proc rajex::mc::run_labelled {runs labels_given jobs} {
 }
 
 proc rajex::mc::run {argv} {
-    variable groups
     set usage "-kit K -runs N -seed S \[-corner tt|ss|ff|all\] \[-jobs J\] \[-netlist FILE\] \[-contributors none|CORNER\]"
     set options [rajex::options::parse mc $argv [dict create kit "" runs "" seed "" corner all jobs 2 \
         netlist default contributors none] $usage]
@@ -468,20 +478,49 @@ proc rajex::mc::run {argv} {
     set core [rajex::design::read $source]
     rajex::design::require $core $source {kit vdd unit devices weights mc_inputs}
     set design [rajex::draw::segmented $core [file join design $name segments.tcl]]
-    set vdd [dict get $core vdd]
     set inputs [rajex::bench::mc_inputs $design]
     set path [dict get $options netlist]
     if {$path eq "default"} {
         set path [file join build $name extracted exp_cell.spice]
     }
     set netlist [read_netlist $path $kit]
-    if {$contributors ne "none"} {
-        set owners [device_groups $netlist $design]
-    }
+    set owners [device_groups $netlist $design]
 
+    # The netlist is copied into the run folder, and every deck reads the
+    # copy, so a new extraction during the study changes no sample
     set folder [file join runs mc-$name-$first]
+    claim $folder
+    catch {
+        set work [file join $folder work]
+        file mkdir $work
+        set copy [file normalize [file join $work exp_cell.spice]]
+        save $copy [dict get $netlist text]
+        dict set netlist copy $copy
+        study $kit $name $corners $contributors $count $first $jobs $design $core $inputs $netlist $owners \
+            $folder $work $argv
+    } result options
+    file delete [file join $folder pid]
+    return -options $options $result
+}
+
+# Takes the run folder for this process, emptied, unless a live study holds it
+proc rajex::mc::claim {folder} {
+    set lock [file join $folder pid]
+    if {[file exists $lock]} {
+        set in [open $lock]
+        set owner [string trim [read $in]]
+        close $in
+        if {[string is integer -strict $owner] && [file exists /proc/$owner]} {
+            error "mc: $folder is in use by the study of process $owner"
+        }
+    }
     file delete -force $folder
-    set work [file join $folder work]
+    file mkdir $folder
+    save $lock [pid]\n
+}
+
+proc rajex::mc::study {kit name corners contributors count first jobs design core inputs netlist owners folder work argv} {
+    set vdd [dict get $core vdd]
     set spiceinit [dict get $kit mc_spiceinit]
 
     # SAMPLES
@@ -491,7 +530,7 @@ proc rajex::mc::run {argv} {
         for {set sample 1} {$sample <= $count} {incr sample} {
             set seed [expr {$first + $sample - 1}]
             lappend runs [dict create folder [file join $work $corner sample$sample] \
-                deck [rajex::bench::mc_sweep $design [prelude $kit $corner $seed $vdd [dict get $netlist path]]] \
+                deck [rajex::bench::mc_sweep $design [prelude $kit $corner $seed $vdd [dict get $netlist copy]]] \
                 expect [rajex::bench::mc_sweep_figures] spiceinit $spiceinit]
             lappend labels "$corner sample $sample of $count (seed $seed)"
         }
@@ -604,8 +643,12 @@ proc rajex::mc::csv_lines {study} {
 
 proc rajex::mc::report_lines {study} {
     variable least_db
-    variable bound_db
     variable share
+    variable quench
+    variable agree_db
+    variable groups
+    set bound_db $rajex::bench::bound
+    lassign $rajex::bench::sweep low high step
     set kit [dict get $study kit]
     set netlist [dict get $study netlist]
     set first [dict get $study first]
@@ -613,10 +656,10 @@ proc rajex::mc::report_lines {study} {
     set inputs [dict get $study inputs]
     set last [expr {$first + $count - 1}]
     set lines [list "# Monte Carlo study of exp_cell on [dict get $kit name]" "" \
-        "Written by `[dict get $study command]`. Every sample is the dc bench's sweep of the netlist below with the kit's mismatch models, x = Iin/I0 from -4 to 8 in steps of 0.01, with I0 read from the sample's own bias branch at Iin = 0. The relative error at an input is Iout/((I0/8) exp(x)) - 1, interpolated linearly between the sweep points on each side. The range is taken within $bound_db dB of (I0/8) exp(x), as the dc bench takes it." "" \
+        "Written by `[dict get $study command]`. Every sample is the dc bench's sweep of the netlist below with the kit's mismatch models, x = Iin/I0 from $low to $high in steps of $step, with I0 read from the sample's own bias branch at Iin = 0. The relative error at an input is Iout/((I0/8) exp(x)) - 1, interpolated linearly between the sweep points on each side. The range is taken within $bound_db dB of (I0/8) exp(x), as the dc bench takes it." "" \
         "| Item | Value |" "|---|---|" \
-        "| Netlist | [dict get $netlist path], [llength [dict get $netlist devices]] devices, [dict get $netlist resistors] resistors, [dict get $netlist capacitors] capacitors |" \
-        "| Models | [join [lmap corner [dict get $study corners] {rajex::kit::lib_lines $kit $corner 1}] {, }] |" \
+        "| Netlist | [dict get $netlist path] (MD5 [dict get $netlist md5]), [llength [dict get $netlist devices]] devices, [dict get $netlist resistors] resistors, [dict get $netlist capacitors] capacitors, read from a copy in work/ |" \
+        "| Models | [join [lmap corner [dict get $study corners] {rajex::kit::lib_lines $kit $corner 1}] {, }], the kit's mismatch sections, with nominal resistors and capacitors; exp_cell has no kit resistor or capacitor |" \
         "| Init file | [dict get $study spiceinit] |" \
         "| Samples | $count a corner, seeds $first to $last; sample k has seed [expr {$first - 1}] + k at every corner |" \
         "| Inputs (x) | [join $inputs {, }] |" ""]
@@ -633,7 +676,7 @@ proc rajex::mc::report_lines {study} {
 
     lappend lines "" "## Range" "" \
         "The yield is the share of samples whose range is at least $least_db dB. The ${share}th percentile is interpolated linearly between sorted samples." "" \
-        "Each sample's deck also takes its range in ngspice's control language, as the dc bench does, and the study stops where the two differ by more than [set rajex::mc::agree_db] dB. The last column gives their largest difference." "" \
+        "Each sample's deck also takes its range in ngspice's control language, as the dc bench does, and the study stops where the two differ by more than $agree_db dB. The last column gives their largest difference." "" \
         "| Corner | Yield | Least (dB) | ${share}th percentile (dB) | Mean (dB) | Ranges that end at a sweep end | Largest gap to the deck's range (dB) |" "|---|---|---|---|---|---|---|"
     dict for {corner figures} [dict get $study figures] {
         set gap 0.0
@@ -652,17 +695,15 @@ proc rajex::mc::report_lines {study} {
         "| Corner | Sample | Seed | Worst relative error (%) | At input | Range (dB) |" "|---|---|---|---|---|---|"
     dict for {corner figures} [dict get $study figures] {
         set worst [dict get $figures worst]
-        set magnitudes [lmap value [dict get $worst relerr] {expr {abs($value)}}]
-        set at [expr {[lsearch -exact $magnitudes [tcl::mathfunc::max {*}$magnitudes]] + 1}]
         lappend lines [format "| %s | %d | %d | %.3f | %d | %.2f |" $corner [dict get $worst sample] [dict get $worst seed] \
-            [dict get $worst relerr_worst_pct] $at [dict get $worst range_db]]
+            [dict get $worst relerr_worst_pct] [worst_input [dict get $worst relerr]] [dict get $worst range_db]]
     }
 
     if {[dict get $study contributors] ne "none"} {
         set corner [dict get $study contributors]
         set shares [dict get $study shares]
         lappend lines "" "## Contributors at $corner" "" \
-            "Sigma (%) of the relative error with the mismatch of one group of devices at a time, from the mc bench's operating points at the same seeds. The other devices keep their draws in the same order, each divided by a mult of [set rajex::mc::quench], so the group's draws are those of the whole sample. The row every has every device drawn, and the root sum of squares adds the groups." ""
+            "Sigma (%) of the relative error with the mismatch of one group of devices at a time, from the mc bench's operating points at the same seeds. Every other device is given mult = $quench, which the kit's models use only to divide the device's mismatch draw by sqrt(l w mult), so its draw shrinks by a factor of [format %g [expr {sqrt($quench)}]] while every device still draws in the same order. The group's draws are therefore those of the whole sample. The row every has every device drawn, and the root sum of squares adds the groups." ""
         set head "| Group | Devices |"
         set rule "|---|---|"
         foreach x $inputs {
@@ -675,7 +716,7 @@ proc rajex::mc::report_lines {study} {
             if {$group eq "every"} {
                 continue
             }
-            lappend lines "| $group | [join [dict get [set rajex::mc::groups] $group] {, }] | [join [lmap value $sigmas {format %.3f $value}] { | }] |"
+            lappend lines "| $group | [join [dict get $groups $group] {, }] | [join [lmap value $sigmas {format %.3f $value}] { | }] |"
             set squares [lmap square $squares value $sigmas {expr {$square + $value * $value}}]
         }
         lappend lines "| root sum of squares | | [join [lmap square $squares {format %.3f [expr {sqrt($square)}]}] { | }] |"
@@ -757,6 +798,7 @@ proc rajex::mc::save {path text} {
 }
 
 proc rajex::mc::print {study folder} {
+    variable share
     set inputs [dict get $study inputs]
     puts [format "%-6s %5s %10s %10s %10s" corner input x mean_pct sigma_pct]
     dict for {corner figures} [dict get $study figures] {
@@ -768,8 +810,8 @@ proc rajex::mc::print {study folder} {
     }
     dict for {corner figures} [dict get $study figures] {
         set worst [dict get $figures worst]
-        puts [format "%s: range yield %.1f%% of %d, least %.2f dB, 5th percentile %.2f dB; worst sample %d (seed %d), %.3f%%" \
-            $corner [expr {100 * [dict get $figures yield]}] [dict get $figures count] [dict get $figures least] \
+        puts [format "%s: range yield %.1f%% of %d, least %.2f dB, %sth percentile %.2f dB; worst sample %d (seed %d), %.3f%%" \
+            $corner [expr {100 * [dict get $figures yield]}] [dict get $figures count] [dict get $figures least] $share \
             [dict get $figures percentile] [dict get $worst sample] [dict get $worst seed] [dict get $worst relerr_worst_pct]]
     }
     puts "mc: wrote [file join $folder report.md], samples.csv and relerr_hist.png"

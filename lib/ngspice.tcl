@@ -20,13 +20,15 @@ proc rajex::ngspice::run {folder deck {expect {}} {spiceinit ""}} {
 
 # Runs several decks, at most $jobs at once, each in its own folder. A job is
 # a dict of folder, deck and, optionally, expect and spiceinit. Returns the
-# value dicts in the order of the jobs; the first failed run raises its error
-# once every run has ended. $report, when given, is a command prefix called
-# with a job's index as each run ends.
+# value dicts in the order of the jobs. Once a run fails no more are
+# started, and the first failed run raises its error when the started ones
+# have ended. $report, when given, is a command prefix called with a job's
+# index as each run ends.
 proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     variable pending
     variable outputs
     variable reporter $report
+    variable stopped 0
     if {$jobs < 1} {
         error "ngspice: at least one job must run at a time"
     }
@@ -40,15 +42,15 @@ proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     set next 0
     set results [lrepeat $count {}]
     set errors {}
-    while {$next < $count || $pending > 0} {
-        while {$next < $count && $pending < $jobs} {
+    while {($next < $count && !$stopped) || $pending > 0} {
+        while {$next < $count && $pending < $jobs && !$stopped} {
             start $next [dict get [lindex $runs $next] folder]
             incr next
             incr pending
         }
         vwait [namespace current]::pending
     }
-    for {set index 0} {$index < $count} {incr index} {
+    for {set index 0} {$index < $next} {incr index} {
         set job [lindex $runs $index]
         lassign $outputs($index) text failed
         set expect [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
@@ -60,6 +62,9 @@ proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     }
     if {[llength $errors]} {
         error [lindex $errors 0]
+    }
+    if {$next < $count} {
+        error "ngspice: [expr {$count - $next}] runs were not started, and no run failed"
     }
     return $results
 }
@@ -76,6 +81,7 @@ proc rajex::ngspice::collect {index channel {text ""}} {
     variable outputs
     variable buffer
     variable reporter
+    variable stopped
     append buffer($index) [read $channel]
     if {![eof $channel]} {
         return
@@ -83,6 +89,9 @@ proc rajex::ngspice::collect {index channel {text ""}} {
     fconfigure $channel -blocking 1
     set failed [catch {close $channel}]
     set outputs($index) [list $buffer($index) $failed]
+    if {($failed && ![string match "*Simulation executed*" $buffer($index)]) || [trouble $buffer($index)]} {
+        set stopped 1
+    }
     unset buffer($index)
     incr pending -1
     if {[info exists reporter] && $reporter ne ""} {
@@ -142,10 +151,18 @@ proc rajex::ngspice::trouble {text {more {}}} {
     return 0
 }
 
+# The first line that names a failure. ngspice heads a parse error with
+# "Error on line N or its substitute:" and gives the cause on the next line,
+# so such a head takes that line with it.
 proc rajex::ngspice::first_error {text} {
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    foreach line $lines next [lrange $lines 1 end] {
         if {[regexp -nocase {error|could not|singular|too small} $line]} {
-            return [string trim $line]
+            set line [string trim $line]
+            if {[string index $line end] eq ":" && [string trim $next] ne ""} {
+                append line " [string trim $next]"
+            }
+            return $line
         }
     }
     return "exit status non-zero"

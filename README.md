@@ -6,17 +6,17 @@ Two cells are drawn. quad_cell is the quadratic cell with its bias branch and th
 
 ## Set-up on a fresh machine
 
-Rajex needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen and xschem on PATH, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+Rajex needs tclsh 8.6 with tcllib, ngspice, Magic, Netgen, xschem and gnuplot on PATH, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job (derive, draw and sign-off on SKY130 with the defaults):
 
-    sudo apt-get install -y tcl tcllib make rsync patch && make all
+    sudo apt-get install -y tcl tcllib make rsync patch gnuplot-nox && make all
 
-The tests:
+The tests (they read the extracted netlist, so `make draw extract` comes first):
 
-    sudo apt-get install -y tcl tcllib make rsync patch && make test
+    sudo apt-get install -y tcl tcllib make rsync patch gnuplot-nox && make draw extract test
 
-The test runner ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, sweeps the committed segments again (`segment -check`), runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`. A full `segment` run takes longer than 20 minutes on 2 cores, so CI does not search for the segments again (`doc/segment.md` gives the times).
+The test runner ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, extracts exp_cell, sweeps the committed segments again (`segment -check`), runs a 4-sample form of the `mc` study at ss, runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`. A full `segment` run takes longer than 20 minutes on 2 cores, so CI does not search for the segments again (`doc/segment.md` gives the times).
 
 ## Commands
 
@@ -26,13 +26,16 @@ The test runner ends with a line `N passed, N failed`. A test listed in `tests/k
 | `tclsh rajex.tcl segment -kit sky130 -err 0.5 -maxseg 5` | runs the segment selection loop on `design/sky130/core.tcl` at tt, ss and ff, for the mixed design and the all-linear and all-quadratic variants, prints their ranges side by side, and writes `build/sky130/segments.tcl`, `segments_linear.tcl` and `segments_quadratic.tcl` (`-o design` writes them in `design/sky130/`; `-variant` runs one; `-jobs N` keeps N ngspice sessions at once, 2 by default; `-benchmark 1` runs the loop and a plain grid search one after the other and reports both). |
 | `tclsh rajex.tcl segment -check -kit sky130` | sweeps the committed segment files again at tt, ss and ff, on Rajex's netlist and with the dc bench, and fails unless Rajex's ranges repeat the recorded ones within 0.05 dB and agree with the dc bench's within 0.2 dB |
 | `tclsh rajex.tcl segment -mismatch -kit sky130 -samples 100 -corner ss` | runs the mc bench on the finger form of exp_cell with the kit's mismatch models, one sample a seed from `-seed` on, and prints the mean, sigma and largest error at each input (`-segments FILE` takes another segment file, `-jobs N` as above) |
+| `tclsh rajex.tcl mc -kit sky130 -runs 40 -seed 11` | the Monte Carlo study of the extracted exp_cell with the kit's mismatch models (`doc/mc.md`). Each sample is the dc bench's sweep with I0 read from the sample's own bias branch. It reports the mean and sigma of relative error at the five mc inputs, the worst sample and the range yield (the share of samples that keep 30 dB within 0.5 dB, with the least range and the 5th percentile) at tt, ss and ff, and writes `runs/mc-sky130-11/` with report.md, samples.csv and relerr_hist.png. Sample k has seed S + k - 1 at every corner, so `-jobs` changes no figure. `-corner` runs one corner, `-jobs J` J ngspice runs at once (2 by default), `-netlist FILE` reads another netlist, and `-contributors C` adds the sigma of each device group at corner C. It reads `build/sky130/extracted/exp_cell.spice`, which `make extract` copies from `signoff extract` |
 | `tclsh rajex.tcl draw -kit sky130` | writes the xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS of quad_cell and exp_cell, and the benches quad_cell, dc, dc_iref, ac, ac_inputs and mc, all under build/sky130/. exp_cell needs `design/sky130/segments.tcl` (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
 | `tclsh rajex.tcl crosscheck ?FOLDER?` | measures the range of a dc bench run's sweep (FOLDER/dc.txt, default $SIGNOFF_DIR) with Rajex's own measurement and prints it and its difference from the deck's range; signoff runs it after every dc run |
 | `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
 
 `make design` renews the committed design files and views (derive, segment and draw with `-o design`). `signoff run` compares the core design file and the views with what CI rebuilds, and `segment -check` holds the segment files. `make segment-benchmark` runs the loop against a plain grid search for `doc/segment.md`.
 
-`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox, which CI does not install because it does not run this). `make crossings` runs the quad_cell bench and exp_cell's dc, ac and mc benches at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it, and its exp_cell figures in `doc/crossings.md` are from earlier forms of the cell.
+`make extract` writes the RC-extracted netlist of exp_cell that `mc` reads. It runs `signoff extract signoff/exp_sky130.toml exp_cell` on the layout that `draw` wrote, the same extraction that `signoff run` simulates, and copies the netlist to `build/sky130/extracted/exp_cell.spice`. `make mc` runs the 40-sample study of `doc/mc.md` with the contributors at ss. It takes hours (`doc/mc.md` gives the run times), so CI runs only a 4-sample form at ss (`make mc-check`).
+
+`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox). `make crossings` runs the quad_cell bench and exp_cell's dc, ac and mc benches at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it, and its exp_cell figures in `doc/crossings.md` are from earlier forms of the cell.
 
 ## Specification
 
