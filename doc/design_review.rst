@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
 3. ``segment`` with both plug-in types, corner scoring and the supply ceiling
-4. the full cell layout, the three faults and the binding rows at every corner (this part)
-5. the ``mc`` study, the datasheet, the crossing study and SG13G2 sizing
+4. the full cell layout, the three faults and the binding rows at every corner
+5. the ``mc`` study (this part), the datasheet, the crossing study and SG13G2 sizing
 6. the SG13G2 layout and the VGA
 
 A covering item marked *not built yet* is still listed in ``signoff/pending``.
@@ -260,7 +260,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The 0.1 dB guard band leaves 0.12 to 0.15 dB inside the interval (+0.37 dB at x = 0.24, -0.34 dB at segment 1's kink, -0.385 dB at x = -0.82 at ff). In mismatch sweeps the range split under 30 dB in 7 of 30 samples at tt, 2 of 15 at ss and 3 of 15 at ff (review's runs).
      - medium
      - None yet. No binding row takes the range under mismatch. A wider guard band or scoring on a few mismatch samples are the fixes proposed, and the segment files record the guard band they were chosen with.
-     - Listed here.
+     - The ``mc`` study gives the range yield of the extracted two-segment cell (M2).
    * - S4
      - Below its threshold z1 sits at 1.78 V, so a step across it settles in 77 ns against 34 ns within the segment's on region (review's transient at ss).
      - low
@@ -294,8 +294,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - L2
      - The extracted netlist spreads more under mismatch than the finger form that Rajex simulates. On the two-segment design at ss, with ngbehavior=hsa as ``signoff run`` sets it, the output at x = 2.45 had a sigma of 3.44% over 100 samples of the extracted netlist and 2.76% of the finger form (one-off runs). ``segment -mismatch`` also runs ngspice in its default mode.
      - medium
-     - None. The cause was not found. The long rising copies (S1) leave the extracted rows at 1.74% at worst, so the gap does not decide a row.
-     - Listed here. ``doc/attempts.md`` gives the runs.
+     - None. The cause was not found. The long rising copies (S1) leave the extracted rows at 1.74% at worst, so the gap does not decide a row. Building the ``mc`` study showed that under ngbehavior=hsa a seed draws other values than in ngspice's default mode, so the runs with and without hsa compared different samples.
+     - Listed here. ``doc/attempts.md`` gives the runs. The ``mc`` study runs under the kit's own init file (hsa), as ``signoff run`` does.
    * - L3
      - With the long rising copies the loop keeps two segments, so the range is 33.56 dB at ss after extraction, against 40.9 dB for the three-segment schematic. The stretch row range_db_40 misses.
      - low
@@ -330,12 +330,12 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - S3 holds after extraction. The error peaks at +0.384 dB near x = 0.23, inside the 0.1 dB guard band, and 7 of 20 mismatch samples left the 0.5 dB band at one input or more, in one of them splitting the range (review's runs at ss).
      - high
      - None yet. No binding row judges the range under mismatch. The range yield of the ``mc`` study gives the share of samples that keep 30 dB.
-     - The ``mc`` study (part 5, not built yet).
+     - The ``mc`` study (built, run outside CI): 35 of 40 samples at tt, 34 of 40 at ss and 32 of 40 at ff keep 30 dB (run A), and 144 of 200 at ss (run B). See M2.
    * - V4
      - The sigma rows rest on 30 samples and the review's runs on 20. An estimate from so few samples moves by about 13% (30) or 16% (20) of itself.
      - low
      - None. The worst row, 1.74%, is under half its 4% limit, so the spread does not decide a row. The ``mc`` study runs 200 samples at ss.
-     - The mc rows on the extracted exp_cell (built) and the ``mc`` study (part 5, not built yet).
+     - The mc rows on the extracted exp_cell (built) and the ``mc`` study (built, run outside CI): run B's 200 samples at ss give 1.92, 1.67, 1.27, 1.46 and 2.41% at the five inputs, against 1.92, 1.67, 1.25, 1.22 and 1.72% from run A's 40 and 1.74, 1.55, 1.20, 1.17 and 1.65% from the sign-off's 30. At the 90% input the 200 samples read 40% more than the 40, because a few samples lie far out (9.6% and -5.6%), so the 30-sample row understates the spread there. It still lies at 60% of the 4% limit.
    * - V5
      - The review record (I3, E6) still said that the mc bench draws its input from iref, which it no longer does.
      - low
@@ -351,3 +351,13 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - low
      - None. Every bench holds iout and iref with a source, so capacitance on them changes no figure (the ac bench's title says so for iout). Wiring that moves with the corner is not modelled.
      - Listed here.
+   * - M1
+     - The kit's corner files include ``all.spice`` by a relative name, and ngspice took a file of that name beside an included netlist in place of the kit's. The first contributor run wrote the netlist with every device drawn as ``all.spice``, so every other group read it as well and every group repeated the whole sample's sigma.
+     - medium
+     - No file of the study is named ``all.spice``, and the study refuses a netlist that lies beside one.
+     - netlist-beside-all in ``tests/mc.test`` and contributors-finger-form in ``tests/mc_sim.test`` (built).
+   * - M2
+     - The range splits under mismatch. Of the extracted cell's samples, 87.5% keep 30 dB at tt, 85.0% at ss and 80.0% at ff (40 samples each, run A of ``doc/mc.md``), and 72.0% at ss over 200 (run B). The least range is 8.28 dB and the 5th percentile 11.98 dB at ss (run B). The nominal gain error comes within about 0.1 dB of the 0.5 dB bound at its peaks (S3, V3), and the sigma of 1.2 to 2.4% (0.1 to 0.2 dB) carries a sample over it, so the in-bound interval breaks in two.
+     - high
+     - None in this change. No binding row judges the range under mismatch, and the range row (30 dB at tt, ss and ff) is met on the nominal cell. The fixes proposed are a guard band that covers the sigma at the error's peaks, or scoring the segments on a few mismatch samples (S3). Both cost range, and the two-segment design keeps 3.56 dB over the row at ss.
+     - The ``mc`` study (built, run outside CI, ``doc/mc.md``).

@@ -66,3 +66,7 @@ The same two-segment design spread more after extraction. With ngbehavior=hsa, t
 ## The bandwidth floor
 
 The loop's ac check now adds a wiring allowance on iin, sr, sf, fall and each z node, about 1.2 times the wiring that `signoff run` extracts from the drawn cell (`doc/segment.md`). On the base design this check gives 22.3 MHz at ss, against 21.9 MHz on the extracted cell and 27.2 MHz on the bare schematic. With a 23 MHz floor the loop keeps only two segments (attempt 6, 33.46 dB at ss). A floor of 22 MHz keeps the base design's third segment and 40.9 dB at ss, with the extracted bandwidth 1.9 MHz above its 20 MHz row, so the floor is 22 MHz. With the long rising copies of attempt 7 the third segment falls under it anyway.
+
+## Range under mismatch
+
+The `mc` study (`doc/mc.md`) measured the range of every sample of the extracted cell. The range row (30 dB at tt, ss and ff) is met by the nominal cell, but 72.0% of 200 samples at ss keep 30 dB, with a least range of 8.28 dB (design review M2). No row judges the range under mismatch, and no design attempt on it was made in this change. The fixes proposed are those of S3: a guard band that covers the sigma at the error's peaks, or scoring the segments on a few mismatch samples. Each costs range, so it is left to a change of the segments.
