@@ -3,7 +3,7 @@ VDD ?= 1.8
 I0  ?= 40u
 TCLSH ?= tclsh
 
-.PHONY: all derive segment segment-check segment-benchmark draw extract mc mc-check design test signoff crossings plots clean
+.PHONY: all derive segment segment-check segment-benchmark draw extract mc mc-check design test signoff datasheet crossings plots clean
 
 all: derive draw signoff
 
@@ -53,6 +53,12 @@ test:
 
 signoff:
 	$(TCLSH) rajex.tcl signoff -kit $(KIT)
+
+# doc/datasheet.md and its plots: the benches at tt, ss and ff on the
+# extracted cell, with the figures of the last `make signoff`, which must
+# have judged the same layout; not run by CI
+datasheet:
+	$(TCLSH) rajex.tcl datasheet -kit $(KIT) -jobs $(JOBS)
 
 # Crossing study outside CI, with tt as the reference
 CROSSINGS ?= tt,ss_cold,ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high

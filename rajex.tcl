@@ -16,6 +16,10 @@ set usage {usage: tclsh rajex.tcl COMMAND [options]
   mc      -kit K -runs N -seed S [-corner tt|ss|ff|all] [-jobs J] [-netlist FILE] [-contributors none|CORNER]
           Monte Carlo study of the extracted exp_cell: sigma at the five mc
           inputs, range yield and a histogram, written to runs/mc-K-S/
+  datasheet -kit K [-signoff DIR] [-sim DIR] [-jobs J] [-o FOLDER]
+          runs the benches at tt, ss and ff on the extracted exp_cell and
+          writes doc/datasheet.md and its plots, with the figures of the
+          sign-off run in DIR (default build/signoff/exp_K)
   draw    -kit K [-o build|design]
           writes the schematics, symbols, netlists, layouts and benches of
           quad_cell and exp_cell (the core with the segments file's segments)
@@ -59,6 +63,12 @@ switch -- $command {
     mc {
         package require rajex::mc
         if {[catch {rajex::mc::run $options} message]} {
+            fail [lindex [split $message \n] 0]
+        }
+    }
+    datasheet {
+        package require rajex::datasheet
+        if {[catch {rajex::datasheet::run $options} message]} {
             fail [lindex [split $message \n] 0]
         }
     }

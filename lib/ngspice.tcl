@@ -89,7 +89,7 @@ proc rajex::ngspice::collect {index channel {text ""}} {
     fconfigure $channel -blocking 1
     set failed [catch {close $channel}]
     set outputs($index) [list $buffer($index) $failed]
-    if {($failed && ![string match "*Simulation executed*" $buffer($index)]) || [trouble $buffer($index)]} {
+    if {[failed $buffer($index) $failed]} {
         set stopped 1
     }
     unset buffer($index)
@@ -124,10 +124,7 @@ proc rajex::ngspice::finish {folder text failed expect} {
     set out [open [file join $folder ngspice.log] w]
     puts -nonewline $out $text
     close $out
-    if {$failed && ![string match "*Simulation executed*" $text]} {
-        error "ngspice failed in $folder: [first_error $text]"
-    }
-    if {[trouble $text]} {
+    if {[failed $text $failed]} {
         error "ngspice failed in $folder: [first_error $text]"
     }
     set values [parse $text]
@@ -137,6 +134,12 @@ proc rajex::ngspice::finish {folder text failed expect} {
         }
     }
     return $values
+}
+
+# A run failed when it exited non-zero before its simulation ran, or when
+# its text shows trouble
+proc rajex::ngspice::failed {text status} {
+    expr {($status && ![string match "*Simulation executed*" $text]) || [trouble $text]}
 }
 
 # Whether a run's text shows a failure, by the patterns every run shares and

@@ -13,6 +13,7 @@ foreach {name file} {
     rajex::segment   segment.tcl
     rajex::bench     bench.tcl
     rajex::mc        mc.tcl
+    rajex::datasheet datasheet.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

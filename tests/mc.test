@@ -352,6 +352,13 @@ test first-error-plain {a one-line error is kept as it is, and a log without one
         [rajex::ngspice::first_error "Note: nothing here\n"]
 } -result {{Warning: singular matrix:  check node x} {exit status non-zero}}
 
+test run-failed-cases {a run fails on a non-zero exit before its simulation, or on trouble in its text, and not on a non-zero exit after it} -body {
+    list [rajex::ngspice::failed "Circuit: x\nError: unknown subckt\n" 1] \
+        [rajex::ngspice::failed "Circuit: x\nSimulation executed\n" 1] \
+        [rajex::ngspice::failed "Circuit: x\nSimulation executed\n" 0] \
+        [rajex::ngspice::failed "Circuit: x\nWarning: singular matrix\nSimulation executed\n" 0]
+} -result {1 0 0 1}
+
 test run-many-stops {after a run fails no more runs are started, and the first failure is raised} -body {
     set saved $::env(PATH)
     set ::env(PATH) [file join $cases refusing]:$saved
