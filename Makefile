@@ -55,22 +55,28 @@ signoff:
 	$(TCLSH) rajex.tcl signoff -kit $(KIT)
 
 # Crossing study outside CI, with tt as the reference
-CROSSINGS ?= tt,ss_cold,ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSINGS ?= tt_m40_171 tt_m40_180 tt_m40_189 tt_27_171 tt tt_27_189 tt_125_171 tt_125_180 tt_125_189 \
+	ss_m40_171 ss_m40_180 ss_m40_189 ss_27_171 ss_27_180 ss_27_189 ss_125_171 ss_125_180 ss_125_189 \
+	ff_m40_171 ff_m40_180 ff_m40_189 ff_27_171 ff_27_180 ff_27_189 ff_125_171 ff_125_180 ff_125_189 \
+	ss_rc_low ff_rc_high
+CROSSING_JOBS ?= 4
 
 # Every run goes ahead when one misses a row, and the worst exit status is kept
 crossings:
-	status=0; \
-	signoff sim signoff/crossings_sky130.toml quad -j 2 --corner $(CROSSINGS) --samples 0 || status=$$?; \
-	signoff sim signoff/crossings_sky130.toml quad -j 2 --corner ss_cold --samples 100 \
-		--out build/signoff/crossings_sky130.mc.quad || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
-	signoff sim signoff/crossings_sky130.toml quad -j 2 --corner ss_rc_low --samples 100 \
-		--out build/signoff/crossings_sky130.mc_ref.quad || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
-	signoff sim signoff/crossings_sky130.toml dc ac -j 2 --corner $(CROSSINGS) --samples 0 \
-		--out build/signoff/crossings_sky130.sim.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
-	signoff sim signoff/crossings_sky130.toml mc -j 2 --corner ss_cold --samples 30 \
-		--out build/signoff/crossings_sky130.mc.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
-	signoff sim signoff/crossings_sky130.toml mc -j 2 --corner ss_rc_low --samples 30 \
-		--out build/signoff/crossings_sky130.mc_ref.exp || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	status=0; corners=$$(echo $(CROSSINGS) | tr ' ' ,); \
+	keep() { [ $$1 -gt $$status ] && status=$$1; return 0; }; \
+	signoff sim signoff/crossings_sky130.toml dc ac -j $(CROSSING_JOBS) --corner $$corners --samples 0 \
+		--out build/signoff/crossings_sky130.sim.exp || keep $$?; \
+	signoff sim signoff/crossings_sky130.toml quad -j $(CROSSING_JOBS) --corner $$corners --samples 0 \
+		--out build/signoff/crossings_sky130.sim.quad || keep $$?; \
+	signoff sim signoff/crossings_sky130.toml quad -j $(CROSSING_JOBS) --corner ss_m40_180 --samples 100 \
+		--out build/signoff/crossings_sky130.mc.quad || keep $$?; \
+	signoff sim signoff/crossings_sky130.toml quad -j $(CROSSING_JOBS) --corner ss_27_180 --samples 100 \
+		--out build/signoff/crossings_sky130.mc_ref.quad || keep $$?; \
+	signoff sim signoff/crossings_sky130.toml mc -j $(CROSSING_JOBS) --corner ss_m40_180 --samples 30 \
+		--out build/signoff/crossings_sky130.mc.exp || keep $$?; \
+	signoff sim signoff/crossings_sky130.toml mc -j $(CROSSING_JOBS) --corner ss_27_180 --samples 30 \
+		--out build/signoff/crossings_sky130.mc_ref.exp || keep $$?; \
 	exit $$status
 
 # Figures of doc/exp_cell.md and doc/segment.md: the schematic as xschem
