@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The crossing runs of the extracted segmented cell at the 27 crossings of process, temperature and supply found C8 to C14. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
@@ -279,12 +279,12 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - C6
      - At -40 C the segmented schematic keeps 7.4 dB (ss, 1.8 V) and 5.6 dB (ss, 1.71 V), with bandwidths of 10.9 and 4.8 MHz, for the reason of C1.
      - low
-     - None yet, as for C1. Only the stretch rows reach -40 C.
+     - None yet, as for C1. Only the stretch rows reach -40 C. The extracted segmented cell keeps 13.58 dB (ss, 1.8 V) and 10.99 dB (ss, 1.71 V), with bandwidths of 19.04 and 3.59 MHz (C8, C12, C13).
      - ``make crossings`` (``doc/crossings.md``, run outside CI).
    * - C7
      - At ff, 125 C and 1.71 V the segmented schematic keeps 26.2 dB, draws 0.945 mA, and its mid-range falls at x = 0.94, on segment 1's threshold, where the bandwidth is 8.7 MHz.
      - low
-     - None yet. The crossing lies outside the binding and stretch rows, and its bandwidth is S2's threshold case.
+     - None yet. The crossing lies outside the binding and stretch rows, and its bandwidth is S2's threshold case. On the extracted segmented cell this crossing (ff_125_171) keeps 20.24 dB (C9) and draws 0.633 mA, and its mid-range lies at x = 0.599 with 85.94 MHz. The threshold case recurs at seven other crossings (C11).
      - ``make crossings`` (``doc/crossings.md``, run outside CI).
    * - L1
      - The first extraction of the three-segment cell held 33.37 dB at tt against 41.48 dB on the schematic. With the wiring resistance of vdd and vss shorted it gave 41.48 dB again. At x = 3, vdd fell by up to 3.4 mV and vss rose by up to 2.9 mV inside the cell, which moves each copy against its diode (M3 sits on vddb, its threshold copies on vdd).
@@ -361,3 +361,38 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - high
      - None in this change. No binding row judges the range under mismatch, and the range row (30 dB at tt, ss and ff) is met on the nominal cell. The fixes proposed are a guard band that covers the sigma at the error's peaks, or scoring the segments on a few mismatch samples (S3). Both cost range, and the two-segment design keeps 3.56 dB over the row at ss.
      - The ``mc`` study (built, run outside CI, ``doc/mc.md``).
+   * - C8
+     - At low I0 the range breaks near x = 1.32, where the error between segment 1's threshold and segment 2's knee peaks at +0.50 to +0.74 dB (+0.36 dB at ss, 27 C, 1.8 V), and the output lies 1.16 to 3.21 dB above exp(x) at x = -1. The extracted cell keeps 10.99 to 17.14 dB at tt_m40_171, tt_m40_180, ss_m40_171, ss_m40_180, ss_27_171, ff_m40_171 and ff_m40_180, with I0 from 2.69 to 15.56 uA.
+     - low
+     - None yet, as for C1. Only the stretch rows reach these crossings. The range holds wherever I0 lies between 19.29 and 49.66 uA, so a core bias that holds I0 against supply and temperature is the fix to weigh.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C9
+     - At high I0 the output falls below exp(x) at both ends (0.66 to 3.14 dB at x = -1, 0.08 to 4.39 dB at x = 2.5). Every 125 C crossing and the three 1.89 V crossings at 27 C keep 16.70 to 28.85 dB, with I0 from 56.11 to 164.05 uA, and at 125 C the range ends at x = 1.54 to 1.96.
+     - low
+     - None yet, as for C8. range_db_temperature and range_db_supply are stretch rows.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C10
+     - At 125 C and 1.89 V the supply within the range is 1.023 mA at tt and 1.147 mA at ff, against 1 mA, with I0 at 143.84 and 164.05 uA (ss draws 0.909 mA).
+     - low
+     - None yet. The binding supply row is at 27 C and 1.8 V, and no stretch row judges the supply. A bias that holds I0 (C8) would remove it.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C11
+     - The range's middle lands at x = 0.935 to 1.127, just above segment 1's threshold, at tt_m40_189, ss_m40_189, tt_27_171, ff_27_171, tt_27_189, ss_27_189 and ff_27_189, and the bandwidth reads 1.87 to 18.20 MHz (1.87 MHz at tt_m40_189). quad_cell's X pole reads 59.5 to 146.1 MHz there. Four of these crossings hold the range.
+     - medium
+     - None yet. This is V2's case, reached without mismatch at 27 C and 1.71 or 1.89 V. bandwidth_mhz is read at mid-range only, and the binding corners keep it below the threshold (x = 0.908 at ss). A faster node z1, or a threshold away from the middle of every crossing's range, would answer it.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C12
+     - At -40 C and 1.71 V the longest in-bound piece is the one above C8's break, so mid-range lands at x = 2.29 to 2.31, above segment 2's knee, and the bandwidth reads 3.59 to 6.51 MHz at tt, ss and ff.
+     - low
+     - None yet. It follows from C8, and V1 already finds the bandwidth under 20 MHz above the knee at 27 C.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C13
+     - At ss, -40 C and 1.8 V the bandwidth is 19.04 MHz at x = 0.350, below both segments, because X's pole falls with the core current (quad_cell's pole 31.07 MHz, core current 3.33 uA), for the reason of C1 and C3.
+     - low
+     - None yet, as for C1.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - C14
+     - Besides C1's two crossings, quad_cell's X pole misses 50 MHz at tt_m40_171 (17.93 MHz), tt_m40_180 (41.66 MHz), ff_m40_171 (24.84 MHz) and ss_27_171 (48.14 MHz), with core currents of 1.72 to 6.81 uA. At C1's crossings it reads 31.07 and 12.81 MHz.
+     - low
+     - None yet, as for C1. Only the stretch rows reach these crossings.
+     - ``make crossings`` (``doc/crossings.md``, run outside CI).
