@@ -13,11 +13,13 @@ namespace eval rajex::draw {
 
     variable cells {quad_cell exp_cell}
     variable benches {quad_cell dc dc_iref ac ac_inputs mc}
+    variable abstracts {exp_cell}  ;# cells whose LEF is a committed view
 }
 
 proc rajex::draw::run {argv} {
     variable cells
     variable benches
+    variable abstracts
     set options [rajex::options::parse draw $argv [dict create kit "" o build] "-kit K \[-o build|design\]"]
     if {[dict get $options o] ni {build design}} {
         error "draw: -o takes build or design"
@@ -56,7 +58,8 @@ proc rajex::draw::run {argv} {
     set written {}
     foreach cell $cells {
         set sized [expr {$cell eq "exp_cell" ? $segmented : $design}]
-        lappend written [rajex::layout::draw $sized [file join $build layout] $cell]
+        set gds [rajex::layout::draw $sized [file join $build layout] $cell]
+        lappend written $gds [file rootname $gds].lef
     }
 
     if {[dict get $options o] eq "design"} {
@@ -74,6 +77,12 @@ proc rajex::draw::run {argv} {
             file copy -force [file join $decks $bench.sp] [file join $committed $bench.sp]
         }
         puts "wrote the benches in $committed"
+        set committed [file join lef $name]
+        file mkdir $committed
+        foreach cell $abstracts {
+            file copy -force [file join $build layout $cell.lef] [file join $committed $cell.lef]
+        }
+        puts "wrote the abstracts in $committed"
     }
     puts "wrote the views in $views, the netlists in $netlists, the benches in $decks and [join $written {, }]"
 }

@@ -3,7 +3,7 @@ package require rajex::kit
 package require rajex::netlist
 
 namespace eval rajex::schematic {
-    namespace export write netlist
+    namespace export write netlist direction
 
     # The files name this release so that a rebuild matches the committed copy
     variable version "xschem version=3.4.7 file_version=1.2"
@@ -220,8 +220,14 @@ proc rajex::schematic::schematic_text {cell devices library at} {
 }
 
 # SYMBOL
-proc rajex::schematic::symbol_text {cell} {
+
+# A port's direction on the symbol (in, out or inout)
+proc rajex::schematic::direction {cell port} {
     variable directions
+    return [dict get {iopin inout ipin in opin out} [dict get $directions $cell $port]]
+}
+
+proc rajex::schematic::symbol_text {cell} {
     variable outline
     set text [header]
     append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
@@ -235,7 +241,7 @@ proc rajex::schematic::symbol_text {cell} {
     set number 0
     foreach port [rajex::netlist::ports $cell] {
         lassign [dict get $outline $cell $port] x1 y1 x2 y2 way
-        set dir [dict get {iopin inout ipin in opin out} [dict get $directions $cell $port]]
+        set dir [direction $cell $port]
         append text "L 4 $x1 $y1 $x2 $y2 {}\n"
         append text "B 5 [expr {$x1 - 2.5}] [expr {$y1 - 2.5}] [expr {$x1 + 2.5}] [expr {$y1 + 2.5}]\
             {name=$port dir=$dir sim_pinnumber=[incr number]}\n"

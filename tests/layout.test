@@ -762,14 +762,16 @@ test layout-script-1.5 {exp_cell's script places every half and dummy, one nwell
         [regexp -line {^proc exp_cell \{\} \{$} $text] [regexp -line {^\s*load exp_cell$} $text]
 } -result {78 {M9a M9b} 1 1 1 1 1}
 
-# The checksum was taken from the signed-off generator for one fixed design,
-# so any change to quad_cell's drawing shows here
+# The checksum was taken from a generator whose quad_cell passed DRC and LVS,
+# for one fixed design, so any change to quad_cell's drawing shows here. It
+# last changed when the pins took their class and use and the script began
+# to write the LEF, with the GDS's shapes unchanged.
 test layout-script-1.6 {quad_cell's script is the signed-off one} -body {
     set design {kit sky130 unit {nfet {w 1.13 l 1.8} pfet {w 5.06 l 1.8}} devices {M1 {kind pfet units 14}
         M2 {kind nfet units 14} M3 {kind pfet units 32} M4 {kind nfet units 32} M5 {kind pfet units 4} M6 {kind nfet units 2}}}
     set text [rajex::layout::script $design quad_cell.gds]
     list [string length $text] [zlib crc32 $text]
-} -result {25379 1889682021}
+} -result {26279 1570877375}
 
 test layout-script-1.7 {a wider M5 reaches its extra 1.010 um further down in row C and keeps row D's bottom} -body {
     set lines [device_lines [rajex::layout::script $wide_m5 exp_cell.gds exp_cell]]
