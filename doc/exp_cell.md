@@ -68,6 +68,21 @@ Nets run on metal2 tracks beside and between the rows, and each net has one vert
 
 The cell is 127.3 by 103.5 um (13,159 um2).
 
+Magic writes the cell's LEF abstract (`lef/sky130/exp_cell.lef`) in the same run that writes the GDS. The macro is a block (CLASS BLOCK) with no site. Each pin holds every shape of its net from li1 to metal4, and vdd's also holds the nwell. Obstructions cover the shapes of the inner nets, so no metal lies outside a pin or an obstruction. The pins are the symbol's, with its directions.
+
+| Pin | LEF direction | Use |
+|---|---|---|
+| vdd | inout | power |
+| vddb | inout | power |
+| vss | inout | ground |
+| iin | input | signal |
+| iout | output | signal |
+| iref | output | signal |
+
+Magic's own box of the cell leaves out the p+ implant that the GDS grows 0.125 um around the tap ring, so the abstract's outline is widened to the GDS bounding box (127.255 by 103.41 um). We did not use `lef write -hide`, which gives one obstruction a layer. It leaves 0.2 to 0.4 um of each pin's metal3 line outside both the pin and the obstruction, and its metal3 and metal4 obstructions close every pin in.
+
+Run: `signoff run signoff/exp_sky130.toml --only lef` on 2026-12-24, on commit 6bebc3f. The lef check passed the outline (127.255 by 103.41 um), the six pins and the cover (no metal outside a PIN or OBS). `--only drc,lvs` passed on the same build.
+
 ## Benches
 
 `draw` writes the benches into `benches/sky130/`, and `signoff run` runs them on the RC-extracted cell at tt, ss and ff. Each deck reads I0 as the vddb current at Iin = 0, holds iout at VDD/2 through a voltage source with 100 fF to vss, and computes its figures in ngspice's control language.
