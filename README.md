@@ -29,13 +29,18 @@ The test runner ends with a line `N passed, N failed`. A test listed in `tests/k
 | `tclsh rajex.tcl mc -kit sky130 -runs 40 -seed 11` | the Monte Carlo study of the extracted exp_cell with the kit's mismatch models (`doc/mc.md`). Each sample is the dc bench's sweep with I0 read from the sample's own bias branch. It reports the mean and sigma of relative error at the five mc inputs, the worst sample and the range yield (the share of samples that keep 30 dB within 0.5 dB, with the least range and the 5th percentile) at tt, ss and ff, and writes `runs/mc-sky130-11/` with report.md, samples.csv and relerr_hist.png. Sample k has seed S + k - 1 at every corner, so `-jobs` changes no figure. `-corner` runs one corner, `-jobs J` J ngspice runs at once (2 by default), `-netlist FILE` reads another netlist, and `-contributors C` adds the sigma of each device group at corner C. It reads `build/sky130/extracted/exp_cell.spice`, which `make extract` copies from `signoff extract` |
 | `tclsh rajex.tcl draw -kit sky130` | writes the xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS of quad_cell and exp_cell, and the benches quad_cell, dc, dc_iref, ac, ac_inputs and mc, all under build/sky130/. exp_cell needs `design/sky130/segments.tcl` (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
 | `tclsh rajex.tcl crosscheck ?FOLDER?` | measures the range of a dc bench run's sweep (FOLDER/dc.txt, default $SIGNOFF_DIR) with Rajex's own measurement and prints it and its difference from the deck's range; signoff runs it after every dc run |
+| `tclsh rajex.tcl datasheet -kit sky130` | runs the dc, ac, ac_inputs, ac_sweep, outcomp and settle benches at tt, ss and ff on the extracted exp_cell (`signoff sim`, into build/signoff/datasheet_sky130/), and writes `doc/datasheet.md` from `doc/datasheet.md.in`, with the specification table of the sign-off run in build/signoff/exp_sky130/ and the plots of `doc/plots/datasheet_*.gp`. It fails unless that sign-off run judged the same layout and dc and ac benches. `-signoff DIR` names another sign-off run, `-sim DIR` takes bench runs already made, and `-jobs J` runs J ngspice runs at once (2 by default). The benches ac_sweep, outcomp and settle are not part of this change yet, so the command fails at their missing runs |
 | `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
 
 `make design` renews the committed design files and views (derive, segment and draw with `-o design`). `signoff run` compares the core design file and the views with what CI rebuilds, and `segment -check` holds the segment files. `make segment-benchmark` runs the loop against a plain grid search for `doc/segment.md`.
 
 `make extract` writes the RC-extracted netlist of exp_cell that `mc` reads. It runs `signoff extract signoff/exp_sky130.toml exp_cell` on the layout that `draw` wrote, the same extraction that `signoff run` simulates, and copies the netlist to `build/sky130/extracted/exp_cell.spice`. `make mc` runs the 40-sample study of `doc/mc.md` with the contributors at ss. It takes hours (`doc/mc.md` gives the run times), so CI runs only a 4-sample form at ss (`make mc-check`).
 
-`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox). `make crossings` runs the quad_cell bench and exp_cell's dc, ac and mc benches at the crossings of the specification's ranges (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it, and its exp_cell figures in `doc/crossings.md` are from earlier forms of the cell.
+`make datasheet` is meant to write `doc/datasheet.md`, the datasheet that a designer picks the cell up with, and its plots, with every figure naming its run. It reads the sign-off run of the last `make signoff` and runs the benches itself. It cannot run yet, because three of its benches are not built (`signoff/pending`, rajex:datasheet). CI does not run it, and the tests run the generator on a made-up project.
+
+`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox). `make crossings` runs exp_cell's dc and ac benches on the extracted cell at the 27 crossings of tt, ss and ff, -40, 27 and 125 C and 1.71, 1.8 and 1.89 V, and at two crossings of transistors against passives, with quad_cell's bench at the same crossings and the mismatch runs at ss and -40 C (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it. It takes about an hour at 4 ngspice runs (`CROSSING_JOBS`).
+
+`draw` also writes the LEF abstract of each cell with Magic. exp_cell's is committed as `lef/sky130/exp_cell.lef`, and `signoff run` judges it with its lef check.
 
 ## Specification
 
