@@ -81,7 +81,7 @@ Magic writes the cell's LEF abstract (`lef/sky130/exp_cell.lef`) in the same run
 
 Magic's own box of the cell leaves out the p+ implant that the GDS grows 0.125 um around the tap ring, so the abstract's outline is widened to the GDS bounding box (127.255 by 103.41 um). We did not use `lef write -hide`, which gives one obstruction a layer. It leaves 0.2 to 0.4 um of each pin's metal3 line outside both the pin and the obstruction, and its metal3 and metal4 obstructions close every pin in.
 
-Run: `signoff run signoff/exp_sky130.toml --only lef` on 2026-12-24, on commit 6bebc3f. The lef check passed the outline (127.255 by 103.41 um), the six pins and the cover (no metal outside a PIN or OBS). `--only drc,lvs` passed on the same build.
+Run: `signoff run signoff/exp_sky130.toml --only lef` on 2026-12-24, on commit 6bebc3f. The lef check passed the outline (127.255 by 103.41 um), the six pins and the cover (no metal outside a PIN or OBS). `--only drc,lvs` passed on the same build, and `--only rebuilt` (after `derive`) found the committed LEF equal to the built one.
 
 ## Benches
 
