@@ -6,6 +6,7 @@ package require rajex::options
 package require rajex::kit
 package require rajex::ngspice
 package require rajex::measure
+package require rajex::schematic
 
 namespace eval rajex::datasheet {
     namespace export run
@@ -389,30 +390,6 @@ proc rajex::datasheet::symbol_svg {kit symbol svg work} {
     }
 }
 
-# Pins of an xschem symbol, in its pin order: a list of {name direction}
-proc rajex::datasheet::symbol_pins {path} {
-    if {![file readable $path]} {
-        error "datasheet: symbol $path is missing"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set pins {}
-    foreach line [split $text \n] {
-        if {[string match {B 5 *} $line]} {
-            if {![regexp {name=(\S+)} $line -> name] || ![regexp {dir=(\S+)} $line -> dir]
-                || ![regexp {sim_pinnumber=(\d+)} $line -> order]} {
-                error "datasheet: symbol $path has a pin without name, dir or sim_pinnumber: $line"
-            }
-            lappend pins [list $order $name [string trimright $dir "\}"]]
-        }
-    }
-    if {[llength $pins] == 0} {
-        error "datasheet: symbol $path has no pins"
-    }
-    lmap pin [lsort -integer -index 0 $pins] {lrange $pin 1 2}
-}
-
 # TEMPLATE
 
 # The template's pin table must name the symbol's pins, in its order and
@@ -577,7 +554,7 @@ proc rajex::datasheet::run {argv} {
     set in [open doc/datasheet.md.in]
     set template [read $in]
     close $in
-    pin_check $template [symbol_pins $symbol]
+    pin_check $template [rajex::schematic::symbol_pins $symbol]
     symbol_svg $kit $symbol [file join $out exp_cell_symbol.svg] [file join $work symbol]
 
     # DC

@@ -3,7 +3,7 @@ package require rajex::kit
 package require rajex::netlist
 
 namespace eval rajex::schematic {
-    namespace export write netlist direction
+    namespace export write netlist direction symbol_pins
 
     # The files name this release so that a rebuild matches the committed copy
     variable version "xschem version=3.4.7 file_version=1.2"
@@ -225,6 +225,30 @@ proc rajex::schematic::schematic_text {cell devices library at} {
 proc rajex::schematic::direction {cell port} {
     variable directions
     return [dict get {iopin inout ipin in opin out} [dict get $directions $cell $port]]
+}
+
+# Pins of an xschem symbol, in its pin order: a list of {name direction}
+proc rajex::schematic::symbol_pins {path} {
+    if {![file readable $path]} {
+        error "symbol $path is missing"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set pins {}
+    foreach line [split $text \n] {
+        if {[string match {B 5 *} $line]} {
+            if {![regexp {name=(\S+)} $line -> name] || ![regexp {dir=(\S+)} $line -> dir]
+                || ![regexp {sim_pinnumber=(\d+)} $line -> order]} {
+                error "symbol $path has a pin without name, dir or sim_pinnumber: $line"
+            }
+            lappend pins [list $order $name [string trimright $dir "\}"]]
+        }
+    }
+    if {[llength $pins] == 0} {
+        error "symbol $path has no pins"
+    }
+    lmap pin [lsort -integer -index 0 $pins] {lrange $pin 1 2}
 }
 
 proc rajex::schematic::symbol_text {cell} {

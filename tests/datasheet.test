@@ -243,12 +243,12 @@ test dc-5.2 {a sweep with I0 of zero fails} -body {
 # SYMBOL AND TEMPLATE
 
 test pins-6.0 {the committed symbol's pins in order} -body {
-    rajex::datasheet::symbol_pins $root/xschem/sky130/exp_cell.sym
+    rajex::schematic::symbol_pins $root/xschem/sky130/exp_cell.sym
 } -result {{vdd inout} {vddb inout} {vss inout} {iin in} {iout out} {iref out}}
 
 test pins-6.1 {the committed template names the symbol's pins} -body {
     rajex::datasheet::pin_check [read_text $root/doc/datasheet.md.in] \
-        [rajex::datasheet::symbol_pins $root/xschem/sky130/exp_cell.sym]
+        [rajex::schematic::symbol_pins $root/xschem/sky130/exp_cell.sym]
 } -result {}
 
 test pins-6.2 {a template whose pins differ from the symbol's fails, in both orders} -body {
@@ -263,8 +263,14 @@ test pins-6.3 {a pin direction that differs fails} -body {
 
 test pins-6.4 {a symbol pin without a direction fails} -body {
     write $base/sym/bad.sym "B 5 -2 -2 2 2 {name=iin sim_pinnumber=1}\n"
-    rajex::datasheet::symbol_pins $base/sym/bad.sym
+    rajex::schematic::symbol_pins $base/sym/bad.sym
 } -returnCodes error -match glob -result {*without name, dir or sim_pinnumber*}
+
+test pins-6.5 {a missing symbol fails, and so does one without pins} -body {
+    write $base/sym/none.sym "v {xschem version=3.4.7 file_version=1.2\n}\n"
+    list [catch {rajex::schematic::symbol_pins $base/sym/missing.sym} one] $one \
+        [catch {rajex::schematic::symbol_pins $base/sym/none.sym} two] $two
+} -match glob -result {1 {symbol */missing.sym is missing} 1 {symbol */none.sym has no pins}}
 
 test fill-6.5 {places are filled} -body {
     rajex::datasheet::fill "a @ONE@ b @TWO@ @ONE@" {ONE 1 TWO 2}

@@ -120,18 +120,12 @@ proc lef_read {path} {
 # Every pin of an xschem symbol with its direction in LEF's words
 proc symbol_pins {path} {
     set pins [dict create]
-    foreach line [split [slurp $path] \n] {
-        if {![string match "B 5 *" $line]} {
-            continue
-        }
-        if {![regexp {\mname=(\S+)} $line -> name] || ![regexp {\mdir=(\S+)} $line -> dir]
-                || ![dict exists {in INPUT out OUTPUT inout INOUT} $dir]} {
-            error "garbled symbol pin '$line'"
+    foreach pin [rajex::schematic::symbol_pins $path] {
+        lassign $pin name dir
+        if {![dict exists {in INPUT out OUTPUT inout INOUT} $dir]} {
+            error "symbol pin $name has direction '$dir'"
         }
         dict set pins $name [dict get {in INPUT out OUTPUT inout INOUT} $dir]
-    }
-    if {[dict size $pins] == 0} {
-        error "$path has no pin"
     }
     return $pins
 }
@@ -465,17 +459,9 @@ test lef-symbol-1.1 {a symbol gives its pins in LEF's words} -body {
     symbol_pins [spill three.sym [made_up_symbol $symbol_three]]
 } -result {a INPUT b OUTPUT c INOUT}
 
-test lef-symbol-1.2 {a missing symbol fails} -body {
-    symbol_pins [file join [temporaryDirectory] none.sym]
-} -returnCodes error -match glob -result {no file at *none.sym}
-
-test lef-symbol-1.3 {a symbol pin without a direction fails} -body {
-    symbol_pins [spill garbled.sym [string map {{dir=out } {}} [made_up_symbol $symbol_three]]]
-} -returnCodes error -match glob -result {garbled symbol pin 'B 5 * {name=b sim_pinnumber=1}'}
-
-test lef-symbol-1.4 {a symbol without pins fails} -body {
-    symbol_pins [spill garbled.sym [made_up_symbol {}]]
-} -returnCodes error -match glob -result {*has no pin}
+test lef-symbol-1.2 {a symbol pin of an unknown direction fails} -body {
+    symbol_pins [spill odd.sym [made_up_symbol {a sideways}]]
+} -returnCodes error -result {symbol pin a has direction 'sideways'}
 
 # PIN COMPARISON
 
