@@ -8,10 +8,10 @@ TCLSH ?= tclsh
 all: derive draw signoff
 
 derive:
-	$(TCLSH) rajex.tcl derive -kit $(KIT) -vdd $(VDD) -i0 $(I0)
+	$(TCLSH) rajex.tcl derive -kit $(KIT) -vdd $(VDD) -i0 $(I0) -jobs $(JOBS)
 
-# ngspice sessions at once
-JOBS ?= 2
+# ngspice runs at once, one thread each
+JOBS ?= $(shell nproc)
 
 segment:
 	$(TCLSH) rajex.tcl segment -kit $(KIT) -err 0.5 -maxseg 5 -jobs $(JOBS)
@@ -34,22 +34,29 @@ extract:
 	mkdir -p build/$(KIT)/extracted
 	cp build/extracted/exp_cell.spice build/$(KIT)/extracted/exp_cell.spice
 
+# The same netlist for mc and the tests, drawn and extracted only when it is
+# missing or older than the design files and the code
+EXTRACTED := build/$(KIT)/extracted/exp_cell.spice
+$(EXTRACTED): $(wildcard design/$(KIT)/*.tcl lib/*.tcl) rajex.tcl signoff/exp_$(KIT).toml
+	$(TCLSH) rajex.tcl draw -kit $(KIT)
+	$(MAKE) extract KIT=$(KIT)
+
 # The Monte Carlo study of doc/mc.md; not run by CI
-mc: extract
+mc: $(EXTRACTED)
 	$(TCLSH) rajex.tcl mc -kit $(KIT) -runs 40 -seed 11 -contributors ss -jobs $(JOBS)
 
 # The short form that CI runs, so that the command cannot rot
-mc-check: extract
+mc-check: $(EXTRACTED)
 	$(TCLSH) rajex.tcl mc -kit $(KIT) -runs 4 -seed 1 -corner ss -jobs $(JOBS)
 
 # Renews the committed design files and views
 design:
-	$(TCLSH) rajex.tcl derive -kit $(KIT) -vdd $(VDD) -i0 $(I0) -o design
+	$(TCLSH) rajex.tcl derive -kit $(KIT) -vdd $(VDD) -i0 $(I0) -jobs $(JOBS) -o design
 	$(TCLSH) rajex.tcl segment -kit $(KIT) -err 0.5 -maxseg 5 -jobs $(JOBS) -o design
 	$(TCLSH) rajex.tcl draw -kit $(KIT) -o design
 
-test:
-	$(TCLSH) tests/all.tcl
+test: $(EXTRACTED)
+	$(TCLSH) tests/all.tcl -jobs $(JOBS)
 
 signoff:
 	$(TCLSH) rajex.tcl signoff -kit $(KIT)

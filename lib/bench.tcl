@@ -8,7 +8,8 @@ namespace eval rajex::bench {
     variable devices {n1 M1 n2 M2 n3 M3 n5 M5 n6 M6}
 
     # EXP_CELL BENCHES
-    variable sweep {-4 8 0.01}  ;# input sweep in x: first, last, step
+    variable sweep {-4 8 0.04}  ;# input sweep in x: first, last, step
+    variable near 0.1           ;# error this close to the bound has its sweep steps refined, dB
     variable bound 0.5          ;# gain error bound of the output range, dB
     variable tie 1e-9           ;# ranges closer than this, dB, count as equal
     variable viref 0.75         ;# iref voltage, middle of its window (V)
@@ -426,13 +427,13 @@ proc rajex::bench::sweep_count {{points {}}} {
     expr {round(($last - $first) / $step) + 1}
 }
 
-# The input sweep. From the source iin it runs in steps of I0/100, and from
-# the source vxs, which sets x for a driver that copies the iref current,
-# in steps of 0.01. The stop value lies half a step past the last point,
-# because ngspice rounds the values that a control line passes to dc to six
-# digits and could otherwise drop the last point. Leaves x, out, supply and
-# vin in the results plot, and writes the sweep to $table when one is named.
-proc rajex::bench::sweep_lines {source {table ""}} {
+# The input sweep, in steps of I0/25 from the source iin and of 0.04 from
+# the source vxs, which sets x for a driver that copies the iref current.
+# The stop value lies half a step past the last point, because ngspice
+# rounds the values that a control line passes to dc to six digits and could
+# otherwise drop the last point. Leaves x, out, supply and vin in the results
+# plot.
+proc rajex::bench::sweep_lines {source} {
     variable sweep
     lassign $sweep first last step
     set scale [dict get {iin " * i0" vxs ""} $source]
@@ -446,19 +447,7 @@ proc rajex::bench::sweep_lines {source {table ""}} {
         "end" \
         "set last = \$curplot" \
         "setplot \$last" \
-        "let vin = v(iin)"]
-    if {$source eq "iin"} {
-        lappend lines "let iin = \"i-sweep\"" "let x = iin / {\$results}.i0"
-    } else {
-        lappend lines "let x = \"v-sweep\"" "let iin = x * viref#branch"
-    }
-    lappend lines \
-        "let i0 = 0 * iin + {\$results}.i0" \
-        "let iout = vout#branch" \
-        "let supply = -vdd#branch - vddb#branch"
-    if {$table ne ""} {
-        lappend lines "wrdata $table iin i0 iout supply vin"
-    }
+        {*}[point_lines $source]]
     lappend lines \
         "setplot \$results" \
         "let x = {\$last}.x" \
@@ -466,6 +455,144 @@ proc rajex::bench::sweep_lines {source {table ""}} {
         "let supply = {\$last}.supply" \
         "let vin = {\$last}.vin" \
         "let done = done + (length(x) eq $count) * (length(out) eq $count) * (length(supply) eq $count) * (length(vin) eq $count)"
+}
+
+# x, output, supply and V(iin) of the dc plot in hand
+proc rajex::bench::point_lines {source} {
+    set lines [list "let vin = v(iin)"]
+    if {$source eq "iin"} {
+        lappend lines "let x = \"i-sweep\" / {\$results}.i0"
+    } else {
+        lappend lines "let x = \"v-sweep\""
+    }
+    lappend lines "let iout = vout#branch" "let supply = -vdd#branch - vddb#branch"
+}
+
+# Under the kit's ngbehavior=hsa each point of a dc sweep is an operating
+# point solved from the start, so a sweep's time grows with its points. The
+# coarse sweep is therefore swept again at a quarter of its step wherever a
+# step holds an end of an in-bound run, touches a point whose error lies
+# within $near of the bound, or holds one of $inputs, and the new points are
+# merged into x, out, supply and vin in order. They are exactly the points
+# that a sweep at the fine step gives there. Needs ik; adds one to done when
+# every refined step gave its three points.
+proc rajex::bench::refine_lines {source {inputs {}}} {
+    concat [flag_lines $inputs] [merge_lines $source]
+}
+
+# flags[k] set to 1 where the step from point k to k + 1 is refined
+proc rajex::bench::flag_lines {inputs} {
+    variable bound
+    variable near
+    set lines [list "let bound = [rajex::netlist::number $bound]" "let near = [rajex::netlist::number $near]"]
+    lappend lines {*}[block {
+let ideal = ik * exp(x)
+let positive = out gt 0
+let error_db = 20 * log10((positive * out + (1 - positive) * ideal) / ideal)
+let within = positive * (abs(error_db) le bound)
+let nearby = positive * (abs(abs(error_db) - bound) le near)
+let count = length(x)
+let flags = 0 * x
+let k = 0
+while k lt count - 1
+  if (within[k] ne within[k + 1]) + nearby[k] + nearby[k + 1] gt 0
+    let flags[k] = 1
+  end
+  let k = k + 1
+end
+    }]
+    foreach value $inputs {
+        lappend lines "let held = [rajex::netlist::number $value]" {*}[block {
+let k = 0
+while k lt count - 1
+  if x[k + 1] ge held
+    let flags[k] = 1
+    break
+  end
+  let k = k + 1
+end
+        }]
+    }
+    return $lines
+}
+
+# Each flagged step swept at a quarter step, its three inner points put
+# after point k, and the merged vectors in place of x, out, supply and vin
+proc rajex::bench::merge_lines {source} {
+    variable sweep
+    lassign $sweep first last step
+    set scale [dict get {iin " * i0" vxs ""} $source]
+    set lines [list "let fine = [rajex::netlist::number [expr {$step / 4.0}]]"]
+    lappend lines {*}[block {
+let total = count + 3 * floor(mean(flags) * count + 0.5)
+let merged_x = vector(total)
+let merged_out = vector(total)
+let merged_supply = vector(total)
+let merged_vin = vector(total)
+let m = 0
+let short = 0
+let k = 0
+while k lt count
+  let merged_x[m] = x[k]
+  let merged_out[m] = out[k]
+  let merged_supply[m] = supply[k]
+  let merged_vin[m] = vin[k]
+  let m = m + 1
+  if flags[k] gt 0.5
+    }]
+    lappend lines \
+        "    let fine_start = (x\[k\] + fine)$scale" \
+        "    let fine_stop = (x\[k\] + 3.5 * fine)$scale" \
+        "    let fine_step = fine$scale" \
+        "    dc $source \$&fine_start \$&fine_stop \$&fine_step" \
+        "    set last = \$curplot" \
+        "    setplot \$last" \
+        {*}[lmap line [point_lines $source] {string cat "    " $line}]
+    lappend lines {*}[block {
+    setplot $results
+    let fine_x = {$last}.x
+    let fine_out = {$last}.iout
+    let fine_supply = {$last}.supply
+    let fine_vin = {$last}.vin
+    destroy $last
+    let short = short + (length(fine_x) ne 3)
+    let j = 0
+    while j lt length(fine_x)
+      if m lt total
+        let merged_x[m] = fine_x[j]
+        let merged_out[m] = fine_out[j]
+        let merged_supply[m] = fine_supply[j]
+        let merged_vin[m] = fine_vin[j]
+      end
+      let m = m + 1
+      let j = j + 1
+    end
+  end
+  let k = k + 1
+end
+let done = done + (short eq 0) * (m eq total)
+let x = merged_x
+let out = merged_out
+let supply = merged_supply
+let vin = merged_vin
+    }]
+    return $lines
+}
+
+# Writes the merged sweep to $table in a plot of its own, whose scale is x,
+# with columns iin, i0, iout, supply and vin
+proc rajex::bench::table_lines {table} {
+    block [string map [list @TABLE@ $table] {
+setplot new
+let x = {$results}.x
+let iin = x * {$results}.i0
+let i0 = 0 * x + {$results}.i0
+let iout = {$results}.out
+let supply = {$results}.supply
+let vin = {$results}.vin
+wrdata @TABLE@ iin i0 iout supply vin
+setplot $results
+    }]
 }
 
 # Checked Monte Carlo inputs of a design, in x
@@ -539,10 +666,11 @@ proc rajex::bench::sweep_head {design title prelude {generator draw}} {
         "set wr_singlescale"
 }
 
-# The dc bench. Besides its figures it writes the sweep to dc.txt, with
-# columns i-sweep, iin, i0, iout, supply and vin, and the range to
+# The dc bench. Besides its figures it writes the merged sweep to dc.txt,
+# with columns x, iin, i0, iout, supply and vin, and the range to
 # dc_range.txt as one line "range_db = N", for the cross-check that runs
-# after it.
+# after it. The steps that hold the mc inputs are refined too, so that the
+# sweep reads the output there as finely as the mc study does.
 proc rajex::bench::dc {design {prelude {}}} {
     set lines [sweep_head $design "dc bench: output range, bias and supply currents, input compliance" $prelude]
 
@@ -552,11 +680,12 @@ proc rajex::bench::dc {design {prelude {}}} {
         "let zero_positive = iout_zero gt 0" \
         "let err_x0_db = 20 * log10((zero_positive * iout_zero + (1 - zero_positive) * i0 / 8) / (i0 / 8))" \
         "let done = done + zero_positive"
-    lappend lines "" "* SWEEP" {*}[sweep_lines iin dc.txt]
-    lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let done = done + found" \
+    lappend lines "" "* SWEEP" {*}[sweep_lines iin] "let ik = i0 / 8"
+    lappend lines "" "* REFINE" {*}[refine_lines iin [mc_inputs $design]] {*}[table_lines dc.txt]
+    lappend lines "" "* RANGE" {*}[range_lines] "let done = done + found" \
         {*}[interval_lines] \
         "let i0_ua = 1e6 * i0"
-    lappend lines {*}[figure_block dc 4 [dc_figures] {{print range_db > dc_range.txt}}]
+    lappend lines {*}[figure_block dc 5 [dc_figures] {{print range_db > dc_range.txt}}]
     return "[join $lines \n]\n"
 }
 
@@ -572,11 +701,12 @@ proc rajex::bench::dc_iref {design {prelude {}}} {
         "bdrv iin 0 i = v(xs) * i(viref)" \
         {*}[control_lines]
     lappend lines "" "* BIAS" {*}[bias_lines] "let done = done + (iref gt 0)"
-    lappend lines "" "* SWEEP" {*}[sweep_lines vxs]
-    lappend lines "" "* RANGE" "let ik = iref / 8" {*}[range_lines] "let done = done + found" \
+    lappend lines "" "* SWEEP" {*}[sweep_lines vxs] "let ik = iref / 8"
+    lappend lines "" "* REFINE" {*}[refine_lines vxs]
+    lappend lines "" "* RANGE" {*}[range_lines] "let done = done + found" \
         "let iref_ua = 1e6 * iref" \
         "let i0_ua = 1e6 * i0"
-    lappend lines {*}[figure_block dc_iref 4 [dc_iref_figures]]
+    lappend lines {*}[figure_block dc_iref 5 [dc_iref_figures]]
     return "[join $lines \n]\n"
 }
 
@@ -625,13 +755,14 @@ proc rajex::bench::ac_head {design title prelude} {
 # The ac bench, biased at the middle of the in-bound range in x
 proc rajex::bench::ac {design {prelude {}}} {
     set lines [ac_head $design "ac bench: bandwidth and peaking of the output current" $prelude]
-    lappend lines "" "* SWEEP" {*}[sweep_lines iin]
-    lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let done = done + found" \
+    lappend lines "" "* SWEEP" {*}[sweep_lines iin] "let ik = i0 / 8"
+    lappend lines "" "* REFINE" {*}[refine_lines iin]
+    lappend lines "" "* RANGE" {*}[range_lines] "let done = done + found" \
         "let x_mid = (x_lo + x_hi) / 2" \
         "let level = x_mid * i0" \
         "alter iin dc = level"
     lappend lines "" "* BANDWIDTH" {*}[bandwidth_lines]
-    lappend lines {*}[figure_block ac 4 [ac_figures]]
+    lappend lines {*}[figure_block ac 5 [ac_figures]]
     return "[join $lines \n]\n"
 }
 
@@ -709,16 +840,19 @@ let relerr_worst_pct = vecmax(abs(relerr))
 }
 
 # One sample of the mc study: I0 from the bias branch at Iin = 0, then the
-# dc bench's sweep, written to sweep.txt with columns i-sweep, iin, i0, iout,
-# supply and vin. The study measures it in Tcl. The deck also takes the
-# range as the dc bench does and prints it as range_deck_db where one is
-# found, for the study to compare with its own.
+# dc bench's sweep, written to sweep.txt with columns x, iin, i0, iout,
+# supply and vin. The steps that hold the mc inputs are refined as well, so
+# the study interpolates the error at each input between points a quarter
+# step apart. The deck also takes the range as the dc bench does and prints
+# it as range_deck_db where one is found, for the study to compare with its
+# own.
 proc rajex::bench::mc_sweep {design {prelude {}}} {
     set lines [sweep_head $design "mc study: dc sweep of one mismatch sample" $prelude mc]
     lappend lines "" "* BIAS" {*}[bias_lines]
-    lappend lines "" "* SWEEP" {*}[sweep_lines iin sweep.txt] "let i0_ua = 1e6 * i0"
-    lappend lines "" "* RANGE" "let ik = i0 / 8" {*}[range_lines] "let range_deck_db = range_db"
-    lappend lines {*}[figure_block mc_sweep 2 [mc_sweep_figures] {{if found gt 0.5} {  print range_deck_db} end}]
+    lappend lines "" "* SWEEP" {*}[sweep_lines iin] "let i0_ua = 1e6 * i0" "let ik = i0 / 8"
+    lappend lines "" "* REFINE" {*}[refine_lines iin [mc_inputs $design]] {*}[table_lines sweep.txt]
+    lappend lines "" "* RANGE" {*}[range_lines] "let range_deck_db = range_db"
+    lappend lines {*}[figure_block mc_sweep 3 [mc_sweep_figures] {{if found gt 0.5} {  print range_deck_db} end}]
     return "[join $lines \n]\n"
 }
 

@@ -507,7 +507,7 @@ proc rajex::datasheet::run {argv} {
 
     set usage "datasheet -kit K \[-signoff DIR\] \[-sim DIR\] \[-jobs J\] \[-o FOLDER\]"
     set options [rajex::options::parse datasheet $argv \
-        {kit "" signoff auto sim auto jobs 2 o doc} $usage]
+        [dict create kit "" signoff auto sim auto jobs [rajex::options::cores] o doc] $usage]
     set kit [dict get $options kit]
     rajex::kit::get $kit
     set jobs [dict get $options jobs]

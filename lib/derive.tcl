@@ -552,7 +552,7 @@ proc rajex::derive::run {argv} {
     variable lengths
     variable jobs
     set options [rajex::options::parse derive $argv \
-        [dict create kit "" vdd "" i0 "" core positive o build length all jobs $jobs] \
+        [dict create kit "" vdd "" i0 "" core positive o build length all jobs [rajex::options::cores]] \
         "-kit K -vdd V -i0 I \[-core positive\] \[-length all|L\] \[-jobs N\] \[-o build|design\]"]
     set kit [rajex::kit::get [dict get $options kit]]
     set vdd [rajex::units::parse [dict get $options vdd] "derive: -vdd"]
@@ -621,7 +621,7 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
         lappend items [dict create length $length ratio 1.0 \
             width [dict create nfet [expr {16.0 * $length}] pfet [expr {117.0 * $length}]]]
     }
-    set items [settle_many $kit $vdd $i0 $currents $items $rough $folder/length]
+    set items [settle_many $kit $vdd $i0 $currents $items $rough $folder/length "sizing of each length at tt"]
     set runs {}
     set drafts {}
     foreach item $items {
@@ -631,7 +631,7 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
             deck [op_deck $kit ss $draft $vdd] expect {conductance capacitance} spiceinit [dict get $kit spiceinit]]
     }
     set candidates {}
-    foreach item $items draft $drafts op [run_all $runs] {
+    foreach item $items draft $drafts op [run_all $runs "X pole of each length at ss"] {
         lappend candidates [dict create length [dict get $item length] \
             pole [x_pole [dict get $op conductance] [dict get $op capacitance] $wiring] \
             fingers [dict create nfet [dict get $draft unit nfet w] pfet [dict get $draft unit pfet w]]]
@@ -650,7 +650,7 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
             deck [mc_deck $kit tt $draft $vdd $samples $seed [dict get $weights fall] [dict get $weights constant]]]
         lappend kept $index
     }
-    foreach index $kept mc [run_all $runs] {
+    foreach index $kept mc [run_all $runs "pair Monte Carlo of each length kept, at tt"] {
         set candidate [lindex $candidates $index]
         dict set candidate sigma [sigma [samples $mc output $samples]]
         lset candidates $index $candidate
@@ -659,7 +659,8 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     set chosen [lindex $items [lsearch -exact $lengths $length]]
 
     # K_p/K_n AND BRANCH WEIGHTS
-    set base [lindex [settle_many $kit $vdd $i0 $currents [list $chosen] $settle $folder/base] 0]
+    set base [lindex [settle_many $kit $vdd $i0 $currents [list $chosen] $settle $folder/base \
+        "sizing of the chosen length at tt"] 0]
     set variants {}
     set drawable {}
     set item_of [dict create]
@@ -687,7 +688,7 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     set fast {}
     set kept {}
     set poles [dict create]
-    foreach ratio $drawable variant $variants op [run_all $runs] {
+    foreach ratio $drawable variant $variants op [run_all $runs "X pole of each K_p/K_n at ss"] {
         set pole [x_pole [dict get $op conductance] [dict get $op capacitance] $wiring]
         dict set poles $ratio $pole
         if {$pole >= $pole_need} {
@@ -738,7 +739,7 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     }
     set corners [dict create]
     set v0s [dict create]
-    foreach corner [dict get $kit corners] values [run_all $runs] {
+    foreach corner [dict get $kit corners] values [run_all $runs "fits at every corner"] {
         set fits [fit_result $values $currents]
         set v0 [expr {($vdd - [dict get $fits pfet vt] - [dict get $fits nfet vt]) / 2.0}]
         dict set v0s $corner $v0
@@ -792,10 +793,10 @@ proc rajex::derive::size {kit vdd i0 lengths folder} {
     return $design
 }
 
-# Runs ngspice jobs, at most -jobs at once
-proc rajex::derive::run_all {runs} {
+# Runs ngspice jobs, at most -jobs at once, with a line as each ends
+proc rajex::derive::run_all {runs what} {
     variable jobs
-    return [rajex::ngspice::run_many $runs $jobs]
+    rajex::ngspice::run_many $runs $jobs [rajex::ngspice::counter derive $what [llength $runs]]
 }
 
 # Samples name_1 .. name_N of a Monte Carlo run
@@ -852,7 +853,7 @@ proc rajex::derive::next_widths {history targets} {
 # widths settle. An item holds length, ratio and width; it comes back with
 # units, its tt fits and the widths they were fitted at. The finger count is
 # chosen once and lowered only when the fingers would grow too narrow.
-proc rajex::derive::settle_many {kit vdd i0 currents items tolerance folder} {
+proc rajex::derive::settle_many {kit vdd i0 currents items tolerance folder what} {
     variable iterations
     variable half_min
     variable half_max
@@ -877,7 +878,7 @@ proc rajex::derive::settle_many {kit vdd i0 currents items tolerance folder} {
             lappend runs [fit_job $kit tt $vdd $currents $item $folder/[format L%.2f-%d [dict get $item length] $pass]]
             lappend open $index
         }
-        foreach index $open values [run_all $runs] {
+        foreach index $open values [run_all $runs "$what, pass $pass"] {
             set item [lindex $items $index]
             set fits [fit_result $values $currents]
             set width [dict get $item width]
@@ -936,7 +937,8 @@ proc rajex::derive::scale_to_current {kit vdd i0 currents item tolerance folder}
                     $vdd $kind [dict get $kit wmax]]
             }
         }
-        set values [lindex [run_all [list [fit_job $kit tt $vdd $currents $item $folder/$pass]]] 0]
+        set values [lindex [run_all [list [fit_job $kit tt $vdd $currents $item $folder/$pass]] \
+            "bias current of the drawn design, pass $pass"] 0]
         set fits [fit_result $values $currents]
         dict set item fits $fits
         dict set item fitted [dict get $item width]
@@ -1046,7 +1048,7 @@ proc rajex::derive::sweep_curves {kit vdd i0 designs folder} {
         lappend runs [dict create folder $folder/$corner deck [sweep_deck $kit $corner $designs $vdd $i0] \
             expect points spiceinit [dict get $kit spiceinit]]
     }
-    run_all $runs
+    run_all $runs "core sweeps at every corner"
     set curves [dict create]
     foreach corner $corners {
         set table [rajex::ngspice::table $folder/$corner/core.txt]
@@ -1158,7 +1160,7 @@ proc rajex::derive::predict {kit vdd i0 design fall constant folder} {
         lappend runs [dict create folder $folder/$corner-mc \
             deck [mc_deck $kit $corner $design $vdd $final_samples $seed $fall $constant] spiceinit [dict get $kit spiceinit]]
     }
-    set results [run_all $runs]
+    set results [run_all $runs "X pole and Monte Carlo of the drawn design at every corner"]
     set curves [sweep_curves $kit $vdd $i0 [list $design] $folder/sweep]
     set predicted [dict create]
     foreach corner $corners {op mc} $results {
@@ -1209,7 +1211,7 @@ proc rajex::derive::cell_ranges {kit vdd i0 design folder} {
         lappend runs [dict create folder $folder/$corner deck [cell_deck $kit $corner $design $vdd $i0] \
             expect points spiceinit [dict get $kit spiceinit]]
     }
-    run_all $runs
+    run_all $runs "cell sweeps at every corner"
     set result [dict create]
     foreach corner $corners {
         set table [rajex::ngspice::table $folder/$corner/cell.txt]

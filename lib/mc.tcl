@@ -447,7 +447,7 @@ proc rajex::mc::run_labelled {runs labels_given jobs} {
 
 proc rajex::mc::run {argv} {
     set usage "-kit K -runs N -seed S \[-corner tt|ss|ff|all\] \[-jobs J\] \[-netlist FILE\] \[-contributors none|CORNER\]"
-    set options [rajex::options::parse mc $argv [dict create kit "" runs "" seed "" corner all jobs 2 \
+    set options [rajex::options::parse mc $argv [dict create kit "" runs "" seed "" corner all jobs [rajex::options::cores] \
         netlist default contributors none] $usage]
     set kit [rajex::kit::get [dict get $options kit]]
     set name [dict get $kit name]
@@ -656,7 +656,7 @@ proc rajex::mc::report_lines {study} {
     set inputs [dict get $study inputs]
     set last [expr {$first + $count - 1}]
     set lines [list "# Monte Carlo study of exp_cell on [dict get $kit name]" "" \
-        "Written by `[dict get $study command]`. Every sample is the dc bench's sweep of the netlist below with the kit's mismatch models, x = Iin/I0 from $low to $high in steps of $step, with I0 read from the sample's own bias branch at Iin = 0. The relative error at an input is Iout/((I0/8) exp(x)) - 1, interpolated linearly between the sweep points on each side. The range is taken within $bound_db dB of (I0/8) exp(x), as the dc bench takes it." "" \
+        "Written by `[dict get $study command]`. Every sample is a dc sweep of the netlist below with the kit's mismatch models, x = Iin/I0 from $low to $high in steps of $step and in quarter steps where the error crosses the bound, comes within $rajex::bench::near dB of it or holds an input, with I0 read from the sample's own bias branch at Iin = 0. The relative error at an input is Iout/((I0/8) exp(x)) - 1, interpolated linearly between the sweep points on each side. The range is taken within $bound_db dB of (I0/8) exp(x), as the dc bench takes it." "" \
         "| Item | Value |" "|---|---|" \
         "| Netlist | [dict get $netlist path] (MD5 [dict get $netlist md5]), [llength [dict get $netlist devices]] devices, [dict get $netlist resistors] resistors, [dict get $netlist capacitors] capacitors, read from a copy in work/ |" \
         "| Models | [join [lmap corner [dict get $study corners] {rajex::kit::lib_lines $kit $corner 1}] {, }], the kit's mismatch sections, with nominal resistors and capacitors; exp_cell has no kit resistor or capacitor |" \

@@ -69,6 +69,20 @@ proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     return $results
 }
 
+# A report command for run_many that prints a line as each run ends, as
+# "WHO: WHAT, K of N runs ended", so a long batch shows that it moves
+proc rajex::ngspice::counter {who what count} {
+    variable counted 0
+    list [namespace current]::count_line $who $what $count
+}
+
+proc rajex::ngspice::count_line {who what count index} {
+    variable counted
+    incr counted
+    puts "$who: $what, $counted of $count runs ended"
+    flush stdout
+}
+
 proc rajex::ngspice::start {index folder} {
     set command [list | sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
     set channel [open $command r]
@@ -315,8 +329,9 @@ proc rajex::ngspice::session_read {id} {
 # Runs sessions, at most $lanes at once. Each spec is a dict of folder, deck
 # and jobs (a list of control-line lists). Returns, in the order of the
 # specs, the list of job outputs of each. Every session runs to its end even
-# when another fails; then the first failure is raised.
-proc rajex::ngspice::sessions {specs {lanes 2} {spiceinit ""}} {
+# when another fails; then the first failure is raised. $report, when given,
+# is a command prefix called with a spec's index as its session ends.
+proc rajex::ngspice::sessions {specs {lanes 2} {spiceinit ""} {report {}}} {
     variable sessions
     variable session_events
     if {$lanes < 1} {
@@ -351,6 +366,9 @@ proc rajex::ngspice::sessions {specs {lanes 2} {spiceinit ""}} {
             lset outputs $index [dict get $result results]
             if {[dict exists $result failure]} {
                 lappend failures [list $index [dict get $result failure]]
+            }
+            if {$report ne ""} {
+                {*}$report $index
             }
         }
         set running $still

@@ -1,7 +1,7 @@
 package provide rajex::options 0.1
 
 namespace eval rajex::options {
-    namespace export parse
+    namespace export parse cores core_count
 }
 
 # Flag and value pairs over a dict of defaults; a default of "" is required
@@ -23,4 +23,39 @@ proc rajex::options::parse {command argv defaults usage} {
         }
     }
     return $options
+}
+
+# Cores this process may run on under its affinity, as nproc counts them:
+# the default of every -jobs, with one thread a ngspice run. Linux lists
+# them in /proc/self/status, which needs no program on PATH.
+proc rajex::options::cores {} {
+    if {![catch {open /proc/self/status} in]} {
+        set text [read $in]
+        close $in
+        if {[regexp -line {^Cpus_allowed_list:\s*(\S+)\s*$} $text -> list]} {
+            return [core_count $list]
+        }
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cores: neither /proc/self/status nor nproc gave a core count"
+    }
+    return $count
+}
+
+# Cores in a list such as 0-3,6 or 5
+proc rajex::options::core_count {list} {
+    set count 0
+    foreach part [split $list ,] {
+        if {[regexp {^(\d+)-(\d+)$} $part -> low high] && $high >= $low} {
+            incr count [expr {$high - $low + 1}]
+        } elseif {[regexp {^\d+$} $part]} {
+            incr count
+        } else {
+            error "cores: unreadable core list '$list'"
+        }
+    }
+    if {$count < 1} {
+        error "cores: unreadable core list '$list'"
+    }
+    return $count
 }

@@ -21,6 +21,7 @@ namespace eval rajex::segment {
     variable rise_length  3.89     ;# channel of MDR and every MR, um; twice the unit's finger pitch less the gap, so that their stubs keep to the line grid
     variable turn         4        ;# units of a turning mirror's diode and copy
     variable search_sweep {-3.5 5 0.02} ;# candidates' sweep in x: first, last, step
+    variable final_sweep  {-4 8 0.01}  ;# the chosen design's sweep, whose ranges the segment files record
     variable windows      {linear {-0.6 0.1} quadratic {-1.0 0.1}} ;# where a segment may start, in x from the edge
     variable spacing      {linear 3 quadratic 4} ;# threshold counts between coarse points
     variable quadratic_units {2 4 8} ;# Ma and Mb counts tried
@@ -478,7 +479,8 @@ proc rajex::segment::evaluate {context design candidates} {
             lappend plan [list $corner $folder $members]
         }
     }
-    set outputs [rajex::ngspice::sessions $specs [dict get $context lanes] [dict get $kit spiceinit]]
+    set outputs [rajex::ngspice::sessions $specs [dict get $context lanes] [dict get $kit spiceinit] \
+        [rajex::ngspice::counter segment "[llength $candidates] candidates at every corner" [llength $specs]]]
 
     set judged [lrepeat [llength $candidates] {}]
     foreach entry $plan texts $outputs {
@@ -769,7 +771,7 @@ proc rajex::segment::error_table {curve path} {
 
 proc rajex::segment::figures {context design folder} {
     variable simulations
-    set final_sweep [set rajex::bench::sweep]
+    variable final_sweep
     set kit [dict get $context kit]
     set runs {}
     foreach corner [dict get $kit corners] {
@@ -777,7 +779,8 @@ proc rajex::segment::figures {context design folder} {
             deck [figures_deck $kit $corner $design [dict get $context vdd] $final_sweep] \
             expect i0 spiceinit [dict get $kit spiceinit]]
     }
-    rajex::ngspice::run_many $runs [dict get $context lanes]
+    rajex::ngspice::run_many $runs [dict get $context lanes] \
+        [rajex::ngspice::counter segment "sweeps of the chosen design at every corner" [llength $runs]]
     incr simulations [llength $runs]
     set ranges [dict create]
     foreach corner [dict get $kit corners] {
@@ -811,7 +814,7 @@ proc rajex::segment::run {argv} {
     variable simulations
     variable runs
     set options [rajex::options::parse segment $argv \
-        [dict create kit "" err 0.5 maxseg 5 variant all jobs 2 o build benchmark 0 rise [set [namespace current]::rise]] \
+        [dict create kit "" err 0.5 maxseg 5 variant all jobs [rajex::options::cores] o build benchmark 0 rise [set [namespace current]::rise]] \
         "-kit K \[-err DB\] \[-maxseg N\] \[-variant all|mixed|linear|quadratic\] \[-jobs N\] \[-o build|design\] \[-benchmark 0|1\] \[-rise N\]"]
     set kit [rajex::kit::get [dict get $options kit]]
     set name [dict get $kit name]
@@ -1071,7 +1074,7 @@ proc rajex::segment::mismatch_table {samples} {
 # it: the mc bench at one corner, one sample a run with seeds from -seed on
 proc rajex::segment::mismatch {argv} {
     set options [rajex::options::parse "segment -mismatch" $argv \
-        [dict create kit "" samples 100 corner ss seed 1 jobs 2 segments default] \
+        [dict create kit "" samples 100 corner ss seed 1 jobs [rajex::options::cores] segments default] \
         "-mismatch -kit K \[-samples N\] \[-corner C\] \[-seed S\] \[-jobs N\] \[-segments FILE\]"]
     set kit [rajex::kit::get [dict get $options kit]]
     set name [dict get $kit name]
@@ -1103,7 +1106,8 @@ proc rajex::segment::mismatch {argv} {
         lappend runs [dict create folder [file join $folder seed$seed] deck [rajex::bench::mc $design $prelude] \
             expect [rajex::bench::mc_figures] spiceinit [dict get $kit spiceinit]]
     }
-    set table [mismatch_table [rajex::ngspice::run_many $runs [dict get $options jobs]]]
+    set table [mismatch_table [rajex::ngspice::run_many $runs [dict get $options jobs] \
+        [rajex::ngspice::counter "segment -mismatch" "samples at $corner" [llength $runs]]]]
 
     puts "segment -mismatch: $path at $corner, [llength $runs] samples, seeds $first to [expr {$seed - 1}]"
     puts [format "%-18s %9s %10s %10s %11s" figure x mean_pct sigma_pct largest_pct]
@@ -1116,7 +1120,7 @@ proc rajex::segment::mismatch {argv} {
 
 proc rajex::segment::check {argv} {
     variable variants
-    set options [rajex::options::parse "segment -check" $argv [dict create kit "" jobs 2 from design] \
+    set options [rajex::options::parse "segment -check" $argv [dict create kit "" jobs [rajex::options::cores] from design] \
         "-check -kit K \[-jobs N\] \[-from design|build\]"]
     set kit [rajex::kit::get [dict get $options kit]]
     set name [dict get $kit name]
@@ -1163,7 +1167,8 @@ proc rajex::segment::check {argv} {
                     [prelude $kit $corner [dict get $core vdd] $design fingers]] \
                 expect range_db spiceinit [dict get $kit spiceinit]]
         }
-        set decks [rajex::ngspice::run_many $runs $lanes]
+        set decks [rajex::ngspice::run_many $runs $lanes \
+            [rajex::ngspice::counter "segment -check" "dc bench of $variant at every corner" [llength $runs]]]
         foreach corner [dict get $kit corners] values $decks {
             lassign [compare_row [dict get $segments ranges $corner range_db] \
                 [dict get $figures ranges $corner range_db] [dict get $values range_db] $repeat $agree] \

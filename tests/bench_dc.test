@@ -7,6 +7,7 @@ package require rajex::bench
 package require rajex::design
 package require rajex::measure
 package require rajex::ngspice
+package require rajex::kit
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -48,13 +49,15 @@ proc parabola {centre half {sign 1}} {
     format "%.12g*0.5*(@x-(%.12g))*(@x-(%.12g))/%.12g" $sign $centre $centre [expr {$half * $half}]
 }
 
-# The dc deck on a made-up cell in its own folder; returns the folder and
-# the printed figures
+# The dc deck on a made-up cell in its own folder, under the kit's init file
+# (ngbehavior=hsa) as signoff runs it; returns the folder and the printed
+# figures
 proc run_dc {name error {overrides {}}} {
     set prelude [list ".param vdd=1.8" {*}[made_up_cell $error $overrides]]
     set folder [file join [temporaryDirectory] $name]
     file delete -force $folder
-    set values [rajex::ngspice::run $folder [rajex::bench::dc $::design $prelude] [rajex::bench::dc_figures]]
+    set values [rajex::ngspice::run $folder [rajex::bench::dc $::design $prelude] [rajex::bench::dc_figures] \
+        [dict get [rajex::kit::get sky130] mc_spiceinit]]
     list $folder $values
 }
 
@@ -77,18 +80,16 @@ proc agree {name error {overrides {}}} {
         [format "%.4f dB apart" [dict get $check range_diff_db]]
 }
 
-# Tolerances. The sweep step is I0/100, 0.01 in x, which is 0.087 dB of
-# exp(x). Linear interpolation of a crossing between two points is exact for
-# an error linear in x, and for these parabolas misses the crossing by under
-# 2e-4 in x, 0.002 dB. ngspice takes a point as solved once an iteration
-# moves it by less than reltol (1e-3), and here the output is left about
-# 5e-5 of its value (0.0004 dB) short, the second-order remainder of one
-# step's linearisation of exp. Where the error crosses the bound with a slope
-# of 0.31 dB per unit x (the 56.7 dB parabola) that moves each end by 0.0015
-# in x, 0.013 dB. A range taken between sweep points without interpolation
-# would fall short by up to 0.087 dB at each end, so 0.05 dB still catches a
-# missing interpolation and leaves room for the above. The same reasoning
-# gives 0.005 for x_lo and x_hi.
+# Tolerances. The sweep steps by 0.04 in x and by 0.01 wherever the error
+# comes within 0.1 dB of the bound, so every crossing here lies between
+# points 0.01 apart, 0.087 dB of exp(x). Linear interpolation of a crossing
+# between two points is exact for an error linear in x, and for these
+# parabolas misses the crossing by under 2e-4 in x, 0.002 dB. Under
+# ngbehavior=hsa each point is solved from the start, so no point carries
+# the remainder that a step from its neighbour would leave. A range taken
+# between sweep points without interpolation would fall short by up to
+# 0.087 dB at each end, so 0.05 dB still catches a missing interpolation.
+# The same reasoning gives 0.005 for x_lo and x_hi.
 set tolerance_db 0.05
 set tolerance_x 0.005
 
@@ -110,8 +111,9 @@ test dc-paper-13-below {-39 to 21 uA with -0.5 dB at both ends measures 13.03 dB
         [near $x_hi 0.525 $tolerance_x] $at_start $at_end
 } -result {1 1 1 0 0}
 
-# The paper prints 13.03 dB. ngspice's reltol leaves the made-up output
-# about 5e-5 low, which moves this figure by up to 0.006 dB.
+# The paper prints 13.03 dB. A point that ngspice reached by one step from
+# its neighbour was left about 5e-5 low and moved this figure by up to
+# 0.006 dB, which hsa's solve from the start of every point avoids.
 test dc-paper-13-printed {the deck's 13.03 dB case rounds to the paper's printed figure, for both signs} -body {
     set result {}
     foreach {name sign} {paper_13_printed_above 1 paper_13_printed_below -1} {

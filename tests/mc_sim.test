@@ -4,6 +4,7 @@ file mkdir build/tests/mc_sim
 configure -tmpdir [file normalize build/tests/mc_sim]
 lappend auto_path [file join [pwd] lib]
 package require rajex::mc
+package require md5
 
 set work [file normalize build/tests/mc_sim/work]
 file delete -force $work
@@ -112,23 +113,49 @@ test contributors-finger-form {the group of every device repeats the study's sig
 
 # SECOND SIMULATION
 
-# Samples 3 and 4 of the study on the extracted netlist against the same
-# samples of signoff's mc bench, which simulates the extracted cell of its
-# own run at operating points on the exact inputs. The study interpolates
-# its sweep instead, which moves the error by about 1e-5 %. The sigma of
-# two samples is their difference over sqrt(2).
-test crosscheck-signoff {the study's error at each input repeats signoff's mc bench on the same seeds within 0.01 %, and so does sigma} -body {
-    lassign [mc_exec $::env(PATH) -kit sky130 -runs 2 -seed 3 -corner ss -jobs 2] status output
+# The study's short form that CI runs (make mc-check) on the extracted
+# netlist, made here only when no run of that netlist and sweep is at hand
+proc check_run {} {
+    lassign $rajex::bench::sweep low high step
+    set folder runs/mc-sky130-1
+    set netlist build/sky130/extracted/exp_cell.spice
+    if {![file exists $netlist]} {
+        error "no extracted netlist at $netlist; run `make draw extract` first"
+    }
+    set wanted [string tolower [md5::md5 -hex [read_text $netlist]]]
+    set report [file join $folder report.md]
+    if {[file exists $report] && ![file exists [file join $folder pid]]} {
+        set text [read_text $report]
+        if {[string first "`tclsh rajex.tcl mc -kit sky130 -runs 4 -seed 1 -corner ss " $text] >= 0
+                && [string first "(MD5 $wanted)" $text] >= 0
+                && [string first "from $low to $high in steps of $step and in quarter steps" $text] >= 0} {
+            return $folder
+        }
+    }
+    lassign [mc_exec $::env(PATH) -kit sky130 -runs 4 -seed 1 -corner ss -jobs 2] status output
     if {$status} {
         error "mc failed: $output"
     }
+    return $folder
+}
+
+# The four samples of the short form on the extracted netlist against the
+# same samples of signoff's mc bench, which simulates the extracted cell of
+# its own run at operating points on the exact inputs. The study
+# interpolates its sweep instead, which moves the error by a few thousandths
+# of a point. The sigma of the four is held to a hand calculation of theirs.
+test crosscheck-signoff {the study's error at each input repeats signoff's mc bench on the same seeds within 0.01 %, and so does sigma} -body {
+    set folder [check_run]
     set out [file join $work signoff]
     file delete -force $out
     catch {exec signoff sim signoff/exp_sky130.toml mc --corner ss --samples 4 --out $out 2>@1} signoff_output
-    set rows [samples runs/mc-sky130-3]
+    set rows [samples $folder]
+    if {[llength $rows] != 4} {
+        error "the short form holds [llength $rows] samples, not 4"
+    }
     set gaps {}
     set theirs {}
-    foreach row $rows sample {3 4} {
+    foreach row $rows sample {1 2 3 4} {
         set log [read_text [file join $out spec mc ss_sample_$sample run.log]]
         set values {}
         foreach n {1 2 3 4 5} {
@@ -140,18 +167,23 @@ test crosscheck-signoff {the study's error at each input repeats signoff's mc be
         }
         lappend theirs $values
     }
-    set report [read_text runs/mc-sky130-3/report.md]
+    set report [read_text [file join $folder report.md]]
     set sigma_gaps {}
     foreach n {1 2 3 4 5} {
         if {![regexp "\\| ss \\| $n \\| \\S+ \\| \\S+ \\| (\\S+) \\|" $report -> sigma]} {
             error "the report has no sigma row for input $n"
         }
-        set hand [expr {abs([lindex $theirs 0 $n-1] - [lindex $theirs 1 $n-1]) / sqrt(2.0)}]
-        lappend sigma_gaps [expr {abs($sigma - $hand)}]
+        set column [lmap values $theirs {lindex $values $n-1}]
+        set mean [expr {([join $column +]) / 4.0}]
+        set sum 0.0
+        foreach value $column {
+            set sum [expr {$sum + ($value - $mean) ** 2}]
+        }
+        lappend sigma_gaps [expr {abs($sigma - sqrt($sum / 3.0))}]
     }
     list [expr {[tcl::mathfunc::max {*}$gaps] < 0.01}] [expr {[tcl::mathfunc::max {*}$sigma_gaps] < 0.01}] \
-        [expr {[lindex $theirs 0 4] != [lindex $theirs 1 4]}]
-} -result {1 1 1}
+        [llength [lsort -unique -real [lmap values $theirs {lindex $values 4}]]]
+} -result {1 1 4}
 
 # FAILURES
 
