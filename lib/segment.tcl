@@ -744,8 +744,8 @@ proc rajex::segment::ranges_text {entry} {
 }
 
 # FIGURES OF THE CHOSEN DESIGN
-# The design's own netlist as draw writes it, every finger a device, swept as
-# the dc bench sweeps and judged against the bound itself
+# The design's own netlist as draw writes it, every finger a device, swept
+# in steps of 0.01 and judged against the bound itself
 
 proc rajex::segment::figures_deck {kit corner design vdd sweep} {
     set lines [list "* segment figures, $corner" [rajex::kit::lib_lines $kit $corner] \

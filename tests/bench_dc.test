@@ -199,6 +199,33 @@ test dc-intervals-longer-first {of two intervals the longer, coming first, is ta
     list [near $range [expr {2 * $log_e}] $tolerance_db] [near $x_lo -3 $tolerance_x] [near $x_hi -1 $tolerance_x]
 } -result {1 1 1}
 
+# REFINED STEPS
+# In bound from x = -2 to 4, with a narrow feature between the coarse points
+# x = 1.32 and 1.36, or 0.92 and 0.96, where the error stays within 0.1 dB
+# of the bound. A hump lifts the error past +0.5 dB from 1.325 to 1.355,
+# and a V dip with flanks of 2.7 dB per unit x takes it past -0.5 dB from
+# 0.938 to 0.942. A sweep of coarse points alone sees neither and takes
+# the whole interval, 6 units of x. Refined to 0.01, the interval splits,
+# and the longer piece is kept: -2 to 1.325 for the hump, 0.942 to 4 for
+# the dip.
+set wide "0.5*(@x-1)*(@x-1)/9"
+set hump "$wide + max(0, 0.505-50*(@x-1.34)*(@x-1.34))"
+set dip "$wide + min(0, -0.505+2.7*abs(@x-0.94))"
+
+test dc-refine-hump {a hump past the bound between two coarse points splits the interval} -body {
+    lassign [run_dc refine_hump $hump] folder values
+    file delete -force $folder
+    lassign [figures $values x_lo x_hi] x_lo x_hi
+    list [near $x_lo -2 $tolerance_x] [within $x_hi 1.32 1.33]
+} -result {1 1}
+
+test dc-refine-dip {a V dip past the bound between two coarse points splits the interval} -body {
+    lassign [run_dc refine_dip $dip] folder values
+    file delete -force $folder
+    lassign [figures $values x_lo x_hi] x_lo x_hi
+    list [within $x_lo 0.94 0.95] [near $x_hi 4 $tolerance_x]
+} -result {1 1}
+
 # SWEEP ENDS
 
 # In bound from x = 2 to the last point, x = 8, where the error is zero:

@@ -369,6 +369,13 @@ test run-many-stops {after a run fails no more runs are started, and the first f
         [file exists [file join $scratch stops run2 ngspice.log]] [file exists [file join $scratch stops run3 ngspice.log]]
 } -match glob -result {1 {ngspice failed in */stops/run1: Error: unknown subckt: x1 a b missing} 1 0 0}
 
+test run-many-counter {a counting report prints a line as each run ends, with its count and the batch size} -body {
+    set report [rajex::ngspice::counter derive "fits at every corner" 3]
+    foreach index {2 0 1} {
+        {*}$report $index
+    }
+} -output "derive: fits at every corner, 1 of 3 runs ended\nderive: fits at every corner, 2 of 3 runs ended\nderive: fits at every corner, 3 of 3 runs ended\n"
+
 # COMMAND LINE
 
 proc mc_exec {args} {

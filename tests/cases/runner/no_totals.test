@@ -1,0 +1,1 @@
+puts "this file ends without tcltest's totals"

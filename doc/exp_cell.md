@@ -89,7 +89,7 @@ Run: `signoff run signoff/exp_sky130.toml --only lef` on 2026-12-24, on commit 6
 
 | Bench | What it does |
 |---|---|
-| dc | iref at 0.75 V; sweeps Iin from -4 I0 to 8 I0 in steps of I0/100; range, supply and V(iin) over the longest in-bound interval |
+| dc | iref at 0.75 V; sweeps Iin from -4 I0 to 8 I0 in steps of I0/25, and of I0/100 where the error crosses the bound, comes within 0.1 dB of it or holds an mc input; range, supply and V(iin) over the longest in-bound interval |
 | dc_iref | the same sweep with Iin = x I_ref, iref held at 0.6 and 0.9 V by a source whose current the driver copies |
 | ac | biases Iin at the middle of the in-bound range in x and runs AC from 1 kHz to 10 GHz |
 | ac_inputs | the same AC run at each of the five mc inputs; no row judges it, and `signoff run` leaves it out |

@@ -10,13 +10,13 @@ The `mc` study measures how mismatch spreads the output of the extracted exp_cel
 | Models | `.lib sky130.lib.spice tt_mm`, `ss_mm` or `ff_mm`, under the kit's own `spinit` (ngbehavior=hsa), at 27 C and 1.8 V |
 | Seeds | sample k has `.option seed=S+k-1` at every corner |
 | Inputs | x = -0.80832, 0.00024, 0.8088, 1.61736 and 2.42592, at 10 to 90% of the tt range of the segments file |
-| Sweep | the dc bench's, x = Iin/I0 from -4 to 8 in steps of 0.01, I0 read from the sample's bias branch at Iin = 0 |
+| Sweep | the dc bench's, x = Iin/I0 from -4 to 8 in steps of 0.04 and in steps of 0.01 where the error crosses the bound, comes within 0.1 dB of it or holds an input, I0 read from the sample's bias branch at Iin = 0. The studies reported here were run with steps of 0.01 throughout, and `doc/ci.md` compares the two. |
 
 The relative error at an input is Iout/((I0/8) exp(x)) - 1, interpolated linearly in x between the two sweep points on each side. The sample's range is taken within 0.5 dB of (I0/8) exp(x), as the dc bench takes it. Rajex's Tcl measures it from the sweep, and the deck also takes it in ngspice's control language. The study stops where the two differ by more than 0.2 dB. The range yield is the share of samples whose range is at least 30 dB. The 5th percentile is interpolated linearly between the sorted ranges, at rank 0.05 (n - 1) from the least.
 
 Before it simulates, the study reads the netlist, checks that every device matches a device of the design file by model, gate, drain and source nets, width and length, and copies it into the run folder. Every deck reads that copy, so a new extraction during a study changes no sample. The report gives the netlist's MD5.
 
-A seed gives the same mismatch draws at every corner and whatever `-jobs` is, because each sample is its own ngspice run. It also gives exactly the sample that signoff's mismatch run gives for that sample number. Under ngbehavior=hsa, `.option seed=N` draws other values than in ngspice's default mode, so the kit's own init file is used to keep the two alike. The test crosscheck-signoff in `tests/mc_sim.test` runs samples 3 and 4 at ss both ways and holds every relative error to signoff's within 0.01%.
+A seed gives the same mismatch draws at every corner and whatever `-jobs` is, because each sample is its own ngspice run. It also gives exactly the sample that signoff's mismatch run gives for that sample number. Under ngbehavior=hsa, `.option seed=N` draws other values than in ngspice's default mode, so the kit's own init file is used to keep the two alike. The test crosscheck-signoff in `tests/mc_sim.test` takes the four samples at ss of the study's short form (`make mc-check`, which CI runs before the tests) and signoff's mc bench on the same samples, and holds every relative error to signoff's within 0.01%.
 
 ### Contributors
 

@@ -40,7 +40,7 @@ A linear segment's diode carries no standing current. In this topology a current
 
 The loop keeps one ngspice session for each group of candidates and each corner. A group is the candidates that share a netlist (type, side, direction and the kind of threshold device). In the session's netlist every device is one kit instance with m set to its unit count, and the candidate's counts are parameters changed with alterparam and reset. Without mismatch this simulates as the finger form does, and the fresh review's sweeps of the chosen design in both forms gave the same ranges at tt, ss and ff to 0.01 dB. The sessions run in a fixed order, at most -jobs at once, each in its own run folder, and every result is kept in the order of its candidate, so the choice does not depend on timing.
 
-The chosen design is then swept again as the dc bench sweeps it (x from -4 to 8 in steps of 0.01). This uses the netlist that `draw` writes, every finger its own device, and is judged against the 0.5 dB bound itself. These are the ranges that the segment files record.
+The chosen design is then swept again from x = -4 to 8 in steps of 0.01. This uses the netlist that `draw` writes, every finger its own device, and is judged against the 0.5 dB bound itself. These are the ranges that the segment files record.
 
 ## Segments chosen
 
