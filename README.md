@@ -12,24 +12,26 @@ The main job (derive, draw and sign-off on SKY130 with the defaults):
 
     sudo apt-get install -y tcl tcllib make rsync patch gnuplot-nox && make all
 
-The tests (they read the extracted netlist, so `make draw extract` comes first):
+The tests (they read the extracted netlist, which `make test` draws and extracts first when it is missing or older than the design files and the code):
 
-    sudo apt-get install -y tcl tcllib make rsync patch gnuplot-nox && make draw extract test
+    sudo apt-get install -y tcl tcllib make rsync patch gnuplot-nox && make test
 
-The test runner ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, extracts exp_cell, sweeps the committed segments again (`segment -check`), runs a 4-sample form of the `mc` study at ss, runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`. A full `segment` run takes longer than 20 minutes on 2 cores, so CI does not search for the segments again (`doc/segment.md` gives the times).
+The test runner runs the test files at once, one a core, and ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, extracts exp_cell once, sweeps the committed segments again (`segment -check`), runs a 4-sample form of the `mc` study at ss, runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`. A full `segment` run takes longer than 20 minutes on 2 cores, so CI does not search for the segments again (`doc/segment.md` gives the times).
+
+Each stage of `.ci/run` ends with a line such as `ci: stage derive      399 s`, also when it fails, and the run ends with `ci: all stages N s`. Every `-jobs` option defaults to the cores that the process may use (its CPU affinity, as `nproc` counts them), with one thread a ngspice run, so CI needs no option to use the machine it is given. A command that runs longer than a minute (`derive`, `segment`, `mc`) prints a line as each of its ngspice runs ends, with how many of how many have ended. `doc/ci.md` gives where CI's time goes and what each change to it measured.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, 2 by default). It took 7 minutes with two ngspice runs at a time. |
-| `tclsh rajex.tcl segment -kit sky130 -err 0.5 -maxseg 5` | runs the segment selection loop on `design/sky130/core.tcl` at tt, ss and ff, for the mixed design and the all-linear and all-quadratic variants, prints their ranges side by side, and writes `build/sky130/segments.tcl`, `segments_linear.tcl` and `segments_quadratic.tcl` (`-o design` writes them in `design/sky130/`; `-variant` runs one; `-jobs N` keeps N ngspice sessions at once, 2 by default; `-benchmark 1` runs the loop and a plain grid search one after the other and reports both). |
+| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, one a core by default). It takes about 7 minutes on 2 cores (`doc/ci.md`). |
+| `tclsh rajex.tcl segment -kit sky130 -err 0.5 -maxseg 5` | runs the segment selection loop on `design/sky130/core.tcl` at tt, ss and ff, for the mixed design and the all-linear and all-quadratic variants, prints their ranges side by side, and writes `build/sky130/segments.tcl`, `segments_linear.tcl` and `segments_quadratic.tcl` (`-o design` writes them in `design/sky130/`; `-variant` runs one; `-jobs N` keeps N ngspice sessions at once, one a core by default; `-benchmark 1` runs the loop and a plain grid search one after the other and reports both). |
 | `tclsh rajex.tcl segment -check -kit sky130` | sweeps the committed segment files again at tt, ss and ff, on Rajex's netlist and with the dc bench, and fails unless Rajex's ranges repeat the recorded ones within 0.05 dB and agree with the dc bench's within 0.2 dB |
 | `tclsh rajex.tcl segment -mismatch -kit sky130 -samples 100 -corner ss` | runs the mc bench on the finger form of exp_cell with the kit's mismatch models, one sample a seed from `-seed` on, and prints the mean, sigma and largest error at each input (`-segments FILE` takes another segment file, `-jobs N` as above) |
-| `tclsh rajex.tcl mc -kit sky130 -runs 40 -seed 11` | the Monte Carlo study of the extracted exp_cell with the kit's mismatch models (`doc/mc.md`). Each sample is the dc bench's sweep with I0 read from the sample's own bias branch. It reports the mean and sigma of relative error at the five mc inputs, the worst sample and the range yield (the share of samples that keep 30 dB within 0.5 dB, with the least range and the 5th percentile) at tt, ss and ff, and writes `runs/mc-sky130-11/` with report.md, samples.csv and relerr_hist.png. Sample k has seed S + k - 1 at every corner, so `-jobs` changes no figure. `-corner` runs one corner, `-jobs J` J ngspice runs at once (2 by default), `-netlist FILE` reads another netlist, and `-contributors C` adds the sigma of each device group at corner C. It reads `build/sky130/extracted/exp_cell.spice`, which `make extract` copies from `signoff extract` |
+| `tclsh rajex.tcl mc -kit sky130 -runs 40 -seed 11` | the Monte Carlo study of the extracted exp_cell with the kit's mismatch models (`doc/mc.md`). Each sample is the dc bench's sweep with I0 read from the sample's own bias branch. It reports the mean and sigma of relative error at the five mc inputs, the worst sample and the range yield (the share of samples that keep 30 dB within 0.5 dB, with the least range and the 5th percentile) at tt, ss and ff, and writes `runs/mc-sky130-11/` with report.md, samples.csv and relerr_hist.png. Sample k has seed S + k - 1 at every corner, so `-jobs` changes no figure. `-corner` runs one corner, `-jobs J` J ngspice runs at once (one a core by default), `-netlist FILE` reads another netlist, and `-contributors C` adds the sigma of each device group at corner C. It reads `build/sky130/extracted/exp_cell.spice`, which `make extract` copies from `signoff extract` |
 | `tclsh rajex.tcl draw -kit sky130` | writes the xschem schematic and symbol, the xschem netlist, Rajex's own netlist, and the Magic script and GDS of quad_cell and exp_cell, and the benches quad_cell, dc, dc_iref, ac, ac_inputs and mc, all under build/sky130/. exp_cell needs `design/sky130/segments.tcl` (`-o design` also renews `xschem/sky130/` and `benches/sky130/`) |
 | `tclsh rajex.tcl crosscheck ?FOLDER?` | measures the range of a dc bench run's sweep (FOLDER/dc.txt, default $SIGNOFF_DIR) with Rajex's own measurement and prints it and its difference from the deck's range; signoff runs it after every dc run |
-| `tclsh rajex.tcl datasheet -kit sky130` | runs the dc, ac, ac_inputs, ac_sweep, outcomp and settle benches at tt, ss and ff on the extracted exp_cell (`signoff sim`, into build/signoff/datasheet_sky130/), and writes `doc/datasheet.md` from `doc/datasheet.md.in`, with the specification table of the sign-off run in build/signoff/exp_sky130/ and the plots of `doc/plots/datasheet_*.gp`. It fails unless that sign-off run judged the same layout and dc and ac benches. `-signoff DIR` names another sign-off run, `-sim DIR` takes bench runs already made, and `-jobs J` runs J ngspice runs at once (2 by default). The benches ac_sweep, outcomp and settle are not part of this change yet, so the command fails at their missing runs |
+| `tclsh rajex.tcl datasheet -kit sky130` | runs the dc, ac, ac_inputs, ac_sweep, outcomp and settle benches at tt, ss and ff on the extracted exp_cell (`signoff sim`, into build/signoff/datasheet_sky130/), and writes `doc/datasheet.md` from `doc/datasheet.md.in`, with the specification table of the sign-off run in build/signoff/exp_sky130/ and the plots of `doc/plots/datasheet_*.gp`. It fails unless that sign-off run judged the same layout and dc and ac benches. `-signoff DIR` names another sign-off run, `-sim DIR` takes bench runs already made, and `-jobs J` runs J ngspice runs at once (one a core by default). The benches ac_sweep, outcomp and settle are not part of this change yet, so the command fails at their missing runs |
 | `tclsh rajex.tcl signoff -kit sky130` | runs `signoff run signoff/exp_sky130.toml` and passes its output and exit status through |
 
 `make design` renews the committed design files and views (derive, segment and draw with `-o design`). `signoff run` compares the core design file and the views with what CI rebuilds, and `segment -check` holds the segment files. `make segment-benchmark` runs the loop against a plain grid search for `doc/segment.md`.
