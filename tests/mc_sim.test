@@ -114,7 +114,9 @@ test contributors-finger-form {the group of every device repeats the study's sig
 # SECOND SIMULATION
 
 # The study's short form that CI runs (make mc-check) on the extracted
-# netlist, made here only when no run of that netlist and sweep is at hand
+# netlist, made here only when no run of that netlist and sweep is at hand.
+# A run older than the code is made again, because it may hold a bug that
+# the code no longer has, or miss one that it has.
 proc check_run {} {
     lassign $rajex::bench::sweep low high step
     set folder runs/mc-sky130-1
@@ -124,7 +126,14 @@ proc check_run {} {
     }
     set wanted [string tolower [md5::md5 -hex [read_text $netlist]]]
     set report [file join $folder report.md]
-    if {[file exists $report] && ![file exists [file join $folder pid]]} {
+    set newer {}
+    if {[file exists $report]} {
+        set made [file mtime $report]
+        set newer [lmap path [list rajex.tcl {*}[glob lib/*.tcl]] {
+            if {[file mtime $path] > $made} {set path} else continue
+        }]
+    }
+    if {[file exists $report] && ![file exists [file join $folder pid]] && $newer eq {}} {
         set text [read_text $report]
         if {[string first "`tclsh rajex.tcl mc -kit sky130 -runs 4 -seed 1 -corner ss " $text] >= 0
                 && [string first "(MD5 $wanted)" $text] >= 0
@@ -174,7 +183,7 @@ test crosscheck-signoff {the study's error at each input repeats signoff's mc be
             error "the report has no sigma row for input $n"
         }
         set column [lmap values $theirs {lindex $values $n-1}]
-        set mean [expr {([join $column +]) / 4.0}]
+        set mean [expr {[tcl::mathop::+ {*}$column] / 4.0}]
         set sum 0.0
         foreach value $column {
             set sum [expr {$sum + ($value - $mean) ** 2}]
