@@ -431,11 +431,16 @@ proc rajex::mc::prelude {kit corner seed vdd netlist} {
         ".param vdd=[rajex::netlist::number $vdd]" ".include $netlist"
 }
 
+# A line as each run ends, and one when none ended for a while (empty index)
 proc rajex::mc::progress {index} {
     variable labels
     variable finished
-    incr finished
-    puts "mc: [lindex $labels $index] ended, $finished of [llength $labels] runs"
+    if {$index eq ""} {
+        puts "mc: $finished of [llength $labels] runs ended, the others still running"
+    } else {
+        incr finished
+        puts "mc: [lindex $labels $index] ended, $finished of [llength $labels] runs"
+    }
     flush stdout
 }
 

@@ -4,6 +4,7 @@ namespace eval rajex::ngspice {
     namespace export run run_many table trouble
 
     variable failures {{*rror:*} {*could not find*} {*singular matrix*} {*Timestep too small*}} ;# text of a failed run
+    variable beat 50  ;# seconds without a run ending before a batch says it still runs
 }
 
 # Runs one deck in batch mode in its own folder and returns a dict of the
@@ -42,13 +43,18 @@ proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     set next 0
     set results [lrepeat $count {}]
     set errors {}
-    while {($next < $count && !$stopped) || $pending > 0} {
-        while {$next < $count && $pending < $jobs && !$stopped} {
-            start $next [dict get [lindex $runs $next] folder]
-            incr next
-            incr pending
+    beat_on $report
+    try {
+        while {($next < $count && !$stopped) || $pending > 0} {
+            while {$next < $count && $pending < $jobs && !$stopped} {
+                start $next [dict get [lindex $runs $next] folder]
+                incr next
+                incr pending
+            }
+            vwait [namespace current]::pending
         }
-        vwait [namespace current]::pending
+    } finally {
+        beat_off
     }
     for {set index 0} {$index < $next} {incr index} {
         set job [lindex $runs $index]
@@ -69,8 +75,9 @@ proc rajex::ngspice::run_many {runs {jobs 2} {report {}}} {
     return $results
 }
 
-# A report command for run_many that prints a line as each run ends, as
-# "WHO: WHAT, K of N runs ended", so a long batch shows that it moves
+# A report command for run_many and sessions that prints a line as each run
+# ends, as "WHO: WHAT, K of N runs ended", so a long batch shows that it
+# moves. An empty index means that none ended in the last $beat seconds.
 proc rajex::ngspice::counter {who what count} {
     variable counted 0
     list [namespace current]::count_line $who $what $count
@@ -78,9 +85,47 @@ proc rajex::ngspice::counter {who what count} {
 
 proc rajex::ngspice::count_line {who what count index} {
     variable counted
-    incr counted
-    puts "$who: $what, $counted of $count runs ended"
+    if {$index eq ""} {
+        puts "$who: $what, $counted of $count runs ended, the others still running"
+    } else {
+        incr counted
+        puts "$who: $what, $counted of $count runs ended"
+    }
     flush stdout
+}
+
+# HEARTBEAT
+# While a batch with a report command waits, the command is called with an
+# empty index whenever $beat seconds pass without a run ending, so that a
+# batch of runs longer than a minute still prints a line each minute
+proc rajex::ngspice::beat_on {report} {
+    variable beat_report $report
+    variable beat_last [clock seconds]
+    variable beat_id ""
+    if {$report ne ""} {
+        set beat_id [after 1000 [namespace current]::beat_tick]
+    }
+}
+
+proc rajex::ngspice::beat_tick {} {
+    variable beat
+    variable beat_report
+    variable beat_last
+    variable beat_id
+    if {[clock seconds] - $beat_last >= $beat} {
+        {*}$beat_report ""
+        set beat_last [clock seconds]
+    }
+    set beat_id [after 1000 [namespace current]::beat_tick]
+}
+
+proc rajex::ngspice::beat_reset {} {
+    variable beat_last [clock seconds]
+}
+
+proc rajex::ngspice::beat_off {} {
+    variable beat_id
+    after cancel $beat_id
 }
 
 proc rajex::ngspice::start {index folder} {
@@ -110,6 +155,7 @@ proc rajex::ngspice::collect {index channel {text ""}} {
     incr pending -1
     if {[info exists reporter] && $reporter ne ""} {
         {*}$reporter $index
+        beat_reset
     }
 }
 
@@ -338,43 +384,49 @@ proc rajex::ngspice::sessions {specs {lanes 2} {spiceinit ""} {report {}}} {
         error "ngspice: at least one session must run at a time"
     }
     set session_events 0
+    beat_on $report
     set count [llength $specs]
     set next 0
     set running {}
     set outputs [lrepeat $count {}]
     set failures {}
-    while {$next < $count || [llength $running]} {
-        while {$next < $count && [llength $running] < $lanes} {
-            set spec [lindex $specs $next]
-            if {[catch {session_open [dict get $spec folder] [dict get $spec deck] $spiceinit} id]} {
-                lappend failures [list $next $id]
-            } else {
-                session_queue $id [dict get $spec jobs]
-                session_next $id
-                lappend running [list $next $id]
+    try {
+        while {$next < $count || [llength $running]} {
+            while {$next < $count && [llength $running] < $lanes} {
+                set spec [lindex $specs $next]
+                if {[catch {session_open [dict get $spec folder] [dict get $spec deck] $spiceinit} id]} {
+                    lappend failures [list $next $id]
+                } else {
+                    session_queue $id [dict get $spec jobs]
+                    session_next $id
+                    lappend running [list $next $id]
+                }
+                incr next
             }
-            incr next
+            set still {}
+            foreach entry $running {
+                lassign $entry index id
+                if {[dict get $sessions($id) state] eq "busy"} {
+                    lappend still $entry
+                    continue
+                }
+                set result [session_close $id]
+                lset outputs $index [dict get $result results]
+                if {[dict exists $result failure]} {
+                    lappend failures [list $index [dict get $result failure]]
+                }
+                if {$report ne ""} {
+                    {*}$report $index
+                    beat_reset
+                }
+            }
+            set running $still
+            if {[llength $running] && !($next < $count && [llength $running] < $lanes)} {
+                vwait [namespace current]::session_events
+            }
         }
-        set still {}
-        foreach entry $running {
-            lassign $entry index id
-            if {[dict get $sessions($id) state] eq "busy"} {
-                lappend still $entry
-                continue
-            }
-            set result [session_close $id]
-            lset outputs $index [dict get $result results]
-            if {[dict exists $result failure]} {
-                lappend failures [list $index [dict get $result failure]]
-            }
-            if {$report ne ""} {
-                {*}$report $index
-            }
-        }
-        set running $still
-        if {[llength $running] && !($next < $count && [llength $running] < $lanes)} {
-            vwait [namespace current]::session_events
-        }
+    } finally {
+        beat_off
     }
     # The failure of the first session in the given order, whatever the timing
     if {[llength $failures]} {

@@ -226,6 +226,20 @@ test dc-refine-dip {a V dip past the bound between two coarse points splits the 
     list [within $x_lo 0.94 0.95] [near $x_hi 4 $tolerance_x]
 } -result {1 1}
 
+# A spike past the bound, 0.01 wide, whose coarse neighbours at 1.32 and
+# 1.36 lie 0.37 dB inside it. No step is refined, so the coarse sweep takes
+# the whole interval. A sweep in steps of 0.01 throughout would keep -2 to
+# about 1.335. The review found such a case at ss and 1.71 V (design review
+# T1), and the test is a listed miss.
+set spike "$wide + max(0, 0.52-1000*(@x-1.34)*(@x-1.34))"
+
+test dc-refine-spike {a spike past the bound narrower than a step splits the interval} -body {
+    lassign [run_dc refine_spike $spike] folder values
+    file delete -force $folder
+    lassign [figures $values x_lo x_hi] x_lo x_hi
+    list [near $x_lo -2 $tolerance_x] [within $x_hi 1.33 1.34]
+} -result {1 1}
+
 # SWEEP ENDS
 
 # In bound from x = 2 to the last point, x = 8, where the error is zero:

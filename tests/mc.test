@@ -376,6 +376,37 @@ test run-many-counter {a counting report prints a line as each run ends, with it
     }
 } -output "derive: fits at every corner, 1 of 3 runs ended\nderive: fits at every corner, 2 of 3 runs ended\nderive: fits at every corner, 3 of 3 runs ended\n"
 
+test run-many-counter-waiting {an empty index prints a line without counting a run} -body {
+    set report [rajex::ngspice::counter mc "samples at ss" 2]
+    {*}$report ""
+    {*}$report 1
+} -output "mc: samples at ss, 0 of 2 runs ended, the others still running\nmc: samples at ss, 1 of 2 runs ended\n"
+
+# Two runs of 3 s one after the other, with a line due after each 1 s
+# without an end, or after 30 s, which no run reaches
+proc slow_runs {beat} {
+    set saved_path $::env(PATH)
+    set saved_beat $rajex::ngspice::beat
+    set ::env(PATH) [file join $::cases slow]:$saved_path
+    set rajex::ngspice::beat $beat
+    set runs [lmap n {1 2} {dict create folder [file join $::scratch slow$beat run$n] deck "slow\n.end\n"}]
+    try {
+        rajex::ngspice::run_many $runs 1 [rajex::ngspice::counter mc "samples at ss" 2]
+    } finally {
+        set ::env(PATH) $saved_path
+        set rajex::ngspice::beat $saved_beat
+    }
+    return
+}
+
+test run-many-waiting {a batch prints a line each beat in which no run ends} -body {
+    slow_runs 1
+} -match regexp -output {^(mc: samples at ss, 0 of 2 runs ended, the others still running\n){2,}mc: samples at ss, 1 of 2 runs ended\n(mc: samples at ss, 1 of 2 runs ended, the others still running\n){2,}mc: samples at ss, 2 of 2 runs ended\n$}
+
+test run-many-waiting-none {a batch whose runs end within the beat prints only their ends} -body {
+    slow_runs 30
+} -output "mc: samples at ss, 1 of 2 runs ended\nmc: samples at ss, 2 of 2 runs ended\n"
+
 # COMMAND LINE
 
 proc mc_exec {args} {

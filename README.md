@@ -18,7 +18,7 @@ The tests (they read the extracted netlist, which `make test` draws and extracts
 
 The test runner runs the test files at once, one a core, and ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, extracts exp_cell once, sweeps the committed segments again (`segment -check`), runs a 4-sample form of the `mc` study at ss, runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`. A full `segment` run takes longer than 20 minutes on 2 cores, so CI does not search for the segments again (`doc/segment.md` gives the times).
 
-Each stage of `.ci/run` ends with a line such as `ci: stage derive      399 s`, also when it fails, and the run ends with `ci: all stages N s`. Every `-jobs` option defaults to the cores that the process may use (its CPU affinity, as `nproc` counts them), with one thread a ngspice run, so CI needs no option to use the machine it is given. A command that runs longer than a minute (`derive`, `segment`, `mc`) prints a line as each of its ngspice runs ends, with how many of how many have ended. `doc/ci.md` gives where CI's time goes and what each change to it measured.
+Each stage of `.ci/run` ends with a line such as `ci: stage derive      399 s`, also when it fails, and the run ends with `ci: all stages N s`. Every `-jobs` option defaults to the cores that the process may use (its CPU affinity, as `nproc` counts them), with one thread a ngspice run, so CI needs no option to use the machine it is given. A command that runs longer than a minute (`derive`, `segment`, `mc`) prints a line as each of its ngspice runs ends, with what it is doing and how many of how many runs have ended, and a line that the others still run after 50 s in which none ended. `doc/ci.md` gives where CI's time goes and what each change to it measured.
 
 ## Commands
 
