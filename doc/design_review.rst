@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The crossing runs of the extracted segmented cell at the 27 crossings of process, temperature and supply found C8 to C14. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The crossing runs of the extracted segmented cell at the 27 crossings of process, temperature and supply found C8 to C14. The change of the dc, dc_iref, ac and mc decks to a sweep in steps of 0.04 that is swept again in steps of 0.01 where it matters, made to bring CI within its time (``doc/ci.md``), was reviewed by a fresh reviewer who saw only the specification, the plan's Benches section and a note of the change, and who made small one-thread ngspice runs of both forms of the decks on the extracted cell (T1 to T7). The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
@@ -396,3 +396,38 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - low
      - None yet, as for C1. Only the stretch rows reach these crossings.
      - ``make crossings`` (``doc/crossings.md``, run outside CI).
+   * - T1
+     - At ss and 1.71 V the error passes the bound near x = 1.335 over less than one coarse step, and both coarse neighbours lie more than 0.1 dB inside it, so no step there is swept again and the range is taken across the excursion. The review found it missed at 1% of the positions of the coarse grid that it tried.
+     - low
+     - None. Only the stretch row range_db_supply and ``make crossings`` sweep 1.71 V. At the binding corners ``segment -check`` holds the dc bench's range to the sweep of 0.01 throughout within 0.2 dB.
+     - dc-refine-spike in ``tests/bench_dc.test`` is a listed miss for this case. ``segment -check`` in CI covers tt, ss and ff at 1.8 V.
+   * - T2
+     - A V-shaped dip of the error near x = 0.93, with flanks of about 2.3 and 2.7 dB per unit x, comes within 0.127, 0.166 and 0.21 dB of the bound at ff, tt and ss. A dip that reached the bound between coarse points would split the range.
+     - low
+     - None needed. The dip's bottom lies within 0.02 of a coarse point, which then reads at most 0.054 dB above it, so a dip that reaches the bound puts a coarse point within 0.1 dB of it and its steps are swept again.
+     - dc-refine-dip in ``tests/bench_dc.test`` (built).
+   * - T3
+     - Where the error meets the bound at a shallow slope (ss, 1.71 V), a small change of the points moves the crossing far, and the review read the range up to 0.28 dB above the sweep of 0.01 throughout.
+     - low
+     - None. At the decks' own grid the range at ss and 1.71 V moved by 0.000012 dB (16.278755 to 16.278743 dB, runs P and C2 of ``doc/ci.md``). Only the stretch row range_db_supply and ``make crossings`` reach 1.71 V.
+     - The before and after table of ``doc/ci.md`` (runs P and C2).
+   * - T4
+     - The note of the change compared the two forms with the coarse grid in one position only.
+     - low
+     - The review's runs moved the grid and found T1 and T3.
+     - Listed here.
+   * - T5
+     - supply_ma is the largest supply current within the range, and the coarse sweep reads it up to 0.0056 mA lower at ff, because the largest current can fall between coarse points. The sweep of 0.01 throughout also reads 0.0002 to 0.002 mA below the true largest.
+     - low
+     - None. The row's limit is 1 mA and the cell draws at most 0.557 mA (ff). At the decks' own grid the coarse sweep read it at most 0.000006 mA lower (runs P and C2 of ``doc/ci.md``).
+     - The before and after table of ``doc/ci.md`` (runs P and C2).
+   * - T6
+     - The ac bench takes mid-range from its own coarse sweep, and its bias point moved by up to 0.0002 in x.
+     - low
+     - None. The bandwidth fell by 0.025 to 0.031% at tt, ss and ff (runs P and C2 of ``doc/ci.md``), against a limit met by 26.7 MHz at ss.
+     - The before and after table of ``doc/ci.md`` (runs P and C2).
+   * - T7
+     - In a first form of the change the mc study interpolated the error at each input between points 0.02 apart, which moved it by up to 0.15% against the sweep of 0.01.
+     - low
+     - The steps that hold the mc inputs are swept again at 0.01, so the study interpolates between the same points as before.
+     - crosscheck-signoff in ``tests/mc_sim.test`` (built) and the mc table of ``doc/ci.md`` (runs MP and C2).

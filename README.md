@@ -18,7 +18,7 @@ The tests (they read the extracted netlist, which `make test` draws and extracts
 
 The test runner runs the test files at once, one a core, and ends with a line `N passed, N failed`. A test listed in `tests/known_misses.txt` is reported but does not fail the run. CI runs `.ci/run`, which installs the packages, builds everything from source into build/, extracts exp_cell once, sweeps the committed segments again (`segment -check`), runs a 4-sample form of the `mc` study at ss, runs the tests and `signoff run signoff/exp_sky130.toml`, and prints `signoff/pending`. A full `segment` run takes longer than 20 minutes on 2 cores, so CI does not search for the segments again (`doc/segment.md` gives the times).
 
-Each stage of `.ci/run` ends with a line such as `ci: stage derive      399 s`, also when it fails, and the run ends with `ci: all stages N s`. Every `-jobs` option defaults to the cores that the process may use (its CPU affinity, as `nproc` counts them), with one thread a ngspice run, so CI needs no option to use the machine it is given. A command that runs longer than a minute (`derive`, `segment`, `mc`) prints a line as each of its ngspice runs ends, with what it is doing and how many of how many runs have ended, and a line that the others still run after 50 s in which none ended. `doc/ci.md` gives where CI's time goes and what each change to it measured.
+Each stage of `.ci/run` ends with a line such as `ci: stage derive      414 s`, also when it fails, says each minute that it still runs (`ci: stage signoff running, 120 s`), and the run ends with `ci: all stages N s`. Every `-jobs` option defaults to the cores that the process may use (its CPU affinity, as `nproc` counts them), with one thread a ngspice run, so CI needs no option to use the machine it is given. A command that runs longer than a minute (`derive`, `segment`, `mc`) prints a line as each of its ngspice runs ends, with what it is doing and how many of how many runs have ended, and a line that the others still run after 50 s in which none ended. `doc/ci.md` gives where CI's time goes and what each change to it measured.
 
 ## Commands
 
@@ -40,7 +40,7 @@ Each stage of `.ci/run` ends with a line such as `ci: stage derive      399 s`, 
 
 `make datasheet` is meant to write `doc/datasheet.md`, the datasheet that a designer picks the cell up with, and its plots, with every figure naming its run. It reads the sign-off run of the last `make signoff` and runs the benches itself. It cannot run yet, because three of its benches are not built (`signoff/pending`, rajex:datasheet). CI does not run it, and the tests run the generator on a made-up project.
 
-`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox). `make crossings` runs exp_cell's dc and ac benches on the extracted cell at the 27 crossings of tt, ss and ff, -40, 27 and 125 C and 1.71, 1.8 and 1.89 V, and at two crossings of transistors against passives, with quad_cell's bench at the same crossings and the mismatch runs at ss and -40 C (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it. It takes about an hour at 4 ngspice runs (`CROSSING_JOBS`).
+`make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox). `make crossings` runs exp_cell's dc and ac benches on the extracted cell at the 27 crossings of tt, ss and ff, -40, 27 and 125 C and 1.71, 1.8 and 1.89 V, and at two crossings of transistors against passives, with quad_cell's bench at the same crossings and the mismatch runs at ss and -40 C (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it. It took about an hour at 4 ngspice runs (`CROSSING_JOBS`) when the dc bench still swept in steps of 0.01 throughout (`doc/ci.md`), and has not been run since.
 
 `draw` also writes the LEF abstract of each cell with Magic. exp_cell's is committed as `lef/sky130/exp_cell.lef`, and `signoff run` judges it with its lef check.
 
