@@ -20,11 +20,28 @@ The test runner runs the test files at once, one a core, and ends with a line `N
 
 Each stage of `.ci/run` ends with a line such as `ci: stage derive      414 s`, also when it fails, says each minute that it still runs (`ci: stage signoff running, 120 s`), and the run ends with `ci: all stages N s`. Every `-jobs` option defaults to the cores that the process may use (its CPU affinity, as `nproc` counts them), with one thread a ngspice run, so CI needs no option to use the machine it is given. A command that runs longer than a minute (`derive`, `segment`, `mc`) prints a line as each of its ngspice runs ends, with what it is doing and how many of how many runs have ended, and a line that the others still run after 50 s in which none ended. `doc/ci.md` gives where CI's time goes and what each change to it measured.
 
+### CI time
+
+Each column is one run of `.ci/run` on a fresh clone, with an empty HOME and CI=true. The 2-core runs were held to two cores with `taskset`, the run of 5b522df on cores 6 and 7 and run C2 on cores 0 and 1, and run C8 had the machine's 8 cores to itself. Every run ended with SIGNOFF PASS. `doc/ci.md` names the runs and gives what moved.
+
+| Stage | 5b522df, 2 cores (s) | 3beab32, 2 cores, run C2 (s) | 3c53f1a, 8 cores, run C8 (s) |
+|---|---|---|---|
+| packages | 3 | 0 | 0 |
+| derive | 527 | 414 | 225 |
+| draw | 3 | 3 | 2 |
+| segment -check | 121 | 106 | 60 |
+| extract | 11 | 12 | 12 |
+| mc-check | 323 | 142 | 72 |
+| draw and extract again | 17 | not a stage | not a stage |
+| tests | 685 | 287 | 120 |
+| signoff run | 3,331 | 1,208 | 462 |
+| all stages | 5,021 (83 min 41 s) | 2,172 (36 min 12 s) | 954 (15 min 54 s) |
+
 ## Commands
 
 | Command | Does |
 |---|---|
-| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, one a core by default). It takes about 7 minutes on 2 cores (`doc/ci.md`). |
+| `tclsh rajex.tcl derive -kit sky130 -vdd 1.8 -i0 40u` | chooses the channel length, K_p/K_n, k and the branch weights by simulation at tt, ss and ff, prints the predicted X pole, core range and mismatch, and writes `build/sky130/core.tcl` (`-o design` writes `design/sky130/core.tcl`; `-length L` tries one length only; `-jobs N` runs N ngspice runs at once, one a core by default). It takes about 7 minutes on 2 cores and 4 on 8 (`doc/ci.md`). |
 | `tclsh rajex.tcl segment -kit sky130 -err 0.5 -maxseg 5` | runs the segment selection loop on `design/sky130/core.tcl` at tt, ss and ff, for the mixed design and the all-linear and all-quadratic variants, prints their ranges side by side, and writes `build/sky130/segments.tcl`, `segments_linear.tcl` and `segments_quadratic.tcl` (`-o design` writes them in `design/sky130/`; `-variant` runs one; `-jobs N` keeps N ngspice sessions at once, one a core by default; `-benchmark 1` runs the loop and a plain grid search one after the other and reports both). |
 | `tclsh rajex.tcl segment -check -kit sky130` | sweeps the committed segment files again at tt, ss and ff, on Rajex's netlist and with the dc bench, and fails unless Rajex's ranges repeat the recorded ones within 0.05 dB and agree with the dc bench's within 0.2 dB |
 | `tclsh rajex.tcl segment -mismatch -kit sky130 -samples 100 -corner ss` | runs the mc bench on the finger form of exp_cell with the kit's mismatch models, one sample a seed from `-seed` on, and prints the mean, sigma and largest error at each input (`-segments FILE` takes another segment file, `-jobs N` as above) |

@@ -28,9 +28,9 @@ The 2-core run of 5b522df (`taskset -c 6,7`, empty HOME, CI=true) spent its time
 | quad (300 samples) | 303 | 490 | 3.6 |
 | mc (90 samples) | 90 | 263 | 3.5 |
 
-The dc, dc_iref and ac runs each sweep the extracted exp_cell from x = -4 to 8 in steps of 0.01 (1,201 points), the ac bench to find mid-range. These 24 sweeps take 85% of the spec benches' time. Each sweep is slow because the kit's init file sets ngbehavior=hsa, and in that mode ngspice solves every point of a dc sweep from the start, with about 15 Newton iterations a point against 2.3 when it steps from the point before (`doc/mc.md`, Run time). One sweep of the extracted cell took 180 to 210 s alone and about 20 s without hsa. We keep hsa, because signoff runs every bench under the kit's init file and the mc study must draw the same samples as signoff's mc bench.
+The dc, dc_iref and ac runs each sweep the extracted exp_cell from x = -4 to 8 in steps of 0.01 (1,201 points), the ac bench to find mid-range. These 24 sweeps take 85% of the spec benches' time. Each sweep is slow because the kit's init file sets ngbehavior=hsa, and in that mode ngspice solves every point of a dc sweep from the start, with about 15 Newton iterations a point against 2.3 when it steps from the point before (`doc/mc.md`, Run time). One sample's sweep of the extracted cell took 196 s alone and 29 s in the default mode (`doc/mc.md`, Run time). We keep hsa, because signoff runs every bench under the kit's init file and the mc study must draw the same samples as signoff's mc bench.
 
-The tests took 685 s because they ran one file after another, and mc_sim.test alone took 456 s of a 700 s test stage (2-core run of 5b522df on cores 0 and 1). Its test crosscheck-signoff ran a study of its own (2 samples, each a 1,201-point sweep) beside signoff's mc bench, although CI had just run `make mc-check`, the study's 4-sample form at the same seeds. derive already ran two ngspice runs at once on two cores, and its time is its runs.
+The tests took 685 s because they ran one file after another, and mc_sim.test alone took 456 s of a 700 s test stage in run B0. Its test crosscheck-signoff ran a study of its own (2 samples, each a 1,201-point sweep) beside signoff's mc bench, although CI had just run `make mc-check`, the study's 4-sample form at the same seeds. derive already ran two ngspice runs at once on two cores, and its time is its runs.
 
 ## Changes
 
@@ -42,7 +42,7 @@ The tests took 685 s because they ran one file after another, and mc_sim.test al
 | Test files run at once, one a core | tests | 685 | 287 | 5b522df, run C2 |
 | crosscheck-signoff reads the run of `make mc-check` instead of making its own | tests | in the above | in the above | |
 | `make test` draws and extracts only when the netlist is missing or older than the design files and the code | draw and extract again | 17 | 0 | 5b522df, run C2 |
-| `-jobs` defaults to the cores that the process may use, in derive, segment, mc, datasheet, the test runner and the Makefile | every stage on 8 cores | | | run C8 |
+| `-jobs` defaults to the cores that the process may use, in derive, segment, mc, datasheet, the test runner and the Makefile | all stages on 8 cores | 2,700 to 3,180 (45 to 53 min) | 954 (15 min 54 s) | 5b522df (the issue's runs), run C8 |
 | A stage line each stage, and a line at least each minute from derive, segment and mc | | | | |
 
 On 2 cores `-jobs` was 2 before and is 2 now, so derive's time moved only with the load on the machine (527 s in the issue's run, 414 s in run C2). On 8 cores derive, segment -check and the tests now run eight at once, and mc-check four (its 4 samples).
@@ -55,7 +55,7 @@ The bound crossings are interpolated between sweep points, so the range needs fi
 - either end's error lies within 0.1 dB of the bound;
 - it holds one of the five mc inputs (the dc and mc decks).
 
-Every crossing and every mc input then lies between points 0.01 apart, as in a sweep of 0.01 throughout, and the range is measured from the merged table as before. The sweeps of the spec benches took a third of their time before (run C2 against run P, with the same way of timing as above).
+Every crossing near which a coarse point comes within 0.1 dB of the bound, and every mc input, then lies between points 0.01 apart, as in a sweep of 0.01 throughout, and the range is measured from the merged table as before. The sweeps of the spec benches took a third of their time before (run C2 against run P, with the same way of timing as above).
 
 | Bench | Runs | ngspice time, run P (s) | ngspice time, run C2 (s) | Longest run, run P (s) | Longest run, run C2 (s) |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Run P is 5b522df's spec benches (steps of 0.01), and run C2 is the 2-core CI run
 | Largest change of supply_ma, 15 dc runs | ff, 125 C | | | -0.000006 |
 | Largest change of range_db, 6 dc_iref runs | | | | 0.000000 |
 
-Every range and crossing repeats to 0.00002 dB, well within the 0.02 dB that was asked. The coarse sweep can read the supply lower, because the largest current can fall between coarse points (T5), and it read it lower by 6 nA here. The bandwidth fell by 0.025 to 0.031% at the same mid-range input, which is within ngspice's reltol of 0.1%. We have not traced it further. The review read the ac bench's bias point moving by up to 0.0002 in x (T6).
+Every range repeats to 0.00002 dB, well within 0.02 dB, and every crossing to 0.000001 in x. The coarse sweep can read the supply lower, because the largest current can fall between coarse points (T5), and it read it lower by 6 nA here. The bandwidth fell by 0.025 to 0.031% at the same mid-range input, which is within ngspice's reltol of 0.1%. We have not traced it further. The review read the ac bench's bias point moving by up to 0.0002 in x (T6).
 
 The mc study's short form (4 samples at ss, seed 1) gave these relative errors, run MP with steps of 0.01 and run C2 with the refined steps.
 
@@ -110,7 +110,7 @@ The mc study's short form (4 samples at ss, seed 1) gave these relative errors, 
 | 4 | MP | 0.83662 | 3.59487 | -1.18122 | 1.90986 | 3.23136 | 33.7383 |
 | | C2 | 0.83662 | 3.59487 | -1.18122 | 1.90986 | 3.23136 | 33.7383 |
 
-No error moved by more than 0.00001 points, against the 0.02 points asked, and no range moved in the printed digits. The study's sigma, mean and range yield are taken from these samples and did not move either.
+No error moved by more than 0.00001 points, well within 0.02 points, and no range moved in the printed digits. The study's sigma, mean and range yield are taken from these samples and did not move either.
 
 ## The planted case of the test made cheaper
 
@@ -126,15 +126,15 @@ crosscheck-signoff now reads the study's run that `make mc-check` made, when tha
     -            set seed [expr {$first + $sample - 1}]
     +            set seed [expr {$first + $sample}]
 
-
-The test's run time fell with it. mc_sim.test took 456 s of the test stage on 2 cores before (5b522df), and the tests stage as a whole took 287 s in run C2, with every test file running beside another.
+The test's run time fell with it. mc_sim.test took 456 s of the test stage in run B0, and the tests stage as a whole took 287 s in run C2, with every test file running beside another.
 
 ## Runs
 
 | Run | What | Where |
 |---|---|---|
+| B0 | `.ci/run` of 5b522df on cores 0 and 1 (`taskset -c 0,1`), empty HOME, CI=true | a fresh clone, 2026-12-24 |
 | P | `signoff run signoff/exp_sky130.toml --only spec` of 5b522df, after derive, draw and `make extract`, on cores 4 to 7 beside other runs | a fresh clone, 2026-12-24 |
 | MP | `tclsh rajex.tcl mc -kit sky130 -runs 4 -seed 1 -corner ss -jobs 4` of 5b522df, after run P | the same clone |
 | C2 | `.ci/run` of 3beab32 on cores 0 and 1 (`taskset -c 0,1`), empty HOME, CI=true | a fresh clone, 2026-12-24 |
 | T | `tests/all.tcl -jobs 2 tests/mc_sim.test` on a copy of 05b2347 with the planted patch, on cores 2 and 3 | a fresh clone, 2026-12-24 |
-| C8 | `.ci/run` of COMMIT8 on all 8 cores | a fresh clone, 2026-12-25 |
+| C8 | `.ci/run` of 3c53f1a on all 8 cores, with nothing else running, empty HOME, CI=true | a fresh clone, 2026-12-25 |
