@@ -56,5 +56,30 @@ test runner-bad-jobs {a -jobs that is not a whole number of at least one is an e
     list [runner $root -jobs 0] [lindex [runner $root -jobs two] 0]
 } -result {{1 {all.tcl: -jobs takes a whole number of at least 1, not '0'}} 1}
 
+# CI STAGE LINES
+# .ci/run's stage timer, taken out of the script and run on stand-in stages
+proc stages {body} {
+    set script [read [set channel [open .ci/run]]][close $channel]
+    if {![regexp {\ntimed\(\) \{.*?\n\}\n} $script timer]} {
+        error ".ci/run has no stage timer"
+    }
+    set path [file join [temporaryDirectory] stages.sh]
+    set out [open $path w]
+    puts $out "set -euo pipefail\n$timer\n$body"
+    close $out
+    catch {exec bash $path 2>@1} output
+    file delete $path
+    return $output
+}
+
+test ci-stage-lines {a stage prints its seconds, and a failed stage its exit status, which it returns} -body {
+    stages {
+        timed quick true
+        timed slow sleep 2
+        timed bad sh -c "exit 3" || echo "returned $?"
+        timed gone no_such_command_here 2>/dev/null || echo "returned $?"
+    }
+} -match regexp -result {^ci: stage quick +0 s\nci: stage slow +[23] s\nci: stage bad +0 s, exit status 3\nreturned 3\nci: stage gone +0 s, exit status 127\nreturned 127$}
+
 file delete -force [file join [temporaryDirectory] tree]
 cleanupTests
