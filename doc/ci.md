@@ -43,7 +43,7 @@ The tests took 685 s because they ran one file after another, and mc_sim.test al
 | crosscheck-signoff reads the run of `make mc-check` instead of making its own | tests | in the above | in the above | |
 | `make test` draws and extracts only when the netlist is missing or older than the design files and the code | draw and extract again | 17 | 0 | 5b522df, run C2 |
 | `-jobs` defaults to the cores that the process may use, in derive, segment, mc, datasheet, the test runner and the Makefile | all stages on 8 cores | 2,700 to 3,180 (45 to 53 min) | 954 (15 min 54 s) | 5b522df (the issue's runs), run C8 |
-| A stage line each stage, and a line at least each minute from derive, segment and mc | | | | |
+| A line at the end of each CI stage and each minute while it runs, and a line at least each minute from derive, segment, mc and the test runner | | | | |
 
 On 2 cores `-jobs` was 2 before and is 2 now, so derive's time moved only with the load on the machine (527 s in the issue's run, 414 s in run C2). On 8 cores derive, segment -check and the tests now run eight at once, and mc-check four (its 4 samples).
 
