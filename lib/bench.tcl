@@ -271,21 +271,29 @@ let cross_out = ik * exp(cross_x) * 10^(target / 20)
     } $indent
 }
 
-# Output range over the longest contiguous in-bound interval of the vectors
-# x and out, judged against ik exp(x). Sets range_db, x_lo, x_hi, at_start,
-# at_end and the interval's first and last points lo_index and hi_index, and
-# found to 1 when there is an in-bound point. An output at or below zero is
-# replaced by the ideal value before log10 and marked out of bound, because
-# ngspice voids the whole vector on one element outside log10's domain.
-proc rajex::bench::range_lines {} {
-    variable bound
-    variable tie
-    set lines [list "let bound = [rajex::netlist::number $bound]" "let tie = [rajex::netlist::number $tie]"]
-    lappend lines {*}[block {
+# Gain error in dB of out against ik exp(x), and within set to 1 where it
+# lies inside bound, which the caller sets. An output at or below zero is replaced by the ideal
+# value before log10 and marked out of bound, because ngspice voids the
+# whole vector on one element outside log10's domain.
+proc rajex::bench::error_lines {} {
+    block {
 let ideal = ik * exp(x)
 let positive = out gt 0
 let error_db = 20 * log10((positive * out + (1 - positive) * ideal) / ideal)
 let within = positive * (abs(error_db) le bound)
+    }
+}
+
+# Output range over the longest contiguous in-bound interval of the vectors
+# x and out, judged against ik exp(x). Sets range_db, x_lo, x_hi, at_start,
+# at_end and the interval's first and last points lo_index and hi_index, and
+# found to 1 when there is an in-bound point.
+proc rajex::bench::range_lines {} {
+    variable bound
+    variable tie
+    set lines [list "let bound = [rajex::netlist::number $bound]" "let tie = [rajex::netlist::number $tie]" \
+        {*}[error_lines]]
+    lappend lines {*}[block {
 let count = length(x)
 let best = -1
 let found = 0
@@ -484,12 +492,9 @@ proc rajex::bench::refine_lines {source {inputs {}}} {
 proc rajex::bench::flag_lines {inputs} {
     variable bound
     variable near
-    set lines [list "let bound = [rajex::netlist::number $bound]" "let near = [rajex::netlist::number $near]"]
+    set lines [list "let bound = [rajex::netlist::number $bound]" "let near = [rajex::netlist::number $near]" \
+        {*}[error_lines]]
     lappend lines {*}[block {
-let ideal = ik * exp(x)
-let positive = out gt 0
-let error_db = 20 * log10((positive * out + (1 - positive) * ideal) / ideal)
-let within = positive * (abs(error_db) le bound)
 let nearby = positive * (abs(abs(error_db) - bound) le near)
 let count = length(x)
 let flags = 0 * x
