@@ -2,7 +2,7 @@ package provide rajex::bench 0.1
 package require rajex::netlist
 
 namespace eval rajex::bench {
-    namespace export quad_cell dc dc_iref ac mc mc_sweep
+    namespace export quad_cell dc dc_iref ac ac_inputs ac_sweep outcomp settle mc mc_sweep
 
     variable points {-1 -0.5 0 0.5 1 1.4} ;# input points in x = Iin/I0
     variable devices {n1 M1 n2 M2 n3 M3 n5 M5 n6 M6}
@@ -14,6 +14,13 @@ namespace eval rajex::bench {
     variable tie 1e-9           ;# ranges closer than this, dB, count as equal
     variable viref 0.75         ;# iref voltage, middle of its window (V)
     variable mc_count 5         ;# Monte Carlo inputs a design gives
+
+    # DATASHEET BENCHES
+    variable ac_grid {-1.5 3 0.025} ;# ac_sweep's inputs in x: first, last, step
+    variable outcomp_step 0.01      ;# outcomp's step of V(iout), V
+    variable settle_swing 0.3       ;# settle's step either side of segment 1's threshold, x
+    variable settle_edge 1e-9       ;# settle's input edge, s
+    variable settle_hold 500e-9     ;# settle's time between edges, s
 }
 
 # Unit counts and output weights that the deck is written from
@@ -863,4 +870,399 @@ proc rajex::bench::mc_sweep {design {prelude {}}} {
 
 proc rajex::bench::mc_sweep_figures {} {
     list i0_ua
+}
+
+# DATASHEET BENCHES
+# The three benches below gate nothing. They give the datasheet its
+# bandwidth over the input, output compliance and settling.
+
+# Bandwidth, floor and peaking of the output current at every x of the
+# vector grid from index first up to last, into the vectors found,
+# bandwidth, floor and peaking. A coarser frequency grid than the ac bench's
+# keeps the sweep's many runs short.
+proc rajex::bench::sweep_ac_lines {first last} {
+    block [string map [list @FIRST@ $first @LAST@ $last] {
+let n = @FIRST@
+while n lt @LAST@
+  let level = grid[n] * i0
+  alter iin dc = level
+  ac dec 20 1k 10g
+  set last = $curplot
+  setplot $results
+  let response = db({$last}.vout#branch) - db({$last}.vout#branch[0])
+  let hertz = real({$last}.frequency)
+  destroy $last
+  let peaking[n] = vecmax(response) * (vecmax(response) gt 0)
+  let floor[n] = vecmin(response)
+  let j = 1
+  while j lt length(response)
+    if response[j] le -3
+      let bandwidth[n] = (hertz[j - 1] + (hertz[j] - hertz[j - 1]) * (-3 - response[j - 1]) / (response[j] - response[j - 1])) / 1e6
+      let found[n] = 1
+      break
+    end
+    let j = j + 1
+  end
+  let n = n + 1
+end
+    }]
+}
+
+# Index of the least bandwidth among the points of the grid that lie in
+# x_lo to x_hi, or -1 where none has one
+proc rajex::bench::least_lines {} {
+    block {
+let least = -1
+let n = 0
+while n lt length(grid)
+  if found[n] * (grid[n] ge x_lo) * (grid[n] le x_hi) gt 0.5
+    if least lt 0
+      let least = n
+    else
+      if bandwidth[n] lt bandwidth[least]
+        let least = n
+      end
+    end
+  end
+  let n = n + 1
+end
+    }
+}
+
+# The ac bench's response over the input grid, in x, with the range's
+# interval from its own dc sweep. Three points either side of the least
+# in-bound bandwidth are swept at a quarter step, and then at a sixteenth
+# around the new least, because the bandwidth falls within a hundredth of x
+# where a segment's node turns on. Writes
+# ac_sweep.txt with columns x, found, bandwidth_mhz, floor_db and
+# peaking_db; bandwidth_mhz is 0 where the response never falls 3 dB.
+proc rajex::bench::ac_sweep {design {prelude {}}} {
+    variable ac_grid
+    lassign $ac_grid first last step
+    set count [expr {round(($last - $first) / $step) + 1}]
+    set total [expr {$count + 12}]
+    set lines [ac_head $design "ac_sweep bench: bandwidth of the output current over the input range" $prelude]
+    lappend lines "set wr_vecnames" "set wr_singlescale"
+    lappend lines "" "* SWEEP" {*}[sweep_lines iin] "let ik = i0 / 8"
+    lappend lines "" "* REFINE" {*}[refine_lines iin]
+    lappend lines "" "* RANGE" {*}[range_lines] "let done = done + found"
+    lappend lines "" "* GRID" \
+        "let grid = vector($total) * 0" \
+        "let found = vector($total) * 0" \
+        "let bandwidth = vector($total) * 0" \
+        "let floor = vector($total) * 0" \
+        "let peaking = vector($total) * 0" \
+        "let n = 0" \
+        "while n lt $count" \
+        "  let grid\[n\] = [rajex::netlist::number $first] + n * [rajex::netlist::number $step]" \
+        "  let n = n + 1" \
+        "end" \
+        {*}[sweep_ac_lines 0 $count] {*}[least_lines]
+    for {set round 1} {$round <= 2} {incr round} {
+        set from [expr {$count + 6 * ($round - 1)}]
+        set fine [expr {$step / pow(4, $round)}]
+        lappend lines "" "* AROUND THE LEAST, STEP [rajex::netlist::number $fine]" \
+            "let centre = grid\[least\] * (least ge 0)" \
+            "let n = 0" \
+            "while n lt 6" \
+            "  let slot = $from + n" \
+            "  let grid\[slot\] = centre + (n - 3 + (n gt 2)) * [rajex::netlist::number $fine]" \
+            "  let n = n + 1" \
+            "end" \
+            {*}[sweep_ac_lines $from [expr {$from + 6}]] {*}[least_lines]
+    }
+    lappend lines \
+        "let done = done + (least ge 0)" \
+        "let bandwidth_least_mhz = bandwidth\[least * (least ge 0)\]" \
+        "let x_least = grid\[least * (least ge 0)\]"
+    lappend lines {*}[block {
+setplot new
+let x = {$results}.grid
+let found = {$results}.found
+let bandwidth_mhz = {$results}.bandwidth
+let floor_db = {$results}.floor
+let peaking_db = {$results}.peaking
+wrdata ac_sweep.txt found bandwidth_mhz floor_db peaking_db
+setplot $results
+    }]
+    lappend lines {*}[figure_block ac_sweep 5 [ac_sweep_figures]]
+    return "[join $lines \n]\n"
+}
+
+proc rajex::bench::ac_sweep_figures {} {
+    list bandwidth_least_mhz x_least x_lo x_hi
+}
+
+# Gain error of each input k, err_k against ik exp(x_k), with positive_k
+# and within_k as error_lines sets them
+proc rajex::bench::input_error_lines {k value} {
+    string map [list @K@ $k @X@ [rajex::netlist::number $value]] [block {
+let ideal_@K@ = ik * exp(@X@)
+let positive_@K@ = out_@K@ gt 0
+let err_@K@ = 20 * log10((positive_@K@ * out_@K@ + (1 - positive_@K@) * ideal_@K@) / ideal_@K@)
+let within_@K@ = positive_@K@ * (abs(err_@K@) le bound)
+    }]
+}
+
+# Where the first input leaves the bound between the in-bound point inner
+# and its neighbour outer, as edge_v
+proc rajex::bench::edge_lines {count} {
+    set lines [list "let fraction = 1"]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines {*}[string map [list @K@ $k] [block {
+if within_@K@[outer] lt 0.5
+  let part = 0
+  if positive_@K@[outer] gt 0.5
+    let target = bound * ((err_@K@[outer] gt 0) - (err_@K@[outer] le 0))
+    let part = (target - err_@K@[inner]) / (err_@K@[outer] - err_@K@[inner])
+  end
+  if part lt fraction
+    let fraction = part
+  end
+end
+        }]]
+    }
+    lappend lines {*}[block {
+if fraction lt 0
+  let fraction = 0
+end
+let edge_v = vout[inner] + fraction * (vout[outer] - vout[inner])
+    }]
+}
+
+# The output error at the five mc inputs while vout sweeps iout from 0 V to
+# the supply. The compliance is the interval around VDD/2 in which all five
+# stay within the bound, its ends interpolated where the first input leaves
+# it; at_lo and at_hi are 1 where it reaches an end of the sweep. Writes
+# outcomp.txt with columns vout and err_db_1 to err_db_5.
+proc rajex::bench::outcomp {design {prelude {}}} {
+    variable bound
+    variable viref
+    variable outcomp_step
+    set inputs [mc_inputs $design]
+    set lines [exp_head $design "outcomp bench: output error against the voltage on iout at the five mc inputs" $prelude]
+    lappend lines \
+        "viref iref 0 [rajex::netlist::number $viref]" \
+        "iin iin 0 dc 0" \
+        {*}[control_lines] \
+        "set wr_vecnames" \
+        "set wr_singlescale"
+    lappend lines "" "* BIAS" {*}[bias_lines] \
+        "let supply_v = {\$last}.v(vdd)" \
+        "let ik = i0 / 8" \
+        "let bound = [rajex::netlist::number $bound]" \
+        "let step = [rajex::netlist::number $outcomp_step]" \
+        "let stop = supply_v + step / 2" \
+        "let points = floor(supply_v / step + 0.5) + 1"
+    set all {}
+    set k 0
+    foreach value $inputs {
+        incr k
+        lappend lines "" "* INPUT $k" \
+            "let level = [rajex::netlist::number $value] * i0" \
+            "alter iin dc = level" \
+            "dc vout 0 \$&stop \$&step" \
+            "set last = \$curplot" \
+            "setplot \$last" \
+            "let sweep_v = \"v-sweep\"" \
+            "let sweep_out = vout#branch" \
+            "setplot \$results" \
+            "let vout = {\$last}.sweep_v" \
+            "let out_$k = {\$last}.sweep_out" \
+            "destroy \$last" \
+            "let done = done + (length(out_$k) eq points)" \
+            {*}[input_error_lines $k $value]
+        lappend all within_$k
+    }
+    lappend lines "" "* COMPLIANCE" \
+        "let inside = [join $all { * }]" \
+        "let mid = floor(supply_v / 2 / step + 0.5)" \
+        "let done = done + (inside\[mid\] gt 0.5)"
+    lappend lines {*}[compliance_lines [llength $inputs]]
+    lappend lines {*}[block {
+setplot new
+let vout = {$results}.vout
+    }]
+    # An output at or below zero has no error in dB, and is written as -100 dB
+    for {set k 1} {$k <= [llength $inputs]} {incr k} {
+        lappend lines "let err_db_$k = {\$results}.err_$k - 100 * (1 - {\$results}.positive_$k)"
+    }
+    lappend lines "wrdata outcomp.txt [join [lmap name $all {string map {within_ err_db_} $name}]]" "setplot \$results"
+    lappend lines {*}[figure_block outcomp [expr {[llength $inputs] + 2}] [outcomp_figures]]
+    return "[join $lines \n]\n"
+}
+
+# Both ends of the in-bound interval around point mid
+proc rajex::bench::compliance_lines {count} {
+    set lines [block {
+let inner = mid
+while inner gt 0
+  if inside[inner - 1] lt 0.5
+    break
+  end
+  let inner = inner - 1
+end
+let at_lo = inner eq 0
+let vout_lo = vout[0]
+if inner gt 0
+  let outer = inner - 1
+    }]
+    lappend lines {*}[lmap line [edge_lines $count] {string cat "  " $line}]
+    lappend lines {*}[block {
+  let vout_lo = edge_v
+end
+let inner = mid
+while inner lt length(vout) - 1
+  if inside[inner + 1] lt 0.5
+    break
+  end
+  let inner = inner + 1
+end
+let at_hi = inner eq length(vout) - 1
+let vout_hi = vout[length(vout) - 1]
+if inner lt length(vout) - 1
+  let outer = inner + 1
+    }]
+    lappend lines {*}[lmap line [edge_lines $count] {string cat "  " $line}]
+    lappend lines "  let vout_hi = edge_v" "end"
+}
+
+proc rajex::bench::outcomp_figures {} {
+    list vout_lo vout_hi at_lo at_hi
+}
+
+# Input levels of the settle bench in x: below and above the threshold of
+# the first upper segment to turn on by the swing, and a step of the same
+# size within its on region. A linear segment turns on where s Iin = I_seg,
+# and a quadratic one at its knee, where s Iin = I_seg - 4 I0a with I0a =
+# Ma/32 of I0.
+proc rajex::bench::settle_levels {design} {
+    variable settle_swing
+    if {![dict exists $design segments]} {
+        error "the settle bench needs the design's segments"
+    }
+    set least ""
+    set number 0
+    foreach segment [dict get $design segments] {
+        incr number
+        if {[catch {dict get $segment side} side] || $side ne "upper"} {
+            continue
+        }
+        set threshold [segment_threshold $number $segment]
+        if {$least eq "" || $threshold < $least} {
+            set least $threshold
+        }
+    }
+    if {$least eq ""} {
+        error "the settle bench needs an upper segment, and the design has none"
+    }
+    list [expr {$least - $settle_swing}] [expr {$least + $settle_swing}] [expr {$least + 3 * $settle_swing}]
+}
+
+proc rajex::bench::segment_threshold {number segment} {
+    foreach key {type i_seg scale} {
+        if {![dict exists $segment $key]} {
+            error "segment $number has no $key"
+        }
+    }
+    set i_seg [dict get $segment i_seg]
+    set scale [dict get $segment scale]
+    if {![string is double -strict $i_seg] || ![string is double -strict $scale] || $scale <= 0} {
+        error "segment $number's i_seg '$i_seg' and scale '$scale' must be numbers, the scale above zero"
+    }
+    switch -- [dict get $segment type] {
+        linear {
+            return [expr {$i_seg / $scale}]
+        }
+        quadratic {
+            if {[catch {dict get $segment units ma} units] || ![string is integer -strict $units] || $units < 1} {
+                error "quadratic segment $number has no whole count of Ma units"
+            }
+            return [expr {($i_seg - 4 * $units / 32.0) / $scale}]
+        }
+        default {
+            error "segment $number has the unknown type '[dict get $segment type]'"
+        }
+    }
+}
+
+# Settling of the output after the edge that starts at t_edge, to within 1%
+# of its value at t_end: from the middle of the edge to where it last left
+# that band, interpolated. Adds one to done when the output left the band
+# and settled before 80% of the hold.
+proc rajex::bench::settle_edge_lines {name t_edge t_end edge} {
+    string map [list @NAME@ $name @EDGE@ [rajex::netlist::number $t_edge] \
+        @END@ [rajex::netlist::number $t_end] @RISE@ [rajex::netlist::number $edge]] [block {
+let final_index = vecmax((instant le @END@) * index)
+let final = out[final_index]
+let band = 0.01 * abs(final)
+let outside = (instant ge @EDGE@) * (instant le @END@) * (abs(out - final) gt band)
+let j = vecmax(outside * index)
+let d0 = abs(out[j] - final)
+let d1 = abs(out[j + 1] - final)
+let moment = instant[j] + (instant[j + 1] - instant[j]) * (d0 - band) / (d0 - d1)
+let @NAME@ = 1e9 * (moment - @EDGE@ - @RISE@ / 2)
+let done = done + (outside[j] gt 0.5) * (@NAME@ lt 0.8e9 * (@END@ - @EDGE@))
+    }]
+}
+
+# Steps of Iin across the first segment's threshold and back, then by as
+# much within its on region and back, each edge 1 ns long and held 500 ns. gdrv
+# draws x times its gain out of iin, and its gain is set to I0 once the
+# bias point has read it. Writes settle.txt with columns time, iin and iout.
+proc rajex::bench::settle {design {prelude {}}} {
+    variable viref
+    variable settle_edge
+    variable settle_hold
+    lassign [settle_levels $design] below above on
+    set points {}
+    set t 0
+    set edges {}
+    foreach level [list $above $below $above $on $above] {
+        set t [expr {$t + ($t == 0 ? 100e-9 : $settle_hold)}]
+        lappend edges $t
+        lappend points $t [expr {[llength $points] ? [lindex $points end] : $below}] \
+            [expr {$t + $settle_edge}] $level
+    }
+    set stop [expr {$t + $settle_hold}]
+    set pwl [list 0 [rajex::netlist::number $below]]
+    foreach {time level} $points {
+        lappend pwl [rajex::netlist::number $time] [rajex::netlist::number $level]
+    }
+    lappend pwl [rajex::netlist::number $stop] [rajex::netlist::number [lindex $points end]]
+    set lines [exp_head $design "settle bench: output settling for input steps across the first segment's threshold" $prelude]
+    lappend lines \
+        "viref iref 0 [rajex::netlist::number $viref]" \
+        "vxs xs 0 pwl([join $pwl])" \
+        "gdrv iin 0 xs 0 0" \
+        {*}[control_lines] \
+        "set wr_vecnames" \
+        "set wr_singlescale"
+    lappend lines "" "* BIAS" {*}[bias_lines] "alter gdrv gain = i0"
+    lappend lines "" "* TRANSIENT" \
+        "tran 0.1n [rajex::netlist::number $stop] 0 0.2n" \
+        "set last = \$curplot" \
+        "setplot \$last" \
+        "let iin = v(xs) * {\$results}.i0" \
+        "let iout = vout#branch" \
+        "wrdata settle.txt iin iout" \
+        "setplot \$results" \
+        "let instant = {\$last}.time" \
+        "let out = {\$last}.iout" \
+        "let index = vector(length(instant))"
+    foreach name {settle_up_ns settle_down_ns {} settle_on_up_ns settle_on_down_ns} t_edge $edges {
+        if {$name ne ""} {
+            lappend lines "" {*}[settle_edge_lines $name $t_edge [expr {$t_edge + $settle_hold}] $settle_edge]
+        }
+    }
+    lappend lines \
+        "let x_below = [rajex::netlist::number $below]" \
+        "let x_above = [rajex::netlist::number $above]" \
+        "let x_on = [rajex::netlist::number $on]"
+    lappend lines {*}[figure_block settle 5 [settle_figures]]
+    return "[join $lines \n]\n"
+}
+
+proc rajex::bench::settle_figures {} {
+    list settle_up_ns settle_down_ns settle_on_up_ns settle_on_down_ns x_below x_above x_on
 }

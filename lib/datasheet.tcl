@@ -503,7 +503,6 @@ proc rajex::datasheet::spec_markdown {table} {
 proc rajex::datasheet::run {argv} {
     variable corners
     variable benches
-    variable mc_count
 
     set usage "datasheet -kit K \[-signoff DIR\] \[-sim DIR\] \[-jobs J\] \[-o FOLDER\]"
     set options [rajex::options::parse datasheet $argv \
@@ -527,7 +526,8 @@ proc rajex::datasheet::run {argv} {
     set report [report $signoff]
     set layout build/$kit/layout/exp_cell.gds
     same_inputs $report [list $layout build/$kit/benches/dc.sp build/$kit/benches/ac.sp]
-    set table [spec_table [limits $config] [values [file join $signoff spec values.csv]]]
+    set signed [values [file join $signoff spec values.csv]]
+    set table [spec_table [limits $config] $signed]
 
     # BENCH RUNS
     set sim [dict get $options sim]
@@ -557,7 +557,26 @@ proc rajex::datasheet::run {argv} {
     pin_check $template [rajex::schematic::symbol_pins $symbol]
     symbol_svg $kit $symbol [file join $out exp_cell_symbol.svg] [file join $work symbol]
 
-    # DC
+    # SECTIONS
+    set values [dict merge $values \
+        [dc_section $sim $work $out] [iref_section $signed] [bandwidth_section $sim $work $out] \
+        [outcomp_section $sim $work $out] [settle_section $sim $work $out]]
+
+    # DOCUMENT
+    set text [fill $template $values]
+    set path [file join $out datasheet.md]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    puts "datasheet: wrote $path"
+}
+
+# SECTIONS
+# Each section reads the bench runs in $sim, writes its plot data in $work
+# and its plots in $out, and returns the template's values that it fills.
+
+proc rajex::datasheet::dc_section {sim work out} {
+    variable corners
     set dc_rows {}
     set compliance_rows {}
     set plot_settings {}
@@ -568,16 +587,15 @@ proc rajex::datasheet::run {argv} {
         lappend plot_settings $corner $data
         lappend dc_rows "| $corner | [digits [expr {[dict get $sweep i0] * 1e6}]] | [digits [dict get $sweep range_db]] | [digits [dict get $sweep x_lo] 3] | [digits [dict get $sweep x_hi] 3] | [digits [expr {[dict get $sweep supply_greatest] * 1e3}] 3] |"
         lappend compliance_rows "| $corner | [digits [dict get $sweep vin_least] 3] | [digits [dict get $sweep vin_greatest] 3] |"
-        dict set sweeps $corner $sweep
     }
-    dict set values DC_TABLE [join $dc_rows \n]
-    dict set values VIN_TABLE [join $compliance_rows \n]
     gnuplot doc/plots/datasheet_output.gp [list {*}$plot_settings out [file join $out datasheet_output.png]]
     gnuplot doc/plots/datasheet_supply.gp [list {*}$plot_settings out [file join $out datasheet_supply.png]]
+    dict create DC_TABLE [join $dc_rows \n] VIN_TABLE [join $compliance_rows \n]
+}
 
-    # IREF WINDOW
+proc rajex::datasheet::iref_section {signed} {
     set iref_rows {}
-    foreach value [values [file join $signoff spec values.csv]] {
+    foreach value $signed {
         lassign $value figure where number
         if {$figure eq "range_db_iref"} {
             lappend iref_rows "| $where | [digits $number] |"
@@ -586,9 +604,14 @@ proc rajex::datasheet::run {argv} {
     if {[llength $iref_rows] == 0} {
         error "datasheet: the sign-off run has no range_db_iref values"
     }
-    dict set values IREF_TABLE [join $iref_rows \n]
+    dict create IREF_TABLE [join $iref_rows \n]
+}
 
-    # BANDWIDTH
+# The bandwidth at the mc inputs, mid-range and least in range at each
+# corner, and the sweep's points where the response falls 3 dB
+proc rajex::datasheet::bandwidth_section {sim work out} {
+    variable corners
+    variable mc_count
     set bandwidth_rows {}
     set plot_settings {}
     foreach corner $corners {
@@ -616,20 +639,31 @@ proc rajex::datasheet::run {argv} {
             }
         }
         lappend cells "[digits [dict get $middle bandwidth_mhz] 1] at x = [digits [dict get $middle x_mid] 3]" \
-            "[digits [dict get $sweep bandwidth_least_mhz] 1] at x = [digits [dict get $sweep x_least] 2]"
+            "[digits [dict get $sweep bandwidth_least_mhz] 1] at x = [digits [dict get $sweep x_least] 3]"
         lappend bandwidth_rows "| [join $cells { | }] |"
         write_points [file join $work marks_$corner.txt] "x_mid bandwidth_mhz" $marks
         lappend plot_settings $corner $data mid_$corner [file join $work marks_$corner.txt]
     }
-    dict set values BANDWIDTH_TABLE [join $bandwidth_rows \n]
     gnuplot doc/plots/datasheet_bandwidth.gp [list {*}$plot_settings out [file join $out datasheet_bandwidth.png]]
+    dict create BANDWIDTH_TABLE [join $bandwidth_rows \n]
+}
 
-    # OUTPUT COMPLIANCE
+proc rajex::datasheet::outcomp_section {sim work out} {
+    variable corners
+    variable mc_count
     set outcomp_rows {}
     set plot_settings {}
     foreach corner $corners {
-        set found [figures $sim outcomp $corner {vout_lo vout_hi}]
-        lappend outcomp_rows "| $corner | [digits [dict get $found vout_lo] 3] | [digits [dict get $found vout_hi] 3] |"
+        set found [figures $sim outcomp $corner {vout_lo vout_hi at_lo at_hi}]
+        set cells [list $corner]
+        foreach end {lo hi} {
+            set text [digits [dict get $found vout_$end] 3]
+            if {[dict get $found at_$end] > 0.5} {
+                append text " (end of the sweep)"
+            }
+            lappend cells $text
+        }
+        lappend outcomp_rows "| [join $cells { | }] |"
         set names [list vout]
         for {set k 1} {$k <= $mc_count} {incr k} {
             lappend names err_db_$k
@@ -642,16 +676,27 @@ proc rajex::datasheet::run {argv} {
         write_points $data [join $names] $points
         lappend plot_settings $corner $data
     }
-    dict set values OUTCOMP_TABLE [join $outcomp_rows \n]
     gnuplot doc/plots/datasheet_outcomp.gp [list {*}$plot_settings out [file join $out datasheet_outcomp.png]]
+    dict create OUTCOMP_TABLE [join $outcomp_rows \n]
+}
 
-    # SETTLING
+# The settling times at each corner and the input levels, which every
+# corner's deck must share
+proc rajex::datasheet::settle_section {sim work out} {
+    variable corners
     set settle_rows {}
     set plot_settings {}
-    set settle_names {settle_up_ns settle_down_ns settle_on_up_ns settle_on_down_ns}
+    set names {settle_up_ns settle_down_ns settle_on_up_ns settle_on_down_ns}
+    set levels {}
     foreach corner $corners {
-        set found [figures $sim settle $corner $settle_names]
-        lappend settle_rows "| $corner | [join [lmap name $settle_names {digits [dict get $found $name] 1}] { | }] |"
+        set found [figures $sim settle $corner [list {*}$names x_below x_above x_on]]
+        set these [lmap name {x_below x_above x_on} {digits [dict get $found $name]}]
+        if {$levels eq ""} {
+            set levels $these
+        } elseif {$these ne $levels} {
+            error "datasheet: settle at $corner stepped between x = [join $these {, }], not [join $levels {, }] as at [lindex $corners 0]"
+        }
+        lappend settle_rows "| $corner | [join [lmap name $names {digits [dict get $found $name] 1}] { | }] |"
         set columns [table $sim settle $corner settle.txt {time iin iout}]
         set points {}
         foreach time [dict get $columns time] iin [dict get $columns iin] iout [dict get $columns iout] {
@@ -661,14 +706,7 @@ proc rajex::datasheet::run {argv} {
         write_points $data "time_ns iin_ua iout_ua" $points
         lappend plot_settings $corner $data
     }
-    dict set values SETTLE_TABLE [join $settle_rows \n]
     gnuplot doc/plots/datasheet_settle.gp [list {*}$plot_settings out [file join $out datasheet_settle.png]]
-
-    # DOCUMENT
-    set text [fill $template $values]
-    set path [file join $out datasheet.md]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-    puts "datasheet: wrote $path"
+    lassign $levels below above on
+    dict create SETTLE_TABLE [join $settle_rows \n] X_BELOW $below X_ABOVE $above X_ON $on
 }

@@ -12,7 +12,7 @@ namespace eval rajex::draw {
     namespace export run
 
     variable cells {quad_cell exp_cell}
-    variable benches {quad_cell dc dc_iref ac ac_inputs mc}
+    variable benches {quad_cell dc dc_iref ac ac_inputs ac_sweep outcomp settle mc}
     variable abstracts {exp_cell}  ;# cells whose LEF is a committed view
 }
 

@@ -287,7 +287,7 @@ test fill-6.7 {a value without a place fails} -body {
 test fill-6.8 {the committed template's places are the generator's} -body {
     set names [lsort -unique [regexp -all -inline {@[A-Z][A-Z0-9_]*@} [read_text $root/doc/datasheet.md.in]]]
     string map {@ ""} $names
-} -result {BANDWIDTH_TABLE BENCH_RUN DC_TABLE IREF_TABLE KIT OUTCOMP_TABLE SETTLE_TABLE SIGNOFF_RUN SPEC_TABLE VIN_TABLE}
+} -result {BANDWIDTH_TABLE BENCH_RUN DC_TABLE IREF_TABLE KIT OUTCOMP_TABLE SETTLE_TABLE SIGNOFF_RUN SPEC_TABLE VIN_TABLE X_ABOVE X_BELOW X_ON}
 
 test digits-6.9 {a figure that is no number fails} -body {
     rajex::datasheet::digits none
@@ -333,13 +333,13 @@ proc project {folder} {
             lappend lines "$x $found $bandwidth -5 0"
         }
         write $sim/spec/ac_sweep/$corner/ac_sweep.txt "[join $lines \n]\n"
-        write $sim/spec/outcomp/$corner/run.log "vout_lo = 1.0e-01\nvout_hi = 1.5e+00\n"
+        write $sim/spec/outcomp/$corner/run.log "vout_lo = 0.0e+00\nvout_hi = 1.5e+00\nat_lo = 1.0e+00\nat_hi = 0.0e+00\n"
         set lines [list "vout err_db_1 err_db_2 err_db_3 err_db_4 err_db_5"]
         foreach vout {0.0 0.5 1.0 1.5 1.8} {
             lappend lines "$vout 0.1 0.1 0.1 0.1 [expr {$vout > 1.5 ? 1.0 : 0.1}]"
         }
         write $sim/spec/outcomp/$corner/outcomp.txt "[join $lines \n]\n"
-        write $sim/spec/settle/$corner/run.log "settle_up_ns = 7.7e+01\nsettle_down_ns = 5.0e+01\nsettle_on_up_ns = 3.4e+01\nsettle_on_down_ns = 3.0e+01\n"
+        write $sim/spec/settle/$corner/run.log "settle_up_ns = 7.7e+01\nsettle_down_ns = 5.0e+01\nsettle_on_up_ns = 3.4e+01\nsettle_on_down_ns = 3.0e+01\nx_below = 6.3e-01\nx_above = 1.23e+00\nx_on = 1.83e+00\n"
         set lines [list "time iin iout"]
         foreach time {0 1e-7 2e-7} iin {2.5e-5 4.9e-5 2.5e-5} iout {9e-6 1.7e-5 9e-6} {
             lappend lines "$time $iin $iout"
@@ -366,14 +366,15 @@ test run-7.0 {a whole run writes the datasheet and its plots from the named runs
         [regexp {\| range_db_iref \| dB \| at least 30.00 \| 33.50 \|  \|  \| 3.50 \| met \|} $text] \
         [regexp {`signoff run signoff/exp_sky130.toml` \(signoff 1.6c\), report written \S+ \S+ UTC, verdict PASS} $text] \
         [regexp {`signoff sim made up`, 2026-12-24 10:00 UTC, commit 0123456789ab \(tree clean\)} $text] \
-        [regexp {\| tt \| 0.100 \| 1.500 \|} $text] \
+        [regexp {\| tt \| 0.000 \(end of the sweep\) \| 1.500 \|} $text] \
         [regexp {\| ss \| 77.0 \| 50.0 \| 34.0 \| 30.0 \|} $text] \
-        [regexp {\| ff \| none \(floor -1.00 dB\) \| 60.0 \| 50.0 \| 20.0 \| 19.0 \| 50.0 at x = 0.800 \| 15.0 at x = 2.10 \|} $text] \
+        [regexp {\| ff \| none \(floor -1.00 dB\) \| 60.0 \| 50.0 \| 20.0 \| 19.0 \| 50.0 at x = 0.800 \| 15.0 at x = 2.100 \|} $text] \
+        [regexp {from x = 0.63 to 1.23 and back, .* from x = 1.23 to 1.83 and back} $text] \
         [regexp {\| tt \| 0.400 \| 0.750 \|} $text] \
         [regexp {\| tt viref=0.9 \| 33.50 \|} $text] \
         [regexp {@[A-Z_]+@} $text] \
         [llength [glob $folder/out/*.png]] [file exists $folder/out/exp_cell_symbol.svg]
-} -result {1 1 1 1 1 1 1 1 1 0 5 1}
+} -result {1 1 1 1 1 1 1 1 1 1 0 5 1}
 
 test run-7.1 {a bench run without its log fails and writes no datasheet} -body {
     set folder [project $base/project1]
@@ -393,6 +394,18 @@ test run-7.3 {a layout drawn again after the sign-off run fails} -body {
     write $folder/build/sky130/layout/exp_cell.gds "another layout"
     in_project $folder {rajex::datasheet::run {-kit sky130 -sim sim -o out}}
 } -returnCodes error -match glob -result {*exp_cell.gds has changed since the sign-off run*}
+
+test run-7.6 {settle runs that stepped between other levels at another corner fail} -body {
+    set folder [project $base/project5]
+    write $folder/sim/spec/settle/ff/run.log "settle_up_ns = 7.7e+01\nsettle_down_ns = 5.0e+01\nsettle_on_up_ns = 3.4e+01\nsettle_on_down_ns = 3.0e+01\nx_below = 6.4e-01\nx_above = 1.23e+00\nx_on = 1.83e+00\n"
+    in_project $folder {rajex::datasheet::run {-kit sky130 -sim sim -o out}}
+} -returnCodes error -result {datasheet: settle at ff stepped between x = 0.64, 1.23, 1.83, not 0.63, 1.23, 1.83 as at tt}
+
+test run-7.7 {an outcomp run without its ends' flags fails} -body {
+    set folder [project $base/project6]
+    write $folder/sim/spec/outcomp/ss/run.log "vout_lo = 0.0e+00\nvout_hi = 1.5e+00\n"
+    in_project $folder {rajex::datasheet::run {-kit sky130 -sim sim -o out}}
+} -returnCodes error -match glob -result {*outcomp/ss/run.log has no figure at_lo}
 
 test run-7.4 {a wrong kit name fails} -body {
     rajex::datasheet::run {-kit nokit}

@@ -305,8 +305,8 @@ test segment_schematic-3.1 {draw with a segments file writes exp_cell's views, n
         [string equal $rajex [rajex::netlist::cell [segmented $drawable] exp_cell]] \
         [lsort [lmap path [glob -directory [file join $built layout] *.gds] {file tail $path}]] \
         [lsort [lmap path [glob -directory [file join $built benches] *] {file tail $path}]] \
-        [lmap bench {dc dc_iref ac mc} {regexp -line {^xdut vdd vddb 0 iin iout iref exp_cell$} [slurp [file join $built benches $bench.sp]]}]
-} -result {0 1 {1 1 1} 1 {exp_cell.gds quad_cell.gds} {ac.sp ac_inputs.sp dc.sp dc_iref.sp mc.sp quad_cell.sp} {1 1 1 1}}
+        [lmap bench {dc dc_iref ac ac_inputs ac_sweep outcomp settle mc} {regexp -line {^xdut vdd vddb 0 iin iout iref exp_cell$} [slurp [file join $built benches $bench.sp]]}]
+} -result {0 1 {1 1 1} 1 {exp_cell.gds quad_cell.gds} {ac.sp ac_inputs.sp ac_sweep.sp dc.sp dc_iref.sp mc.sp outcomp.sp quad_cell.sp settle.sp} {1 1 1 1 1 1 1 1}}
 
 test segment_schematic-3.2 {draw with a segments file keeps quad_cell's views as the core alone gives them} -body {
     set alone [file join $scratch alone]
