@@ -19,6 +19,7 @@ namespace eval rajex::bench {
     variable ac_grid {-1.5 3 0.025} ;# ac_sweep's inputs in x: first, last, step
     variable outcomp_step 0.01      ;# outcomp's step of V(iout), V
     variable settle_swing 0.3       ;# settle's step either side of segment 1's threshold, x
+    variable settle_start 100e-9    ;# settle's first edge, s
     variable settle_edge 1e-9       ;# settle's input edge, s
     variable settle_hold 500e-9     ;# settle's time between edges, s
 }
@@ -1033,8 +1034,9 @@ let edge_v = vout[inner] + fraction * (vout[outer] - vout[inner])
 # The output error at the five mc inputs while vout sweeps iout from 0 V to
 # the supply. The compliance is the interval around VDD/2 in which all five
 # stay within the bound, its ends interpolated where the first input leaves
-# it; at_lo and at_hi are 1 where it reaches an end of the sweep. Writes
-# outcomp.txt with columns vout and err_db_1 to err_db_5.
+# it; at_lo and at_hi are 1 where it reaches an end of the sweep. Prints the
+# inputs as x_1 to x_5 and writes outcomp.txt with columns vout and err_db_1
+# to err_db_5.
 proc rajex::bench::outcomp {design {prelude {}}} {
     variable bound
     variable viref
@@ -1071,7 +1073,8 @@ proc rajex::bench::outcomp {design {prelude {}}} {
             "let out_$k = {\$last}.sweep_out" \
             "destroy \$last" \
             "let done = done + (length(out_$k) eq points)" \
-            {*}[input_error_lines $k $value]
+            {*}[input_error_lines $k $value] \
+            "let x_$k = [rajex::netlist::number $value]"
         lappend all within_$k
     }
     lappend lines "" "* COMPLIANCE" \
@@ -1128,7 +1131,12 @@ if inner lt length(vout) - 1
 }
 
 proc rajex::bench::outcomp_figures {} {
-    list vout_lo vout_hi at_lo at_hi
+    variable mc_count
+    set names {vout_lo vout_hi at_lo at_hi}
+    for {set k 1} {$k <= $mc_count} {incr k} {
+        lappend names x_$k
+    }
+    return $names
 }
 
 # Input levels of the settle bench in x: below and above the threshold of
@@ -1212,6 +1220,7 @@ let done = done + (outside[j] gt 0.5) * (@NAME@ lt 0.8e9 * (@END@ - @EDGE@))
 # bias point has read it. Writes settle.txt with columns time, iin and iout.
 proc rajex::bench::settle {design {prelude {}}} {
     variable viref
+    variable settle_start
     variable settle_edge
     variable settle_hold
     lassign [settle_levels $design] below above on
@@ -1219,7 +1228,7 @@ proc rajex::bench::settle {design {prelude {}}} {
     set t 0
     set edges {}
     foreach level [list $above $below $above $on $above] {
-        set t [expr {$t + ($t == 0 ? 100e-9 : $settle_hold)}]
+        set t [expr {$t == 0 ? $settle_start : $t + $settle_hold}]
         lappend edges $t
         lappend points $t [expr {[llength $points] ? [lindex $points end] : $below}] \
             [expr {$t + $settle_edge}] $level

@@ -7,6 +7,7 @@ package require rajex::kit
 package require rajex::ngspice
 package require rajex::measure
 package require rajex::schematic
+package require rajex::bench
 
 namespace eval rajex::datasheet {
     namespace export run
@@ -15,6 +16,12 @@ namespace eval rajex::datasheet {
     variable benches {dc ac ac_inputs ac_sweep outcomp settle}
     variable bound_db 0.5
     variable mc_count 5
+    variable vdd 1.8
+
+    # Largest differences of the cross-checks: relative for the bandwidth and
+    # the settled output, in dB for the output error
+    variable agreement {bandwidth 0.03 error_db 0.02 settled 0.005}
+    variable bandwidth_input 3 ;# the mc input where ac_sweep meets ac_inputs
 }
 
 # LIMITS
@@ -498,6 +505,156 @@ proc rajex::datasheet::spec_markdown {table} {
     join $lines \n
 }
 
+# CROSS-CHECKS
+# Each kind of figure of the datasheet's own benches is held, at each
+# corner, against another bench's simulation of the same cell
+
+# Linear interpolation of ys at x over ascending xs
+proc rajex::datasheet::interpolate {xs ys x} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "datasheet: interpolation needs two or more points, with as many values"
+    }
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right < $left} {
+            error "datasheet: interpolation points are not in ascending order at $right"
+        }
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "datasheet: x = $x lies outside the points, [lindex $xs 0] to [lindex $xs end]"
+    }
+    set k [lsearch -sorted -real -bisect $xs $x]
+    if {[lindex $xs $k] == $x} {
+        return [lindex $ys $k]
+    }
+    set left [lindex $xs $k]
+    set low [lindex $ys $k]
+    set right [lindex $xs [expr {$k + 1}]]
+    expr {$low + ([lindex $ys [expr {$k + 1}]] - $low) * ($x - $left) / ($right - $left)}
+}
+
+# One row of the cross-check table; a difference past its limit fails
+proc rajex::datasheet::agree {check corner figure second kind} {
+    variable agreement
+    if {$kind eq "error_db"} {
+        set difference [expr {$figure - $second}]
+        set shown "[digits $difference 4] dB"
+    } else {
+        if {$second == 0} {
+            error "datasheet: $check at $corner: the second figure is zero"
+        }
+        set difference [expr {$figure / $second - 1}]
+        set shown "[digits [expr {100 * $difference}]]%"
+    }
+    set limit [dict get $agreement $kind]
+    if {abs($difference) > $limit} {
+        error "datasheet: $check at $corner differs by $shown, past its limit of [expr {$kind eq "error_db" ? "$limit dB" : "[expr {100 * $limit}]%"}]"
+    }
+    list $check $corner $figure $second $shown
+}
+
+# ac_sweep's bandwidth, interpolated at one mc input, against ac_inputs' run
+# at that input
+proc rajex::datasheet::bandwidth_check {corner inputs sweep_points input_x} {
+    variable bandwidth_input
+    set k $bandwidth_input
+    if {![dict exists $inputs bandwidth_mhz_$k]} {
+        error "datasheet: ac_inputs at $corner has no bandwidth at input $k"
+    }
+    set points [lsort -real -index 0 $sweep_points]
+    set figure [interpolate [lmap point $points {lindex $point 0}] [lmap point $points {lindex $point 1}] $input_x]
+    agree "ac_sweep bandwidth (MHz) at input $k, against ac_inputs" $corner $figure [dict get $inputs bandwidth_mhz_$k] bandwidth
+}
+
+# outcomp's error at VDD/2, at each input, against the dc sweep's error at
+# that input; the row of the largest difference
+proc rajex::datasheet::error_check {corner found columns sweep} {
+    variable mc_count
+    variable vdd
+    set middle [lsearch -exact -real [dict get $columns vout] [expr {$vdd / 2}]]
+    if {$middle < 0} {
+        error "datasheet: outcomp at $corner has no point at V(iout) = [expr {$vdd / 2}] V"
+    }
+    set points [dict get $sweep points]
+    set xs [lmap point $points {lindex $point 0}]
+    set errors [lmap point $points {lindex $point 3}]
+    set worst ""
+    for {set k 1} {$k <= $mc_count} {incr k} {
+        if {![dict exists $found x_$k]} {
+            error "datasheet: outcomp at $corner has no figure x_$k"
+        }
+        set figure [lindex [dict get $columns err_db_$k] $middle]
+        set second [interpolate $xs $errors [dict get $found x_$k]]
+        if {$worst eq "" || abs($figure - $second) > abs([lindex $worst 0] - [lindex $worst 1])} {
+            set worst [list $figure $second $k]
+        }
+    }
+    lassign $worst figure second k
+    agree "outcomp error (dB) at VDD/2, input $k of the five, against dc" $corner $figure $second error_db
+}
+
+# settle's output at the end of a hold against the dc sweep's output at
+# that input; the row of the largest difference
+proc rajex::datasheet::settled_check {corner found columns sweep ends} {
+    set points [dict get $sweep points]
+    set xs [lmap point $points {lindex $point 0}]
+    set outputs [lmap point $points {lindex $point 1}]
+    set times [dict get $columns time]
+    set worst ""
+    foreach {end name} $ends {
+        set index [expr {[lsearch -sorted -real -bisect $times $end]}]
+        if {$index < 0} {
+            error "datasheet: settle at $corner has no point before [expr {$end * 1e9}] ns"
+        }
+        set figure [lindex [dict get $columns iout] $index]
+        set second [interpolate $xs $outputs [dict get $found $name]]
+        set difference [expr {abs($figure / $second - 1)}]
+        if {$worst eq "" || $difference > [lindex $worst 2]} {
+            set worst [list $figure $second $difference $name]
+        }
+    }
+    lassign $worst figure second difference name
+    agree "settle output (uA) at the end of the hold at $name, against dc" $corner [expr {$figure * 1e6}] [expr {$second * 1e6}] settled
+}
+
+proc rajex::datasheet::crosscheck_section {sim} {
+    variable corners
+    variable mc_count
+    set hold $rajex::bench::settle_hold
+    set first $rajex::bench::settle_start
+    set ends [list [expr {$first + $hold}] x_above [expr {$first + 2 * $hold}] x_below [expr {$first + 4 * $hold}] x_on]
+    set outcomp_names [list vout]
+    for {set k 1} {$k <= $mc_count} {incr k} {
+        lappend outcomp_names err_db_$k
+    }
+    set rows {}
+    foreach corner $corners {
+        set sweep [dc_sweep [table $sim dc $corner dc.txt {iin i0 iout supply vin}]]
+        set found [figures $sim outcomp $corner [lmap k [lrange $outcomp_names 1 end] {string map {err_db_ x_} $k}]]
+        set columns [table $sim ac_sweep $corner ac_sweep.txt {x found bandwidth_mhz}]
+        set points {}
+        foreach x [dict get $columns x] hit [dict get $columns found] bandwidth [dict get $columns bandwidth_mhz] {
+            if {$hit} {
+                lappend points [list $x $bandwidth]
+            }
+        }
+        lappend rows [bandwidth_check $corner [figures $sim ac_inputs $corner] $points \
+            [dict get $found x_$rajex::datasheet::bandwidth_input]]
+        lappend rows [error_check $corner $found [table $sim outcomp $corner outcomp.txt $outcomp_names] $sweep]
+        lappend rows [settled_check $corner [figures $sim settle $corner {x_below x_above x_on}] \
+            [table $sim settle $corner settle.txt {time iout}] $sweep $ends]
+    }
+    dict create CROSSCHECK_TABLE [crosscheck_markdown $rows]
+}
+
+proc rajex::datasheet::crosscheck_markdown {rows} {
+    set lines [list "| Check | Corner | Datasheet bench | Second bench | Difference |" "|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row check corner figure second shown
+        lappend lines "| $check | $corner | [digits $figure 4] | [digits $second 4] | $shown |"
+    }
+    join $lines \n
+}
+
 # RUN
 
 proc rajex::datasheet::run {argv} {
@@ -560,7 +717,7 @@ proc rajex::datasheet::run {argv} {
     # SECTIONS
     set values [dict merge $values \
         [dc_section $sim $work $out] [iref_section $signed] [bandwidth_section $sim $work $out] \
-        [outcomp_section $sim $work $out] [settle_section $sim $work $out]]
+        [outcomp_section $sim $work $out] [settle_section $sim $work $out] [crosscheck_section $sim]]
 
     # DOCUMENT
     set text [fill $template $values]

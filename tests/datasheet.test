@@ -287,7 +287,7 @@ test fill-6.7 {a value without a place fails} -body {
 test fill-6.8 {the committed template's places are the generator's} -body {
     set names [lsort -unique [regexp -all -inline {@[A-Z][A-Z0-9_]*@} [read_text $root/doc/datasheet.md.in]]]
     string map {@ ""} $names
-} -result {BANDWIDTH_TABLE BENCH_RUN DC_TABLE IREF_TABLE KIT OUTCOMP_TABLE SETTLE_TABLE SIGNOFF_RUN SPEC_TABLE VIN_TABLE X_ABOVE X_BELOW X_ON}
+} -result {BANDWIDTH_TABLE BENCH_RUN CROSSCHECK_TABLE DC_TABLE IREF_TABLE KIT OUTCOMP_TABLE SETTLE_TABLE SIGNOFF_RUN SPEC_TABLE VIN_TABLE X_ABOVE X_BELOW X_ON}
 
 test digits-6.9 {a figure that is no number fails} -body {
     rajex::datasheet::digits none
@@ -297,6 +297,73 @@ test digits-6.9 {a figure that is no number fails} -body {
 
 # A made-up project with every file that the generator reads: a sign-off run
 # of two rows, bench runs whose figures and tables follow simple laws, the
+# CROSS-CHECKS
+
+test interpolate-8.0 {interpolation between points, at a point, and just outside either end} -body {
+    list [rajex::datasheet::interpolate {0 1 2} {10 20 40} 1.5] [rajex::datasheet::interpolate {0 1 2} {10 20 40} 1] \
+        [catch {rajex::datasheet::interpolate {0 1 2} {10 20 40} 2.001} message] $message \
+        [catch {rajex::datasheet::interpolate {0 1 2} {10 20 40} -0.001}]
+} -result {30.0 20 1 {datasheet: x = 2.001 lies outside the points, 0 to 2} 1}
+
+test interpolate-8.1 {points out of order, one point and unequal lists fail} -body {
+    list [catch {rajex::datasheet::interpolate {0 2 1} {1 2 3} 1.5} message] $message \
+        [catch {rajex::datasheet::interpolate {0} {1} 0} message] $message \
+        [catch {rajex::datasheet::interpolate {0 1} {1} 0.5}]
+} -result {1 {datasheet: interpolation points are not in ascending order at 1} 1 {datasheet: interpolation needs two or more points, with as many values} 1}
+
+test agree-8.2 {differences just inside and just past each limit, of either sign} -body {
+    set result {}
+    foreach {figure second kind} {1.029 1 bandwidth 0.971 1 bandwidth 1.031 1 bandwidth 0.969 1 bandwidth
+            0.019 0 error_db -0.019 0 error_db 0.021 0 error_db -0.021 0 error_db
+            1.0049 1 settled 1.0051 1 settled 0.9949 1 settled} {
+        lappend result [catch {rajex::datasheet::agree check tt $figure $second $kind}]
+    }
+    set result
+} -result {0 0 1 1 0 0 1 1 0 1 1}
+
+test agree-8.3 {a second figure of zero fails} -body {
+    rajex::datasheet::agree check tt 1 0 bandwidth
+} -returnCodes error -result {datasheet: check at tt: the second figure is zero}
+
+proc sweep_of {xs outputs errors} {
+    dict create points [lmap x $xs out $outputs error $errors {list $x $out 0 $error 0 0}]
+}
+
+test check-8.4 {the output error's row is the input of the largest difference, in both orders} -body {
+    set sweep [sweep_of {0 1 2 3} {1 2 3 4} {0 0.1 0.2 0.3}]
+    set columns [dict create vout {0.8 0.9 1.0} err_db_1 {0 0.005 0} err_db_2 {0 0.1 0} err_db_3 {0 0.212 0} err_db_4 {0 0.3 0} err_db_5 {0 0.255 0}]
+    set found [dict create x_1 0 x_2 1 x_3 2 x_4 3 x_5 2.5]
+    set first [rajex::datasheet::error_check tt $found $columns $sweep]
+    dict set columns err_db_1 {0 0.015 0}
+    dict set columns err_db_3 {0 0.2 0}
+    set second [rajex::datasheet::error_check tt $found $columns $sweep]
+    list [lindex $first 0] [lrange $first 2 4] [lindex $second 0] [lrange $second 2 4]
+} -result {{outcomp error (dB) at VDD/2, input 3 of the five, against dc} {0.212 0.2 {0.0120 dB}} {outcomp error (dB) at VDD/2, input 1 of the five, against dc} {0.015 0 {0.0150 dB}}}
+
+test check-8.5 {outcomp without a point at VDD/2 or without an input's x fails} -body {
+    set sweep [sweep_of {0 1} {1 2} {0 0}]
+    set columns [dict create vout {0.8 1.0} err_db_1 {0 0}]
+    list [catch {rajex::datasheet::error_check ss {} $columns $sweep} message] $message \
+        [catch {rajex::datasheet::error_check ss {x_1 0} [dict set columns vout {0.8 0.9}] $sweep} message] $message
+} -result {1 {datasheet: outcomp at ss has no point at V(iout) = 0.9 V} 1 {datasheet: outcomp at ss has no figure x_2}}
+
+test check-8.6 {the settled output's row is the hold of the largest difference, in both orders, read at the hold's end} -body {
+    set sweep [sweep_of {0 1 2} {1e-6 2e-6 4e-6} {0 0 0}]
+    set found [dict create x_below 0.5 x_above 1.5 x_on 2]
+    set ends {6e-7 x_above 1.1e-6 x_below 2.1e-6 x_on}
+    set columns [dict create time {0 6e-7 7e-7 1.1e-6 1.2e-6 2.1e-6 2.2e-6} iout {0 3.003e-6 9 1.5e-6 9 4.001e-6 9}]
+    set first [rajex::datasheet::settled_check tt $found $columns $sweep $ends]
+    dict set columns iout {0 3.001e-6 9 1.5045e-6 9 4.001e-6 9}
+    set second [rajex::datasheet::settled_check tt $found $columns $sweep $ends]
+    list [lindex $first 0] [lindex $first 4] [lindex $second 0] [lindex $second 4]
+} -result {{settle output (uA) at the end of the hold at x_above, against dc} 0.10% {settle output (uA) at the end of the hold at x_below, against dc} 0.30%}
+
+test check-8.7 {ac_sweep's bandwidth is interpolated at the input and held to ac_inputs; a missing bandwidth fails} -body {
+    set row [rajex::datasheet::bandwidth_check tt {bandwidth_mhz_3 51} {{1.0 40} {0.0 60} {2.0 16}} 0.5]
+    list [lrange $row 2 4] [catch {rajex::datasheet::bandwidth_check ff {floor_db_3 -1} {{0 1} {1 2}} 0.5} message] $message \
+        [catch {rajex::datasheet::bandwidth_check ff {bandwidth_mhz_3 60} {{0 60} {1 40}} 0.5}]
+} -result {{50.0 51 -1.96%} 1 {datasheet: ac_inputs at ff has no bandwidth at input 3} 1}
+
 # committed symbol, template and plot scripts, and the xschemrc of the build
 proc project {folder} {
     global root
@@ -333,16 +400,20 @@ proc project {folder} {
             lappend lines "$x $found $bandwidth -5 0"
         }
         write $sim/spec/ac_sweep/$corner/ac_sweep.txt "[join $lines \n]\n"
-        write $sim/spec/outcomp/$corner/run.log "vout_lo = 0.0e+00\nvout_hi = 1.5e+00\nat_lo = 1.0e+00\nat_hi = 0.0e+00\n"
+        write $sim/spec/outcomp/$corner/run.log "vout_lo = 0.0e+00\nvout_hi = 1.5e+00\nat_lo = 1.0e+00\nat_hi = 0.0e+00\nx_1 = -9.0e-01\nx_2 = -4.0e-01\nx_3 = 5.0e-01\nx_4 = 1.2e+00\nx_5 = 2.0e+00\n"
         set lines [list "vout err_db_1 err_db_2 err_db_3 err_db_4 err_db_5"]
-        foreach vout {0.0 0.5 1.0 1.5 1.8} {
-            lappend lines "$vout 0.1 0.1 0.1 0.1 [expr {$vout > 1.5 ? 1.0 : 0.1}]"
+        foreach vout {0.0 0.5 0.9 1.0 1.5 1.8} {
+            if {$vout == 0.9} {
+                lappend lines "$vout 0.0 0.0 0.0 0.01 0.0"
+            } else {
+                lappend lines "$vout 0.1 0.1 0.1 0.1 [expr {$vout > 1.5 ? 1.0 : 0.1}]"
+            }
         }
         write $sim/spec/outcomp/$corner/outcomp.txt "[join $lines \n]\n"
         write $sim/spec/settle/$corner/run.log "settle_up_ns = 7.7e+01\nsettle_down_ns = 5.0e+01\nsettle_on_up_ns = 3.4e+01\nsettle_on_down_ns = 3.0e+01\nx_below = 6.3e-01\nx_above = 1.23e+00\nx_on = 1.83e+00\n"
         set lines [list "time iin iout"]
-        foreach time {0 1e-7 2e-7} iin {2.5e-5 4.9e-5 2.5e-5} iout {9e-6 1.7e-5 9e-6} {
-            lappend lines "$time $iin $iout"
+        foreach time {0 1e-7 1.01e-7 6e-7 1.1e-6 1.6e-6 2.1e-6 2.6e-6} x {0.63 0.63 0.9 1.23 0.63 1.23 1.83 1.23} {
+            lappend lines "$time [expr {40e-6 * $x}] [expr {5e-6 * exp($x)}]"
         }
         write $sim/spec/settle/$corner/settle.txt "[join $lines \n]\n"
     }
@@ -406,6 +477,24 @@ test run-7.7 {an outcomp run without its ends' flags fails} -body {
     write $folder/sim/spec/outcomp/ss/run.log "vout_lo = 0.0e+00\nvout_hi = 1.5e+00\n"
     in_project $folder {rajex::datasheet::run {-kit sky130 -sim sim -o out}}
 } -returnCodes error -match glob -result {*outcomp/ss/run.log has no figure at_lo}
+
+test run-7.8 {the cross-checks are written, one row of each kind a corner} -body {
+    set folder [project $base/project7]
+    in_project $folder {rajex::datasheet::run {-kit sky130 -sim sim -o out}}
+    set text [read_text $folder/out/datasheet.md]
+    list [regexp {\| ac_sweep bandwidth \(MHz\) at input 3, against ac_inputs \| ss \| 50.0000 \| 50.0000 \| 0.00% \|} $text] \
+        [regexp {\| outcomp error \(dB\) at VDD/2, input 4 of the five, against dc \| ff \| 0.0100 \| 0.0000 \| 0.0100 dB \|} $text] \
+        [regexp {\| settle output \(uA\) at the end of the hold at x_above, against dc \| tt \|} $text] \
+        [regexp -all -line {^\| (ac_sweep|outcomp|settle) .* \| (tt|ss|ff) \|} $text]
+} -result {1 1 1 9}
+
+test run-7.9 {an outcomp error 0.021 dB from the dc sweep's fails the run} -body {
+    set folder [project $base/project8]
+    set path $folder/sim/spec/outcomp/ss/outcomp.txt
+    write $path [string map {"0.9 0.0 0.0 0.0 0.01 0.0" "0.9 0.0 0.021 0.0 0.01 0.0"} [read_text $path]]
+    list [catch {in_project $folder {rajex::datasheet::run {-kit sky130 -sim sim -o out}}} message] $message \
+        [file exists $folder/out/datasheet.md]
+} -result {1 {datasheet: outcomp error (dB) at VDD/2, input 2 of the five, against dc at ss differs by 0.0210 dB, past its limit of 0.02 dB} 0}
 
 test run-7.4 {a wrong kit name fails} -body {
     rajex::datasheet::run {-kit nokit}
