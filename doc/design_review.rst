@@ -148,9 +148,9 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The rows quad_sigma_copy_rise_pct, quad_sigma_copy_fall_pct and quad_sigma_replica_pct (built). The length ranking is not tested with a second seed.
    * - D5
      - The segments' path has no pole budget. With the segments carrying 55% of the gain, a 15 MHz rectifier pole gives 15 MHz overall (reviewer's hand calculation).
-     - medium
-     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The ac_inputs bench prints the extracted bandwidth at each mc input, where the segments carry the gain (``doc/exp_cell.md``), and gates nothing.
-     - Listed here. A per-path pole check is not built.
+     - high
+     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The extracted cell is far worse than the reviewer's case. Just above segment 1's threshold the segment passes its whole slope while its diode node carries almost no current, so the bandwidth falls to about 2 MHz there. It gates no row, because only mid-range is specified, but a VGA's control loop must allow for it.
+     - The ac_sweep bench, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit a5f1b25) outside CI (``doc/datasheet.md``). The least in-bound bandwidth is 2.19, 1.84 and 2.59 MHz at tt, ss and ff, at x = 0.931 to 0.934. It lies under 20 MHz from x = 0.928 to 1.300 and 1.800 to 2.400 at tt, from 0.927 to 2.700 at ss and from 0.931 to 1.175 at ff. A per-path pole check is not built.
    * - D6
      - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.
      - low
@@ -265,7 +265,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - Below its threshold z1 sits at 1.78 V, so a step across it settles in 77 ns against 34 ns within the segment's on region (review's transient at ss).
      - low
      - None yet. No row covers settling. It concerns the VGA of part 6.
-     - Listed here.
+     - The settle bench on the extracted cell, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit a5f1b25) outside CI (``doc/datasheet.md``). Upward across the threshold (x = 0.63 to 1.23) it settles to 1% in 72.9, 89.4 and 60.2 ns at tt, ss and ff. Downward it takes 42.7, 52.1 and 35.4 ns. Within the on region (1.23 to 1.83) it takes 47.6, 54.5 and 41.9 ns upward and 49.4, 57.0 and 43.4 ns downward.
    * - S5
      - At 1.71 V and ss the range splits to 19.5 dB, and at 1.89 V and tt the supply within the range is 1.147 mA (review's runs on the schematic).
      - low
@@ -325,7 +325,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The mid-range input at ss (x = 0.91) lies about 0.02 below segment 1's threshold, where the bandwidth falls steeply. At x = 0.93 the review read 2 MHz, and one mismatch sample (seed 1004) moved mid-range to x = 0.907.
      - medium
      - None. bandwidth_mhz is judged at the nominal cell's mid-range, which keeps 46.8 MHz at ss. A cell whose mid-range lands on the threshold, by mismatch or at a crossing (C7), would read far less.
-     - Listed here.
+     - Listed here. The ac_sweep bench (D5) places the edge at ss at x = 0.927, 0.019 above mid-range. It reads 9.0 MHz at x = 0.927 and 1.84 MHz at 0.931.
    * - V3
      - S3 holds after extraction. The error peaks at +0.384 dB near x = 0.23, inside the 0.1 dB guard band, and 7 of 20 mismatch samples left the 0.5 dB band at one input or more, in one of them splitting the range (review's runs at ss).
      - high

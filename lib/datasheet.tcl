@@ -716,7 +716,7 @@ proc rajex::datasheet::run {argv} {
 
     # SECTIONS
     set values [dict merge $values \
-        [dc_section $sim $work $out] [iref_section $signed] [bandwidth_section $sim $work $out] \
+        [dc_section $sim $work $out] [iref_section $signed] [bandwidth_section $sim $work $out [row_limit $table bandwidth_mhz]] \
         [outcomp_section $sim $work $out] [settle_section $sim $work $out] [crosscheck_section $sim]]
 
     # DOCUMENT
@@ -726,6 +726,16 @@ proc rajex::datasheet::run {argv} {
     puts -nonewline $file $text
     close $file
     puts "datasheet: wrote $path"
+}
+
+# A row's limit, from the spec table
+proc rajex::datasheet::row_limit {table name} {
+    foreach row $table {
+        if {[dict get $row name] eq $name} {
+            return [dict get $row [expr {[dict exists $row min] ? "min" : "max"}]]
+        }
+    }
+    error "datasheet: the specification has no row $name"
 }
 
 # SECTIONS
@@ -764,24 +774,67 @@ proc rajex::datasheet::iref_section {signed} {
     dict create IREF_TABLE [join $iref_rows \n]
 }
 
+# Runs of sweep points within x_lo to x_hi whose bandwidth lies under the
+# limit, each {first last}; a point with no 3 dB fall ends a run
+proc rajex::datasheet::slow_intervals {points limit x_lo x_hi} {
+    set intervals {}
+    set run {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point x found bandwidth
+        if {$x < $x_lo || $x > $x_hi} {
+            continue
+        }
+        if {$found && $bandwidth < $limit} {
+            if {$run eq ""} {
+                set run [list $x $x]
+            } else {
+                lset run 1 $x
+            }
+        } elseif {$run ne ""} {
+            lappend intervals $run
+            set run {}
+        }
+    }
+    if {$run ne ""} {
+        lappend intervals $run
+    }
+    return $intervals
+}
+
+proc rajex::datasheet::interval_text {intervals} {
+    if {[llength $intervals] == 0} {
+        return "none"
+    }
+    join [lmap interval $intervals {
+        lassign $interval first last
+        string cat [digits $first 3] " to " [digits $last 3]
+    }] ", "
+}
+
 # The bandwidth at the mc inputs, mid-range and least in range at each
-# corner, and the sweep's points where the response falls 3 dB
-proc rajex::datasheet::bandwidth_section {sim work out} {
+# corner, where it lies under the mid-range row's limit, and the sweep's
+# points where the response falls 3 dB
+proc rajex::datasheet::bandwidth_section {sim work out limit} {
     variable corners
     variable mc_count
     set bandwidth_rows {}
+    set slow_rows {}
     set plot_settings {}
     foreach corner $corners {
         set inputs [figures $sim ac_inputs $corner]
         set middle [figures $sim ac $corner {bandwidth_mhz x_mid}]
-        set sweep [figures $sim ac_sweep $corner {bandwidth_least_mhz x_least}]
+        set sweep [figures $sim ac_sweep $corner {bandwidth_least_mhz x_least x_lo x_hi}]
         set columns [table $sim ac_sweep $corner ac_sweep.txt {x found bandwidth_mhz}]
         set points {}
+        set all {}
         foreach x [dict get $columns x] found [dict get $columns found] bandwidth [dict get $columns bandwidth_mhz] {
             if {$found} {
                 lappend points [list $x $bandwidth]
             }
+            lappend all [list $x $found $bandwidth]
         }
+        set slow [slow_intervals $all $limit [dict get $sweep x_lo] [dict get $sweep x_hi]]
+        lappend slow_rows "| $corner | [interval_text $slow] |"
         set data [file join $work bandwidth_$corner.txt]
         write_points $data "x bandwidth_mhz" [lsort -real -index 0 $points]
         set marks [list [list [dict get $middle x_mid] [dict get $middle bandwidth_mhz]]]
@@ -802,7 +855,8 @@ proc rajex::datasheet::bandwidth_section {sim work out} {
         lappend plot_settings $corner $data mid_$corner [file join $work marks_$corner.txt]
     }
     gnuplot doc/plots/datasheet_bandwidth.gp [list {*}$plot_settings out [file join $out datasheet_bandwidth.png]]
-    dict create BANDWIDTH_TABLE [join $bandwidth_rows \n]
+    dict create BANDWIDTH_TABLE [join $bandwidth_rows \n] SLOW_TABLE [join $slow_rows \n] \
+        BANDWIDTH_LIMIT [digits $limit 0]
 }
 
 proc rajex::datasheet::outcomp_section {sim work out} {

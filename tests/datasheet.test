@@ -287,7 +287,7 @@ test fill-6.7 {a value without a place fails} -body {
 test fill-6.8 {the committed template's places are the generator's} -body {
     set names [lsort -unique [regexp -all -inline {@[A-Z][A-Z0-9_]*@} [read_text $root/doc/datasheet.md.in]]]
     string map {@ ""} $names
-} -result {BANDWIDTH_TABLE BENCH_RUN CROSSCHECK_TABLE DC_TABLE IREF_TABLE KIT OUTCOMP_TABLE SETTLE_TABLE SIGNOFF_RUN SPEC_TABLE VIN_TABLE X_ABOVE X_BELOW X_ON}
+} -result {BANDWIDTH_LIMIT BANDWIDTH_TABLE BENCH_RUN CROSSCHECK_TABLE DC_TABLE IREF_TABLE KIT OUTCOMP_TABLE SETTLE_TABLE SIGNOFF_RUN SLOW_TABLE SPEC_TABLE VIN_TABLE X_ABOVE X_BELOW X_ON}
 
 test digits-6.9 {a figure that is no number fails} -body {
     rajex::datasheet::digits none
@@ -297,6 +297,19 @@ test digits-6.9 {a figure that is no number fails} -body {
 
 # A made-up project with every file that the generator reads: a sign-off run
 # of two rows, bench runs whose figures and tables follow simple laws, the
+# SLOW INTERVALS
+
+test slow-8.8 {runs under the limit within the interval, a bandwidth just under and at the limit, in either order} -body {
+    set points {{0.0 1 25} {0.1 1 19.99} {0.2 1 5} {0.3 1 20} {0.4 1 10} {0.5 0 0} {0.6 1 12} {0.7 1 11} {0.8 1 3}}
+    list [rajex::datasheet::slow_intervals $points 20 0 0.7] [rajex::datasheet::slow_intervals [lreverse $points] 20 0 0.7] \
+        [rajex::datasheet::interval_text [rajex::datasheet::slow_intervals $points 20 0 0.7]] \
+        [rajex::datasheet::interval_text [rajex::datasheet::slow_intervals $points 2 0 0.7]]
+} -result {{{0.1 0.2} {0.4 0.4} {0.6 0.7}} {{0.1 0.2} {0.4 0.4} {0.6 0.7}} {0.100 to 0.200, 0.400 to 0.400, 0.600 to 0.700} none}
+
+test slow-8.9 {a row missing from the specification fails} -body {
+    rajex::datasheet::row_limit {{name range_db min 30}} bandwidth_mhz
+} -returnCodes error -result {datasheet: the specification has no row bandwidth_mhz}
+
 # CROSS-CHECKS
 
 test interpolate-8.0 {interpolation between points, at a point, and just outside either end} -body {
@@ -376,7 +389,7 @@ proc project {folder} {
     foreach path [glob $root/doc/plots/datasheet_*.gp] {
         file copy $path $folder/doc/plots
     }
-    write $folder/signoff/exp_sky130.toml "\[\[spec\]\]\nname = \"range_db\"\nmin = 30\nunit = \"dB\"\n\n\[\[spec\]\]\nname = \"range_db_iref\"\nmin = 30\nunit = \"dB\"\n"
+    write $folder/signoff/exp_sky130.toml "\[\[spec\]\]\nname = \"range_db\"\nmin = 30\nunit = \"dB\"\n\n\[\[spec\]\]\nname = \"range_db_iref\"\nmin = 30\nunit = \"dB\"\n\n\[\[spec\]\]\nname = \"bandwidth_mhz\"\nmin = 20\nunit = \"MHz\"\n"
     write $folder/build/sky130/layout/exp_cell.gds "layout"
     write $folder/build/sky130/benches/dc.sp "dc"
     write $folder/build/sky130/benches/ac.sp "ac"
@@ -385,7 +398,7 @@ proc project {folder} {
         lappend inputs "\"$path\": \"[sha2::sha256 -hex -filename $folder/$path]\""
     }
     write $folder/build/signoff/exp_sky130/report.json "\{\"version\": \"1.6c\", \"verdict\": \"PASS\", \"inputs\": \{[join $inputs ,]\}\}"
-    write $folder/build/signoff/exp_sky130/spec/values.csv "row,where,value,unit,netlist\nrange_db,tt,34.2,dB,layout\nrange_db,ss,33.5,dB,layout\nrange_db,ff,34.6,dB,layout\nrange_db_iref,tt viref=0.6,33.9,dB,layout\nrange_db_iref,tt viref=0.9,33.5,dB,layout\n"
+    write $folder/build/signoff/exp_sky130/spec/values.csv "row,where,value,unit,netlist\nrange_db,tt,34.2,dB,layout\nrange_db,ss,33.5,dB,layout\nrange_db,ff,34.6,dB,layout\nrange_db_iref,tt viref=0.6,33.9,dB,layout\nrange_db_iref,tt viref=0.9,33.5,dB,layout\nbandwidth_mhz,tt,57.4,MHz,layout\nbandwidth_mhz,ss,46.7,MHz,layout\nbandwidth_mhz,ff,68.5,MHz,layout\n"
 
     set sim $folder/sim
     write $sim/stamp.txt "command = signoff sim made up\ndate = 2026-12-24 10:00 UTC\ncommit = 0123456789ab\ntree = clean\n"
@@ -394,7 +407,7 @@ proc project {folder} {
         write $sim/spec/dc/$corner/run.log "range_db = 3.04e+01\n"
         write $sim/spec/ac/$corner/run.log "bandwidth_mhz = 5.0e+01\nx_mid = 8.0e-01\n"
         write $sim/spec/ac_inputs/$corner/run.log "floor_db_1 = -1.0e+00\nbandwidth_mhz_2 = 6.0e+01\nbandwidth_mhz_3 = 5.0e+01\nbandwidth_mhz_4 = 2.0e+01\nbandwidth_mhz_5 = 1.9e+01\n"
-        write $sim/spec/ac_sweep/$corner/run.log "bandwidth_least_mhz = 1.5e+01\nx_least = 2.1e+00\n"
+        write $sim/spec/ac_sweep/$corner/run.log "bandwidth_least_mhz = 1.5e+01\nx_least = 2.1e+00\nx_lo = -1.0e+00\nx_hi = 2.5e+00\n"
         set lines [list "x found bandwidth_mhz floor_db peaking_db"]
         foreach x {-1.0 0.0 1.0 2.0} found {0 1 1 1} bandwidth {0 60 40 16} {
             lappend lines "$x $found $bandwidth -5 0"
@@ -441,11 +454,12 @@ test run-7.0 {a whole run writes the datasheet and its plots from the named runs
         [regexp {\| ss \| 77.0 \| 50.0 \| 34.0 \| 30.0 \|} $text] \
         [regexp {\| ff \| none \(floor -1.00 dB\) \| 60.0 \| 50.0 \| 20.0 \| 19.0 \| 50.0 at x = 0.800 \| 15.0 at x = 2.100 \|} $text] \
         [regexp {from x = 0.63 to 1.23 and back, .* from x = 1.23 to 1.83 and back} $text] \
+        [regexp {\| tt \| 2.000 to 2.000 \|} $text] [regexp {under the 20 MHz that the specification} $text] \
         [regexp {\| tt \| 0.400 \| 0.750 \|} $text] \
         [regexp {\| tt viref=0.9 \| 33.50 \|} $text] \
         [regexp {@[A-Z_]+@} $text] \
         [llength [glob $folder/out/*.png]] [file exists $folder/out/exp_cell_symbol.svg]
-} -result {1 1 1 1 1 1 1 1 1 1 0 5 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 0 5 1}
 
 test run-7.1 {a bench run without its log fails and writes no datasheet} -body {
     set folder [project $base/project1]
