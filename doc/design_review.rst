@@ -149,7 +149,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
    * - D5
      - The segments' path has no pole budget. With the segments carrying 55% of the gain, a 15 MHz rectifier pole gives 15 MHz overall (reviewer's hand calculation).
      - high
-     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The extracted cell is far worse than the reviewer's case. Just above segment 1's threshold the segment passes its whole slope while its diode node carries almost no current, so the bandwidth falls to about 2 MHz there. It gates no row, because only mid-range is specified, but a VGA's control loop must allow for it.
+     - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The extracted cell is far worse than the reviewer's case. At segment 1's threshold the bandwidth falls to about 2 MHz, with its least just above it. We expect the slow pole to be the segment's diode node, which carries little current there while the segment already passes its slope, but no run has probed that node. It gates no row, because only mid-range is specified, but a VGA's control loop must allow for it.
      - The ac_sweep bench, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit a5f1b25) outside CI (``doc/datasheet.md``). The least in-bound bandwidth is 2.19, 1.84 and 2.59 MHz at tt, ss and ff, at x = 0.931 to 0.934. It lies under 20 MHz from x = 0.928 to 1.300 and 1.800 to 2.400 at tt, from 0.927 to 2.700 at ss and from 0.931 to 1.175 at ff. A per-path pole check is not built.
    * - D6
      - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.

@@ -18,7 +18,7 @@ namespace eval rajex::bench {
     # DATASHEET BENCHES
     variable ac_grid {-1.5 3 0.025} ;# ac_sweep's inputs in x: first, last, step
     variable outcomp_step 0.01      ;# outcomp's step of V(iout), V
-    variable settle_swing 0.3       ;# settle's step either side of segment 1's threshold, x
+    variable settle_swing 0.3       ;# settle's largest step either side of the first threshold, x
     variable settle_start 100e-9    ;# settle's first edge, s
     variable settle_edge 1e-9       ;# settle's input edge, s
     variable settle_hold 500e-9     ;# settle's time between edges, s
@@ -934,9 +934,9 @@ end
 # interval from its own dc sweep. Three points either side of the least
 # in-bound bandwidth are swept at a quarter step, and then at a sixteenth
 # around the new least, because the bandwidth falls within a hundredth of x
-# where a segment's node turns on. Writes
-# ac_sweep.txt with columns x, found, bandwidth_mhz, floor_db and
-# peaking_db; bandwidth_mhz is 0 where the response never falls 3 dB.
+# near a segment's threshold. Writes ac_sweep.txt with columns x, found,
+# bandwidth_mhz, floor_db and peaking_db, where bandwidth_mhz is 0 if the
+# response never falls 3 dB.
 proc rajex::bench::ac_sweep {design {prelude {}}} {
     variable ac_grid
     lassign $ac_grid first last step
@@ -958,7 +958,8 @@ proc rajex::bench::ac_sweep {design {prelude {}}} {
         "  let grid\[n\] = [rajex::netlist::number $first] + n * [rajex::netlist::number $step]" \
         "  let n = n + 1" \
         "end" \
-        {*}[sweep_ac_lines 0 $count] {*}[least_lines]
+        {*}[sweep_ac_lines 0 $count] {*}[least_lines] \
+        "let done = done + (least ge 0)"
     for {set round 1} {$round <= 2} {incr round} {
         set from [expr {$count + 6 * ($round - 1)}]
         set fine [expr {$step / pow(4, $round)}]
@@ -986,7 +987,7 @@ let peaking_db = {$results}.peaking
 wrdata ac_sweep.txt found bandwidth_mhz floor_db peaking_db
 setplot $results
     }]
-    lappend lines {*}[figure_block ac_sweep 5 [ac_sweep_figures]]
+    lappend lines {*}[figure_block ac_sweep 6 [ac_sweep_figures]]
     return "[join $lines \n]\n"
 }
 
@@ -1140,31 +1141,38 @@ proc rajex::bench::outcomp_figures {} {
 }
 
 # Input levels of the settle bench in x: below and above the threshold of
-# the first upper segment to turn on by the swing, and a step of the same
-# size within its on region. A linear segment turns on where s Iin = I_seg,
-# and a quadratic one at its knee, where s Iin = I_seg - 4 I0a with I0a =
-# Ma/32 of I0.
+# the first upper segment to turn on, and a step of the same size within
+# its on region. The swing shrinks, in hundredths, until the on region's
+# step ends a swing short of the next upper threshold. A linear segment
+# turns on where s Iin = I_seg, and a quadratic one at its knee, where
+# s Iin = I_seg - 4 I0a with I0a = Ma/32 of I0.
 proc rajex::bench::settle_levels {design} {
     variable settle_swing
     if {![dict exists $design segments]} {
         error "the settle bench needs the design's segments"
     }
-    set least ""
+    set thresholds {}
     set number 0
     foreach segment [dict get $design segments] {
         incr number
         if {[catch {dict get $segment side} side] || $side ne "upper"} {
             continue
         }
-        set threshold [segment_threshold $number $segment]
-        if {$least eq "" || $threshold < $least} {
-            set least $threshold
-        }
+        lappend thresholds [segment_threshold $number $segment]
     }
-    if {$least eq ""} {
+    if {[llength $thresholds] == 0} {
         error "the settle bench needs an upper segment, and the design has none"
     }
-    list [expr {$least - $settle_swing}] [expr {$least + $settle_swing}] [expr {$least + 3 * $settle_swing}]
+    set thresholds [lsort -real $thresholds]
+    set first [lindex $thresholds 0]
+    set swing $settle_swing
+    if {[llength $thresholds] > 1} {
+        set swing [expr {min($swing, floor(100 * ([lindex $thresholds 1] - $first) / 4) / 100.0)}]
+    }
+    if {$swing < 0.01} {
+        error "the settle bench needs the first two upper thresholds 0.04 or more apart, and they lie at x = [format %.4f $first] and [format %.4f [lindex $thresholds 1]]"
+    }
+    list [expr {$first - $swing}] [expr {$first + $swing}] [expr {$first + 3 * $swing}]
 }
 
 proc rajex::bench::segment_threshold {number segment} {

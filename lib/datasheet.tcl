@@ -16,7 +16,6 @@ namespace eval rajex::datasheet {
     variable benches {dc ac ac_inputs ac_sweep outcomp settle}
     variable bound_db 0.5
     variable mc_count 5
-    variable vdd 1.8
 
     # Largest differences of the cross-checks: relative for the bandwidth and
     # the settled output, in dB for the output error
@@ -567,10 +566,16 @@ proc rajex::datasheet::bandwidth_check {corner inputs sweep_points input_x} {
 
 # outcomp's error at VDD/2, at each input, against the dc sweep's error at
 # that input; the row of the largest difference
-proc rajex::datasheet::error_check {corner found columns sweep} {
+proc rajex::datasheet::error_check {corner found columns sweep vdd} {
     variable mc_count
-    variable vdd
-    set middle [lsearch -exact -real [dict get $columns vout] [expr {$vdd / 2}]]
+    set middle -1
+    set index 0
+    foreach vout [dict get $columns vout] {
+        if {abs($vout - $vdd / 2) < 1e-6} {
+            set middle $index
+        }
+        incr index
+    }
     if {$middle < 0} {
         error "datasheet: outcomp at $corner has no point at V(iout) = [expr {$vdd / 2}] V"
     }
@@ -616,7 +621,7 @@ proc rajex::datasheet::settled_check {corner found columns sweep ends} {
     agree "settle output (uA) at the end of the hold at $name, against dc" $corner [expr {$figure * 1e6}] [expr {$second * 1e6}] settled
 }
 
-proc rajex::datasheet::crosscheck_section {sim} {
+proc rajex::datasheet::crosscheck_section {sim vdd} {
     variable corners
     variable mc_count
     set hold $rajex::bench::settle_hold
@@ -639,7 +644,7 @@ proc rajex::datasheet::crosscheck_section {sim} {
         }
         lappend rows [bandwidth_check $corner [figures $sim ac_inputs $corner] $points \
             [dict get $found x_$rajex::datasheet::bandwidth_input]]
-        lappend rows [error_check $corner $found [table $sim outcomp $corner outcomp.txt $outcomp_names] $sweep]
+        lappend rows [error_check $corner $found [table $sim outcomp $corner outcomp.txt $outcomp_names] $sweep $vdd]
         lappend rows [settled_check $corner [figures $sim settle $corner {x_below x_above x_on}] \
             [table $sim settle $corner settle.txt {time iout}] $sweep $ends]
     }
@@ -665,7 +670,7 @@ proc rajex::datasheet::run {argv} {
     set options [rajex::options::parse datasheet $argv \
         [dict create kit "" signoff auto sim auto jobs [rajex::options::cores] o doc] $usage]
     set kit [dict get $options kit]
-    rajex::kit::get $kit
+    set kit_table [rajex::kit::get $kit]
     set jobs [dict get $options jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "datasheet: -jobs must be a whole number of at least 1, not '$jobs'"
@@ -717,7 +722,7 @@ proc rajex::datasheet::run {argv} {
     # SECTIONS
     set values [dict merge $values \
         [dc_section $sim $work $out] [iref_section $signed] [bandwidth_section $sim $work $out [row_limit $table bandwidth_mhz]] \
-        [outcomp_section $sim $work $out] [settle_section $sim $work $out] [crosscheck_section $sim]]
+        [outcomp_section $sim $work $out] [settle_section $sim $work $out] [crosscheck_section $sim [dict get $kit_table vdd]]]
 
     # DOCUMENT
     set text [fill $template $values]

@@ -346,19 +346,26 @@ test check-8.4 {the output error's row is the input of the largest difference, i
     set sweep [sweep_of {0 1 2 3} {1 2 3 4} {0 0.1 0.2 0.3}]
     set columns [dict create vout {0.8 0.9 1.0} err_db_1 {0 0.005 0} err_db_2 {0 0.1 0} err_db_3 {0 0.212 0} err_db_4 {0 0.3 0} err_db_5 {0 0.255 0}]
     set found [dict create x_1 0 x_2 1 x_3 2 x_4 3 x_5 2.5]
-    set first [rajex::datasheet::error_check tt $found $columns $sweep]
+    set first [rajex::datasheet::error_check tt $found $columns $sweep 1.8]
     dict set columns err_db_1 {0 0.015 0}
     dict set columns err_db_3 {0 0.2 0}
-    set second [rajex::datasheet::error_check tt $found $columns $sweep]
+    set second [rajex::datasheet::error_check tt $found $columns $sweep 1.8]
     list [lindex $first 0] [lrange $first 2 4] [lindex $second 0] [lrange $second 2 4]
 } -result {{outcomp error (dB) at VDD/2, input 3 of the five, against dc} {0.212 0.2 {0.0120 dB}} {outcomp error (dB) at VDD/2, input 1 of the five, against dc} {0.015 0 {0.0150 dB}}}
 
 test check-8.5 {outcomp without a point at VDD/2 or without an input's x fails} -body {
     set sweep [sweep_of {0 1} {1 2} {0 0}]
     set columns [dict create vout {0.8 1.0} err_db_1 {0 0}]
-    list [catch {rajex::datasheet::error_check ss {} $columns $sweep} message] $message \
-        [catch {rajex::datasheet::error_check ss {x_1 0} [dict set columns vout {0.8 0.9}] $sweep} message] $message
+    list [catch {rajex::datasheet::error_check ss {} $columns $sweep 1.8} message] $message \
+        [catch {rajex::datasheet::error_check ss {x_1 0} [dict set columns vout {0.8 0.9}] $sweep 1.8} message] $message
 } -result {1 {datasheet: outcomp at ss has no point at V(iout) = 0.9 V} 1 {datasheet: outcomp at ss has no figure x_2}}
+
+test check-8.10 {the output error is read at half the kit's supply} -body {
+    set sweep [sweep_of {0 1} {1 2} {0 0.1}]
+    set columns [dict create vout {0.5 0.6 0.9} err_db_1 {9 0.05 9}]
+    set columns [dict merge $columns {err_db_2 {0 0.05 0} err_db_3 {0 0.05 0} err_db_4 {0 0.05 0} err_db_5 {0 0.05 0}}]
+    lrange [rajex::datasheet::error_check ss {x_1 0.5 x_2 0.5 x_3 0.5 x_4 0.5 x_5 0.5} $columns $sweep 1.2] 2 4
+} -match glob -result {0.05 0.05* {0.0000 dB}}
 
 test check-8.6 {the settled output's row is the hold of the largest difference, in both orders, read at the hold's end} -body {
     set sweep [sweep_of {0 1 2} {1e-6 2e-6 4e-6} {0 0 0}]

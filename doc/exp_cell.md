@@ -93,9 +93,9 @@ Run: `signoff run signoff/exp_sky130.toml --only lef` on 2026-12-24, on commit 6
 | dc_iref | the same sweep with Iin = x I_ref, iref held at 0.6 and 0.9 V by a source whose current the driver copies |
 | ac | biases Iin at the middle of the in-bound range in x and runs AC from 1 kHz to 10 GHz |
 | ac_inputs | the same AC run at each of the five mc inputs; no row judges it, and `signoff run` leaves it out |
-| ac_sweep | the same AC run from x = -1.5 to 3 in steps of 0.025, and at a quarter and a sixteenth of the step around the least bandwidth within the in-bound interval (20 points a decade); for the datasheet, and left out of `signoff run` |
-| outcomp | Iin at each of the five mc inputs while iout sweeps from 0 V to VDD in steps of 10 mV; the interval around VDD/2 where all five stay within 0.5 dB; for the datasheet, and left out of `signoff run` |
-| settle | transient with Iin stepped across segment 1's threshold (x = 0.63 to 1.23 and back) and within its on region (1.23 to 1.83 and back), 1 ns edges held 500 ns; settling to 1% from the middle of each edge; for the datasheet, and left out of `signoff run` |
+| ac_sweep | the same AC run from x = -1.5 to 3 in steps of 0.025 at 20 points a decade, then around the least in-bound bandwidth at a quarter and a sixteenth of the step (for the datasheet, left out of `signoff run`) |
+| outcomp | Iin at each of the five mc inputs while iout sweeps from 0 V to VDD in steps of 10 mV, giving the interval around VDD/2 where all five stay within 0.5 dB (for the datasheet, left out of `signoff run`) |
+| settle | a transient with Iin stepped across segment 1's threshold and back (x = 0.77 to 1.09), then by as much within its on region and short of segment 2's knee (1.09 to 1.41), with 1 ns edges held 500 ns, giving the settling to 1% from the middle of each edge (for the datasheet, left out of `signoff run`) |
 | mc | one mismatch sample a run; I0 from the sample's bias branch at Iin = 0, then Iin = x I0 at the five inputs, each judged against (I0/8) exp(x) |
 
 The mc inputs lie at 10, 30, 50, 70 and 90% of the tt range that `segment` recorded: x = -0.808, 0.000, 0.809, 1.617 and 2.426.
