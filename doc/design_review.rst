@@ -150,7 +150,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - The segments' path has no pole budget. With the segments carrying 55% of the gain, a 15 MHz rectifier pole gives 15 MHz overall (reviewer's hand calculation).
      - high
      - None yet. ``segment`` checks only the whole cell's ac bench at ss (P2). The extracted cell is far worse than the reviewer's case. At segment 1's threshold the bandwidth falls to about 2 MHz, with its least just above it. We expect the slow pole to be the segment's diode node, which carries little current there while the segment already passes its slope, but no run has probed that node. It gates no row, because only mid-range is specified, but a VGA's control loop must allow for it.
-     - The ac_sweep bench, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit a5f1b25) outside CI (``doc/datasheet.md``). The least in-bound bandwidth is 2.19, 1.84 and 2.59 MHz at tt, ss and ff, at x = 0.931 to 0.934. It lies under 20 MHz from x = 0.928 to 1.300 and 1.800 to 2.400 at tt, from 0.927 to 2.700 at ss and from 0.931 to 1.175 at ff. A per-path pole check is not built.
+     - The ac_sweep bench, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit e783caa) outside CI (``doc/datasheet.md``). The least in-bound bandwidth is 2.19, 1.84 and 2.59 MHz at tt, ss and ff, at x = 0.931 to 0.934. It lies under 20 MHz from x = 0.928 to 1.300 and 1.800 to 2.400 at tt, from 0.927 to 2.700 at ss and from 0.931 to 1.175 at ff. A per-path pole check is not built.
    * - D6
      - The trim is scored only at 27 C and 1.8 V. The earlier sizing fell to 8.4 dB at 125 C and 8.6 dB at 1.89 V in the reviewer's runs.
      - low
@@ -265,7 +265,7 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - Below its threshold z1 sits at 1.78 V, so a step across it settles in 77 ns against 34 ns within the segment's on region (review's transient at ss).
      - low
      - None yet. No row covers settling. It concerns the VGA of part 6.
-     - The settle bench on the extracted cell, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit a5f1b25) outside CI (``doc/datasheet.md``). Upward across the threshold (x = 0.63 to 1.23) it settles to 1% in 72.9, 89.4 and 60.2 ns at tt, ss and ff. Downward it takes 42.7, 52.1 and 35.4 ns. Within the on region (1.23 to 1.83) it takes 47.6, 54.5 and 41.9 ns upward and 49.4, 57.0 and 43.4 ns downward.
+     - The settle bench on the extracted cell, in the datasheet's bench run (``make datasheet``, 2026-12-25, commit e783caa) outside CI (``doc/datasheet.md``). Upward across the threshold (x = 0.77 to 1.09) it settles to 1% in 101.8, 126.4 and 83.0 ns at tt, ss and ff. Downward it takes 39.5, 47.2 and 33.4 ns. Within the on region and short of segment 2's knee (1.09 to 1.41) it takes 29.9, 34.6 and 26.1 ns upward and 40.2, 47.0 and 34.9 ns downward.
    * - S5
      - At 1.71 V and ss the range splits to 19.5 dB, and at 1.89 V and tt the supply within the range is 1.147 mA (review's runs on the schematic).
      - low

@@ -55,7 +55,7 @@ Each column is one run of `.ci/run` on a fresh clone, with an empty HOME and CI=
 
 `make extract` writes the RC-extracted netlist of exp_cell that `mc` reads. It runs `signoff extract signoff/exp_sky130.toml exp_cell` on the layout that `draw` wrote, the same extraction that `signoff run` simulates, and copies the netlist to `build/sky130/extracted/exp_cell.spice`. `make mc` runs the 40-sample study of `doc/mc.md` with the contributors at ss. It takes hours (`doc/mc.md` gives the run times), so CI runs only a 4-sample form at ss (`make mc-check`).
 
-`make datasheet` writes `doc/datasheet.md`, the datasheet that a designer picks the cell up with, and its plots, with every figure naming its run. It reads the sign-off run of the last `make signoff` and runs the benches itself. Its run of 2026-12-25, named in the datasheet, took 8 min 29 s on 8 cores. CI does not run it. The tests run the generator on a made-up project, and each datasheet bench on made-up cells whose figures are known by hand (`tests/bench_sheet.test`).
+`make datasheet` writes `doc/datasheet.md`, the datasheet that a designer picks the cell up with, and its plots, with every figure naming its run. It reads the sign-off run of the last `make signoff` and runs the benches itself. Its run of 2026-12-25, named in the datasheet, took 9 min 23 s with `JOBS=6` on 6 cores, while another job used the other two. CI does not run it. The tests run the generator on a made-up project, and each datasheet bench on made-up cells whose figures are known by hand (`tests/bench_sheet.test`).
 
 `make plots` makes the figures of `doc/exp_cell.md` and `doc/segment.md` (the schematic with xschem, the layout with the klayout Python module of `$PYTHON_EXE`, and the gain error with gnuplot from the Debian package gnuplot-nox). `make crossings` runs exp_cell's dc and ac benches on the extracted cell at the 27 crossings of tt, ss and ff, -40, 27 and 125 C and 1.71, 1.8 and 1.89 V, and at two crossings of transistors against passives, with quad_cell's bench at the same crossings and the mismatch runs at ss and -40 C (`signoff/crossings_sky130.toml`, `doc/crossings.md`). CI does not run it. It took about an hour at 4 ngspice runs (`CROSSING_JOBS`) when the dc bench still swept in steps of 0.01 throughout (`doc/ci.md`), and has not been run since.
 

@@ -95,7 +95,7 @@ Run P is 5b522df's spec benches (steps of 0.01), and run C2 is the 2-core CI run
 | Largest change of supply_ma, 15 dc runs | ff, 125 C | | | -0.000006 |
 | Largest change of range_db, 6 dc_iref runs | | | | 0.000000 |
 
-Every range repeats to 0.00002 dB, well within 0.02 dB, and every crossing to 0.000001 in x. The coarse sweep can read the supply lower, because the largest current can fall between coarse points (T5), and it read it lower by 6 nA here. The bandwidth fell by 0.025 to 0.031% at the same mid-range input, which is within ngspice's reltol of 0.1%. We have not traced it further. The review read the ac bench's bias point moving by up to 0.0002 in x (T6).
+Every range repeats to 0.00002 dB, well within 0.02 dB, and every crossing to 0.000001 in x. The coarse sweep can read the supply lower, because the largest current can fall between coarse points (T5), and it read it lower by 6 nA here. The bandwidth fell by 0.025 to 0.031% at the same mid-range input, which is within ngspice's reltol of 0.1%. Two later sign-off runs of the same design and dc and ac decks, each on its own draw and extraction, differed by as much (46.749 and 46.761 MHz at ss, `make signoff` at 02:01 and 02:45 UTC on 2026-12-25), with every dc figure equal. Two extractions of two draws of the same design split the iin net into a different RC network (472 lines of `diff` between the netlists). The change of deck is therefore not shown to cause the bandwidth's move. The review read the ac bench's bias point moving by up to 0.0002 in x (T6).
 
 The mc study's short form (4 samples at ss, seed 1) gave these relative errors, run MP with steps of 0.01 and run C2 with the refined steps.
 

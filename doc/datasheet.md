@@ -37,7 +37,7 @@ The layout is drawn by the Magic Tcl generator of `rajex.tcl draw`, and the pict
 
 ## Specification
 
-Every figure in this section comes from `signoff run signoff/exp_sky130.toml` (signoff 1.6c), report written 2026-12-25 02:08 UTC, verdict PASS, on the layout build/sky130/layout/exp_cell.gds with SHA-256 44f1835ed1c6. The values are those of the RC-extracted cell, and each corner's column holds the row's worst value at that corner (over the iref window, the temperatures, the supplies or the Monte Carlo samples that the row takes). The margin is the distance from the worst value of all corners to the limit, positive when the row is met. Stretch rows gate nothing.
+Every figure in this section comes from `signoff run signoff/exp_sky130.toml` (signoff 1.6c), report written 2026-12-25 02:54 UTC, verdict PASS, on the layout build/sky130/layout/exp_cell.gds with SHA-256 5ce7ae31607b. The values are those of the RC-extracted cell, and each corner's column holds the row's worst value at that corner (over the iref window, the temperatures, the supplies or the Monte Carlo samples that the row takes). The margin is the distance from the worst value of all corners to the limit, positive when the row is met. Stretch rows gate nothing.
 
 | Row | Unit | Limit | tt | ss | ff | Margin | State |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The corners are tt, ss (res and cap high) and ff (res and cap low), all at 27 C 
 
 ## Typical performance
 
-The figures and plots of this section and of the compliance, bandwidth and settling sections come from `signoff sim signoff/exp_sky130.toml dc ac ac_inputs ac_sweep outcomp settle --corner tt,ss,ff -j 8 --out build/signoff/datasheet_sky130`, 2026-12-25 02:17 UTC, commit a5f1b25d3fbf (tree clean), on the same layout. Every run simulates the RC-extracted cell with iout held at VDD/2 by a source and 100 fF.
+The figures and plots of this section and of the compliance, bandwidth and settling sections come from `signoff sim signoff/exp_sky130.toml dc ac ac_inputs ac_sweep outcomp settle --corner tt,ss,ff -j 6 --out build/signoff/datasheet_sky130`, 2026-12-25 03:04 UTC, commit e783caaf0182 (tree clean), on the same layout. Every run simulates the RC-extracted cell with iout held at VDD/2 by a source and 100 fF.
 
 | Corner | I0 (uA) | Range (dB) | x_lo | x_hi | Largest supply in range (mA) |
 |---|---|---|---|---|---|
@@ -121,10 +121,12 @@ Only the mid-range bandwidth is a row of the specification. The ac_inputs bench 
 | Corner | 10% | 30% | 50% | 70% | 90% | Mid-range (ac bench) | Least in range (ac_sweep) |
 |---|---|---|---|---|---|---|---|
 | tt | none (floor -1.05 dB) | 68.3 | 57.5 | 21.5 | 20.0 | 57.4 at x = 0.815 | 2.2 at x = 0.933 |
-| ss | none (floor -0.87 dB) | 57.3 | 48.4 | 18.8 | 17.4 | 46.7 at x = 0.908 | 1.8 at x = 0.931 |
-| ff | none (floor -1.23 dB) | 80.2 | 67.2 | 24.5 | 22.8 | 68.5 at x = 0.719 | 2.6 at x = 0.934 |
+| ss | none (floor -0.87 dB) | 57.3 | 48.5 | 18.8 | 17.4 | 46.8 at x = 0.908 | 1.8 at x = 0.931 |
+| ff | none (floor -1.22 dB) | 80.3 | 67.2 | 24.5 | 22.8 | 68.5 at x = 0.719 | 2.6 at x = 0.934 |
 
-All bandwidths are in MHz. The bandwidth falls steeply just above segment 1's threshold, to the least in the table. There the segment already passes its whole slope to the output, a large part of the gain, while its diode node still carries little current and so is slow. The bandwidth recovers as x rises and that current grows. It falls again above segment 2's knee. Between the sweep's points given below, the bandwidth lies under the 20 MHz that the specification asks at mid-range.
+All bandwidths are in MHz. The bandwidth falls steeply at segment 1's threshold, and its least, given in the table, lies just above it. There the segment already passes its slope to the output, a large part of the gain, while its diode node still carries little current. We expect that node to set the slow pole, but no run has probed it. The bandwidth recovers as x rises, and falls again above segment 2's knee.
+
+The table below gives the runs of the sweep's points where the bandwidth lies under the 20 MHz that the specification asks at mid-range. Each end is a point of the sweep, so the interval may reach up to one step (0.025 in x) further.
 
 | Corner | x where the bandwidth is under 20 MHz, within the in-bound interval |
 |---|---|
@@ -136,13 +138,13 @@ All bandwidths are in MHz. The bandwidth falls steeply just above segment 1's th
 
 ## Settling across a segment threshold
 
-The settle bench steps Iin across segment 1's threshold, from x = 0.63 to 1.23 and back, and for comparison by the same amount within the segment's on region, from x = 1.23 to 1.83 and back. Each edge lasts 1 ns and is held for 500 ns. The settling time runs from the middle of the input edge until the output stays within 1% of its value at the end of the hold.
+The settle bench steps Iin across segment 1's threshold, from x = 0.77 to 1.09 and back, and for comparison by the same amount within the segment's on region, from x = 1.09 to 1.41 and back, short of segment 2's knee. Each edge lasts 1 ns and is held for 500 ns. The settling time runs from the middle of the input edge until the output stays within 1% of its value at the end of the hold.
 
 | Corner | Across, up (ns) | Across, down (ns) | On region, up (ns) | On region, down (ns) |
 |---|---|---|---|---|
-| tt | 72.9 | 42.7 | 47.6 | 49.4 |
-| ss | 89.4 | 52.1 | 54.5 | 57.0 |
-| ff | 60.2 | 35.4 | 41.9 | 43.4 |
+| tt | 101.8 | 39.5 | 29.9 | 40.2 |
+| ss | 126.4 | 47.2 | 34.6 | 47.0 |
+| ff | 83.0 | 33.4 | 26.1 | 34.9 |
 
 ![settling](datasheet_settle.png)
 
@@ -152,15 +154,15 @@ The benches ac_sweep, outcomp and settle are the datasheet's own, and no row of 
 
 | Check | Corner | Datasheet bench | Second bench | Difference |
 |---|---|---|---|---|
-| ac_sweep bandwidth (MHz) at input 3, against ac_inputs | tt | 57.5091 | 57.4970 | 0.02% |
+| ac_sweep bandwidth (MHz) at input 3, against ac_inputs | tt | 57.5248 | 57.5125 | 0.02% |
 | outcomp error (dB) at VDD/2, input 5 of the five, against dc | tt | 0.0772 | 0.0771 | 0.0001 dB |
-| settle output (uA) at the end of the hold at x_on, against dc | tt | 30.4183 | 30.4243 | -0.02% |
-| ac_sweep bandwidth (MHz) at input 3, against ac_inputs | ss | 48.4608 | 48.4494 | 0.02% |
+| settle output (uA) at the end of the hold at x_below, against dc | tt | 10.6432 | 10.6437 | -0.00% |
+| ac_sweep bandwidth (MHz) at input 3, against ac_inputs | ss | 48.4719 | 48.4605 | 0.02% |
 | outcomp error (dB) at VDD/2, input 5 of the five, against dc | ss | 0.1469 | 0.1468 | 0.0001 dB |
-| settle output (uA) at the end of the hold at x_on, against dc | ss | 24.1039 | 24.1083 | -0.02% |
-| ac_sweep bandwidth (MHz) at input 3, against ac_inputs | ff | 67.2193 | 67.2006 | 0.03% |
+| settle output (uA) at the end of the hold at x_below, against dc | ss | 8.4190 | 8.4195 | -0.00% |
+| ac_sweep bandwidth (MHz) at input 3, against ac_inputs | ff | 67.2405 | 67.2219 | 0.03% |
 | outcomp error (dB) at VDD/2, input 5 of the five, against dc | ff | -0.0158 | -0.0159 | 0.0001 dB |
-| settle output (uA) at the end of the hold at x_on, against dc | ff | 37.8842 | 37.8919 | -0.02% |
+| settle output (uA) at the end of the hold at x_below, against dc | ff | 13.2836 | 13.2843 | -0.00% |
 
 ## Mismatch
 
