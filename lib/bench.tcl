@@ -280,16 +280,17 @@ let cross_out = ik * exp(cross_x) * 10^(target / 20)
 }
 
 # Gain error in dB of out against ik exp(x), and within set to 1 where it
-# lies inside bound, which the caller sets. An output at or below zero is replaced by the ideal
+# lies inside bound, which the caller sets. Every name takes $suffix, and
+# $x may be a number. An output at or below zero is replaced by the ideal
 # value before log10 and marked out of bound, because ngspice voids the
 # whole vector on one element outside log10's domain.
-proc rajex::bench::error_lines {} {
-    block {
-let ideal = ik * exp(x)
-let positive = out gt 0
-let error_db = 20 * log10((positive * out + (1 - positive) * ideal) / ideal)
-let within = positive * (abs(error_db) le bound)
-    }
+proc rajex::bench::error_lines {{suffix ""} {x x}} {
+    string map [list @S@ $suffix @X@ $x] [block {
+let ideal@S@ = ik * exp(@X@)
+let positive@S@ = out@S@ gt 0
+let error_db@S@ = 20 * log10((positive@S@ * out@S@ + (1 - positive@S@) * ideal@S@) / ideal@S@)
+let within@S@ = positive@S@ * (abs(error_db@S@) le bound)
+    }]
 }
 
 # Output range over the longest contiguous in-bound interval of the vectors
@@ -995,17 +996,6 @@ proc rajex::bench::ac_sweep_figures {} {
     list bandwidth_least_mhz x_least x_lo x_hi
 }
 
-# Gain error of each input k, err_k against ik exp(x_k), with positive_k
-# and within_k as error_lines sets them
-proc rajex::bench::input_error_lines {k value} {
-    string map [list @K@ $k @X@ [rajex::netlist::number $value]] [block {
-let ideal_@K@ = ik * exp(@X@)
-let positive_@K@ = out_@K@ gt 0
-let err_@K@ = 20 * log10((positive_@K@ * out_@K@ + (1 - positive_@K@) * ideal_@K@) / ideal_@K@)
-let within_@K@ = positive_@K@ * (abs(err_@K@) le bound)
-    }]
-}
-
 # Where the first input leaves the bound between the in-bound point inner
 # and its neighbour outer, as edge_v
 proc rajex::bench::edge_lines {count} {
@@ -1015,8 +1005,8 @@ proc rajex::bench::edge_lines {count} {
 if within_@K@[outer] lt 0.5
   let part = 0
   if positive_@K@[outer] gt 0.5
-    let target = bound * ((err_@K@[outer] gt 0) - (err_@K@[outer] le 0))
-    let part = (target - err_@K@[inner]) / (err_@K@[outer] - err_@K@[inner])
+    let target = bound * ((error_db_@K@[outer] gt 0) - (error_db_@K@[outer] le 0))
+    let part = (target - error_db_@K@[inner]) / (error_db_@K@[outer] - error_db_@K@[inner])
   end
   if part lt fraction
     let fraction = part
@@ -1040,16 +1030,9 @@ let edge_v = vout[inner] + fraction * (vout[outer] - vout[inner])
 # to err_db_5.
 proc rajex::bench::outcomp {design {prelude {}}} {
     variable bound
-    variable viref
     variable outcomp_step
     set inputs [mc_inputs $design]
-    set lines [exp_head $design "outcomp bench: output error against the voltage on iout at the five mc inputs" $prelude]
-    lappend lines \
-        "viref iref 0 [rajex::netlist::number $viref]" \
-        "iin iin 0 dc 0" \
-        {*}[control_lines] \
-        "set wr_vecnames" \
-        "set wr_singlescale"
+    set lines [sweep_head $design "outcomp bench: output error against the voltage on iout at the five mc inputs" $prelude]
     lappend lines "" "* BIAS" {*}[bias_lines] \
         "let supply_v = {\$last}.v(vdd)" \
         "let ik = i0 / 8" \
@@ -1074,7 +1057,7 @@ proc rajex::bench::outcomp {design {prelude {}}} {
             "let out_$k = {\$last}.sweep_out" \
             "destroy \$last" \
             "let done = done + (length(out_$k) eq points)" \
-            {*}[input_error_lines $k $value] \
+            {*}[error_lines _$k [rajex::netlist::number $value]] \
             "let x_$k = [rajex::netlist::number $value]"
         lappend all within_$k
     }
@@ -1089,7 +1072,7 @@ let vout = {$results}.vout
     }]
     # An output at or below zero has no error in dB, and is written as -100 dB
     for {set k 1} {$k <= [llength $inputs]} {incr k} {
-        lappend lines "let err_db_$k = {\$results}.err_$k - 100 * (1 - {\$results}.positive_$k)"
+        lappend lines "let err_db_$k = {\$results}.error_db_$k - 100 * (1 - {\$results}.positive_$k)"
     }
     lappend lines "wrdata outcomp.txt [join [lmap name $all {string map {within_ err_db_} $name}]]" "setplot \$results"
     lappend lines {*}[figure_block outcomp [expr {[llength $inputs] + 2}] [outcomp_figures]]
@@ -1222,31 +1205,42 @@ let done = done + (outside[j] gt 0.5) * (@NAME@ lt 0.8e9 * (@END@ - @EDGE@))
     }]
 }
 
+# The settle bench's edges, each {start level figure}: the time its input
+# edge starts, the level it steps to and the figure that times it, or ""
+# for the step that only returns the input to x_above
+proc rajex::bench::settle_steps {} {
+    variable settle_start
+    variable settle_hold
+    set steps {}
+    set index 0
+    foreach {level figure} {x_above settle_up_ns x_below settle_down_ns x_above "" x_on settle_on_up_ns x_above settle_on_down_ns} {
+        lappend steps [list [expr {$settle_start + $index * $settle_hold}] $level $figure]
+        incr index
+    }
+    return $steps
+}
+
 # Steps of Iin across the first segment's threshold and back, then by as
 # much within its on region and back, each edge 1 ns long and held 500 ns. gdrv
 # draws x times its gain out of iin, and its gain is set to I0 once the
 # bias point has read it. Writes settle.txt with columns time, iin and iout.
 proc rajex::bench::settle {design {prelude {}}} {
     variable viref
-    variable settle_start
     variable settle_edge
     variable settle_hold
     lassign [settle_levels $design] below above on
-    set points {}
-    set t 0
-    set edges {}
-    foreach level [list $above $below $above $on $above] {
-        set t [expr {$t == 0 ? $settle_start : $t + $settle_hold}]
-        lappend edges $t
-        lappend points $t [expr {[llength $points] ? [lindex $points end] : $below}] \
-            [expr {$t + $settle_edge}] $level
+    set levels [dict create x_below $below x_above $above x_on $on]
+    set level $below
+    set pwl [list 0 [rajex::netlist::number $level]]
+    foreach step [settle_steps] {
+        lassign $step t name
+        set next [dict get $levels $name]
+        lappend pwl [rajex::netlist::number $t] [rajex::netlist::number $level] \
+            [rajex::netlist::number [expr {$t + $settle_edge}]] [rajex::netlist::number $next]
+        set level $next
     }
     set stop [expr {$t + $settle_hold}]
-    set pwl [list 0 [rajex::netlist::number $below]]
-    foreach {time level} $points {
-        lappend pwl [rajex::netlist::number $time] [rajex::netlist::number $level]
-    }
-    lappend pwl [rajex::netlist::number $stop] [rajex::netlist::number [lindex $points end]]
+    lappend pwl [rajex::netlist::number $stop] [rajex::netlist::number $level]
     set lines [exp_head $design "settle bench: output settling for input steps across the first segment's threshold" $prelude]
     lappend lines \
         "viref iref 0 [rajex::netlist::number $viref]" \
@@ -1267,7 +1261,8 @@ proc rajex::bench::settle {design {prelude {}}} {
         "let instant = {\$last}.time" \
         "let out = {\$last}.iout" \
         "let index = vector(length(instant))"
-    foreach name {settle_up_ns settle_down_ns {} settle_on_up_ns settle_on_down_ns} t_edge $edges {
+    foreach step [settle_steps] {
+        lassign $step t_edge level name
         if {$name ne ""} {
             lappend lines "" {*}[settle_edge_lines $name $t_edge [expr {$t_edge + $settle_hold}] $settle_edge]
         }

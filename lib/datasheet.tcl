@@ -606,7 +606,8 @@ proc rajex::datasheet::settled_check {corner found columns sweep ends} {
     set times [dict get $columns time]
     set worst ""
     foreach {end name} $ends {
-        set index [expr {[lsearch -sorted -real -bisect $times $end]}]
+        # A hold's end and the table's time can differ in the last digit
+        set index [lsearch -sorted -real -bisect $times [expr {$end * (1 + 1e-9)}]]
         if {$index < 0} {
             error "datasheet: settle at $corner has no point before [expr {$end * 1e9}] ns"
         }
@@ -623,28 +624,18 @@ proc rajex::datasheet::settled_check {corner found columns sweep ends} {
 
 proc rajex::datasheet::crosscheck_section {sim vdd} {
     variable corners
-    variable mc_count
-    set hold $rajex::bench::settle_hold
-    set first $rajex::bench::settle_start
-    set ends [list [expr {$first + $hold}] x_above [expr {$first + 2 * $hold}] x_below [expr {$first + 4 * $hold}] x_on]
-    set outcomp_names [list vout]
-    for {set k 1} {$k <= $mc_count} {incr k} {
-        lappend outcomp_names err_db_$k
+    set ends {}
+    foreach step [rajex::bench::settle_steps] {
+        lassign $step start level
+        lappend ends [expr {$start + $rajex::bench::settle_hold}] $level
     }
     set rows {}
     foreach corner $corners {
         set sweep [dc_sweep [table $sim dc $corner dc.txt {iin i0 iout supply vin}]]
-        set found [figures $sim outcomp $corner [lmap k [lrange $outcomp_names 1 end] {string map {err_db_ x_} $k}]]
-        set columns [table $sim ac_sweep $corner ac_sweep.txt {x found bandwidth_mhz}]
-        set points {}
-        foreach x [dict get $columns x] hit [dict get $columns found] bandwidth [dict get $columns bandwidth_mhz] {
-            if {$hit} {
-                lappend points [list $x $bandwidth]
-            }
-        }
-        lappend rows [bandwidth_check $corner [figures $sim ac_inputs $corner] $points \
+        set found [figures $sim outcomp $corner [lmap k [lrange [outcomp_columns] 1 end] {string map {err_db_ x_} $k}]]
+        lappend rows [bandwidth_check $corner [figures $sim ac_inputs $corner] [bandwidth_points [sweep_points $sim $corner]] \
             [dict get $found x_$rajex::datasheet::bandwidth_input]]
-        lappend rows [error_check $corner $found [table $sim outcomp $corner outcomp.txt $outcomp_names] $sweep $vdd]
+        lappend rows [error_check $corner $found [table $sim outcomp $corner outcomp.txt [outcomp_columns]] $sweep $vdd]
         lappend rows [settled_check $corner [figures $sim settle $corner {x_below x_above x_on}] \
             [table $sim settle $corner settle.txt {time iout}] $sweep $ends]
     }
@@ -731,6 +722,35 @@ proc rajex::datasheet::run {argv} {
     puts -nonewline $file $text
     close $file
     puts "datasheet: wrote $path"
+}
+
+# ac_sweep's points at a corner, each {x found bandwidth_mhz}
+proc rajex::datasheet::sweep_points {sim corner} {
+    set columns [table $sim ac_sweep $corner ac_sweep.txt {x found bandwidth_mhz}]
+    lmap x [dict get $columns x] found [dict get $columns found] bandwidth [dict get $columns bandwidth_mhz] {
+        list $x $found $bandwidth
+    }
+}
+
+# The points of a sweep whose response falls 3 dB, each {x bandwidth_mhz}
+proc rajex::datasheet::bandwidth_points {points} {
+    set result {}
+    foreach point $points {
+        lassign $point x found bandwidth
+        if {$found} {
+            lappend result [list $x $bandwidth]
+        }
+    }
+    return $result
+}
+
+proc rajex::datasheet::outcomp_columns {} {
+    variable mc_count
+    set names [list vout]
+    for {set k 1} {$k <= $mc_count} {incr k} {
+        lappend names err_db_$k
+    }
+    return $names
 }
 
 # A row's limit, from the spec table
@@ -829,15 +849,8 @@ proc rajex::datasheet::bandwidth_section {sim work out limit} {
         set inputs [figures $sim ac_inputs $corner]
         set middle [figures $sim ac $corner {bandwidth_mhz x_mid}]
         set sweep [figures $sim ac_sweep $corner {bandwidth_least_mhz x_least x_lo x_hi}]
-        set columns [table $sim ac_sweep $corner ac_sweep.txt {x found bandwidth_mhz}]
-        set points {}
-        set all {}
-        foreach x [dict get $columns x] found [dict get $columns found] bandwidth [dict get $columns bandwidth_mhz] {
-            if {$found} {
-                lappend points [list $x $bandwidth]
-            }
-            lappend all [list $x $found $bandwidth]
-        }
+        set all [sweep_points $sim $corner]
+        set points [bandwidth_points $all]
         set slow [slow_intervals $all $limit [dict get $sweep x_lo] [dict get $sweep x_hi]]
         lappend slow_rows "| $corner | [interval_text $slow] |"
         set data [file join $work bandwidth_$corner.txt]
@@ -866,7 +879,6 @@ proc rajex::datasheet::bandwidth_section {sim work out limit} {
 
 proc rajex::datasheet::outcomp_section {sim work out} {
     variable corners
-    variable mc_count
     set outcomp_rows {}
     set plot_settings {}
     foreach corner $corners {
@@ -880,10 +892,7 @@ proc rajex::datasheet::outcomp_section {sim work out} {
             lappend cells $text
         }
         lappend outcomp_rows "| [join $cells { | }] |"
-        set names [list vout]
-        for {set k 1} {$k <= $mc_count} {incr k} {
-            lappend names err_db_$k
-        }
+        set names [outcomp_columns]
         set columns [table $sim outcomp $corner outcomp.txt $names]
         set points [lmap index [lsearch -all [dict get $columns vout] *] {
             lmap name $names {lindex [dict get $columns $name] $index}
