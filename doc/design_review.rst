@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The crossing runs of the extracted segmented cell at the 27 crossings of process, temperature and supply found C8 to C14. The change of the dc, dc_iref, ac and mc decks to a sweep in steps of 0.04 that is swept again in steps of 0.01 where it matters, made to bring CI within its time (``doc/ci.md``), was reviewed by a fresh reviewer who saw only the specification, the plan's Benches section and a note of the change, and who made small one-thread ngspice runs of both forms of the decks on the extracted cell (T1 to T7). The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
+The plan was reviewed once before design work started, by three reviewers who saw only the requirements and the plan (R1 to R9), and its change to a Taylor core with positive weights was reviewed by one more (P1 to P3). A second reading of the plan and the specification, with no simulation, found Q1. Its fix, the iref pin, was reviewed by a fresh reviewer who saw only the specification, the plan with the record of its earlier review, and the change, and who made five small ngspice runs on the bias branch as sized by ``derive`` (I1 to I8). The change to ``derive``'s sizing rule (the length from the X pole and measured matching, the finger form, and the trim of K_p/K_n and the weights) was reviewed by another fresh reviewer who saw only the specification, the plan with its review record, and a note of the change, and who ran small one-thread ngspice sweeps, AC runs and 30-sample mismatch runs of the sized core (D1 to D8). The crossing runs of quad_cell's bench found C1 and C2, and their rerun with exp_cell found C3 to C5. A fresh reviewer who read only the specification, the plan with its review record and a note of exp_cell, and who made small one-thread ngspice runs of the built cell, found E1 to E11. The plug-in segments and the selection loop were reviewed by another fresh reviewer, who read only the specification, the plan with its review record and a note of the segment circuit and its run, and who made small one-thread ngspice runs of the segmented cell's netlists (dc sweeps, ac runs, 30-sample mismatch runs and one transient), found S1 to S6. The crossing runs of the segmented cell's schematic found C6 and C7. Laying out and extracting the segmented cell found L1 to L6. A fresh reviewer who read only the specification, the plan with its review record and a note of the layout, and who made small one-thread ngspice runs of the extracted cell, found V1 to V7. It also read the headroom of the devices and the run time of the benches, and found no failing case in either. Building and running the ``mc`` study of the extracted cell found M1 and M2. The crossing runs of the extracted segmented cell at the 27 crossings of process, temperature and supply found C8 to C14. The change of the dc, dc_iref, ac and mc decks to a sweep in steps of 0.04 that is swept again in steps of 0.01 where it matters, made to bring CI within its time (``doc/ci.md``), was reviewed by a fresh reviewer who saw only the specification, the plan's Benches section and a note of the change, and who made small one-thread ngspice runs of both forms of the decks on the extracted cell (T1 to T7). A report that ran the iref form of the extracted cell over temperature and supply found U1. The table keeps each failing case, how severe it is, what we did about it and what covers it. Where the covering test or run belongs to a later part of the work, the part is named as in the plan's order of work:
 
 1. quad_cell, ``derive`` for SKY130, the repository and CI
 2. exp_cell with the positive core, the dc, ac and mc benches and the range measurement
@@ -431,3 +431,8 @@ A covering item marked *not built yet* is still listed in ``signoff/pending``.
      - low
      - The steps that hold the mc inputs are swept again at 0.01, so the study interpolates between the same points as before.
      - crosscheck-signoff in ``tests/mc_sim.test`` (built) and the mc table of ``doc/ci.md`` (runs MP and C2).
+   * - U1
+     - The datasheet said the iref form holds the gain law over temperature, but temperature also changes the law's shape.
+     - medium
+     - Narrowed to process at 27 C and 1.8 V.
+     - None. No run judges the iref form there.

@@ -174,7 +174,7 @@ The mc rows above give the sigma of the relative output error at the five inputs
 
 exp_cell is the gain-control core of a linear-in-dB variable-gain amplifier. The control input sets x, and the output current sets the gain of a stage whose gain is proportional to a current, such as a current mirror with a programmable ratio, a transconductor in weak inversion or the tail of a Gilbert multiplier. The gain in dB is then 8.686 x plus a constant.
 
-- Draw the control current as x times I_ref, with the DAC or transconductor that makes it mirrored from the iref pin. The gain law then holds however I0 moves with process and temperature.
+- Draw the control current as x times I_ref, with the DAC or transconductor that makes it mirrored from the iref pin. The gain law then follows I0 as it moves with process, which range_db_iref holds at 27 C and 1.8 V. Over temperature and supply the shape of the law changes as well as its scale, with the core's overdrive (the crossing study shows how). The stretch rows draw Iin as x times the cell's own I0 and still miss the range there (below), so the iref form is not expected to hold it either. No run of ours has judged the iref form away from 27 C and 1.8 V.
 - Keep x within x_lo to x_hi of the slow corner (about 4 units of x, 30 dB or more of gain). Outside that interval the error grows past 0.5 dB.
 - The driver of iin must work over the input compliance above, and the stage that takes iout must hold its voltage within the output compliance.
 - The control path is slow just above segment 1's threshold and above segment 2's knee (the bandwidth table above), and a step of gain across segment 1's threshold settles more slowly upward than one within the segment. A control input that moves fast, such as an AGC loop, must allow for these poles in its loop. Otherwise change the gain in small steps, or allow the settling time above before the gain is used.

@@ -94,7 +94,7 @@ The square law asks for a constant (1 - 8/k^2) I0/8 from the bias branch. At the
 
 The law of the cell is set by I0, which moves with the corner. The `derive` run in `doc/derive.md` gives the simulated bias current at tt, ss and ff. A driver that draws a fixed current would see a different x at every corner. exp_cell therefore gets a pin iref, which sources a copy of I0 from vdd through a pfet copy of M3 (M8), placed in M3's common-centroid array. vddb still carries only M3, so a bench reads I0 there as before, and the copy's current counts in the vdd supply.
 
-The driver takes iref into an nfet diode and draws Iin out of x through nfet copies of that diode. The output is defined relative to the delivered current, Iout = (I_ref/8) exp(Iin/I_ref), so its scale still follows I0 over the corners.
+The driver takes iref into an nfet diode and draws Iin out of x through nfet copies of that diode. The output is defined relative to the delivered current, Iout = (I_ref/8) exp(Iin/I_ref), so its scale still follows I0 over the process corners.
 
 | Pin | Direction | Description |
 |---|---|---|
